@@ -1,0 +1,42 @@
+# liege-buffer
+#   make          build from source, then characterise every bench at tt (signoff sim, schematic)
+#   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
+#   make bench B=loop C=ss_cold    one bench at one corner while designing
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/liege_buffer.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr gmid
+B ?= loop
+C ?= tt
+
+.PHONY: all build rtl characterise bench pytest signoff test clean
+
+all: build characterise
+
+build: rtl
+
+# The sequencer for d_cosim: Icarus compiles the wrapper and the module to a .vvp that ngspice's ivlng loads.
+rtl: build/rtl/wake_seq_cosim.vvp
+build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s wake_seq_cosim -o $@ rtl/wake_seq.sv rtl/wake_seq_cosim.sv
+
+characterise: build
+	@mkdir -p build/tt
+	@for b in $(BENCHES); do echo "== $$b at tt"; signoff sim $(CONFIG) $$b --corner tt --samples 0 | tee build/tt/$$b.txt || exit 1; done
+
+bench: build
+	signoff sim $(CONFIG) $(B) --corner $(C)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+test: build pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,13 @@
+* power_down: run (1.2 V logic) to pd, pd_b (VDDA levels) and the gate clamps of the bias lines.
+* run = 0 (or VDDL absent): pd = vdda, pd_b = 0; clamps pull vbp, vbpc to vdda and vbn, vbnc to vss.
+* Wake-up budget: bias up within 2 us of run rising (architecture.md).
+.include level_shift.spice
+.subckt power_down vdda vddl vss run pd pd_b vbp vbpc vbnc vbn
+xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL: the level shifter's complementary input
+xls  vdda vddl vss run_b run pd pd_b level_shift    ; out = pd follows run_b; rests at pd = vdda without VDDL
+*** clamps: on only in power-down; hold the lines against the bias devices at PD entry (~10-30 uA)
+xcp1 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbp to vdda; ~0.1 mA at Vsg = VDDA, 10 fF of gate on pd_b
+xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbpc to vdda; as xcp1
+xcn1 vbn  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u   ; vbn to vss; holds the diode line against a full K-device surge
+xcn2 vbnc pd   vss  vss  sg13_hv_nmos w=2u l=0.5u   ; vbnc to vss; as xcn1
+.ends power_down
