@@ -2,6 +2,7 @@
 #   make          build from source, then characterise every bench at tt (signoff sim, schematic)
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
+#   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -10,7 +11,7 @@ BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr
 B ?= loop
 C ?= tt
 
-.PHONY: all build rtl characterise bench pytest signoff test clean
+.PHONY: all build rtl characterise bench pz pytest signoff test clean
 
 all: build characterise
 
@@ -28,6 +29,12 @@ characterise: build
 
 bench: build
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+pz: build
+	@mkdir -p build/tt
+	signoff sim $(CONFIG) loop --corner tt | tee build/tt/loop.txt
+	@for f in build/signoff/liege_buffer.sim.loop/spec/loop/tt_cload_*/loop_gain.txt; do \
+	  echo "== $$f"; $(PYTHON) tools/pz_fit.py $$f || exit 1; done | tee build/tt/pz.txt
 
 pytest:
 	$(PYTHON) -m pytest -q tests

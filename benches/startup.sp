@@ -1,19 +1,19 @@
 * startup: start-up of the bias, from a VDDA ramp from 0 V over {tramp} (1 us, 100 us) with run high, or
-* (tramp = 0) from power-down released at a steady VDDA: run rises at 10 us through 1 kOhm with a 1 ns
-* edge, after the clamps held the bias loop at zero current (DR-7). The follower runs at VDDA/2 with its
+* (tramp = 0) from power-down released at a steady VDDA: VDDA rises in 1 us with run low, and run rises at
+* 30 us through 1 kOhm with a 1 ns edge, after the clamps held the bias loop at zero current (DR-7). The follower runs at VDDA/2 with its
 * load. The reference current is read as the current of a bench copy of the unit sink (w=20u l=4u, gate
 * at vbn, 1 V on its drain), which the contract sets at Iref.
 * Prints start_us (from VDDA passing 90 %, or run passing VDDL/2, until that current stays within 5 % of
 * its value at the end) and iref_ua (that end value).
 .include ../spice/liege_buffer.spice
 .param tramp=0
-.param tref={tramp > 0 ? 0.9 * tramp : 10u}
-.param tend={tramp > 0 ? tramp + 30u : 40u}
+.param tref={tramp > 0 ? 0.9 * tramp : 30u}
+.param tend={tramp > 0 ? tramp + 30u : 60u}
 
-vdda vdda 0 pwl(0 {tramp > 0 ? 0 : vdd} {max(tramp, 1n)} {vdd})
+vdda vdda 0 pwl(0 0 {tramp > 0 ? tramp : 1u} {vdd})
 vss vss 0 0
 vddl vddl 0 {vddl}
-vrun runs 0 pwl(0 {tramp > 0 ? vddl : 0} 10u {tramp > 0 ? vddl : 0} 10.001u {vddl})
+vrun runs 0 pwl(0 {tramp > 0 ? vddl : 0} 30u {tramp > 0 ? vddl : 0} 30.001u {vddl})
 rrun runs run 1k
 vmid mid 0 {vdd/2}
 vin ins 0 {vdd/2}

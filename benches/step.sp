@@ -1,8 +1,11 @@
-* step: the follower's 1 V step, 0.8 V to 1.8 V and back (both edges), out closed to inn;
-* load 20 pF || 20 kOhm to VDDA/2; input through 1 kOhm with 10 ns edges.
-* Prints settle_us (the slower edge, to within 1 mV of the plateau's end value), slew_vus (the slower
-* edge, 10 % to 90 %) and overshoot_mv (the larger edge).
+* step: the follower's 1 V step, 0.8 V to 1.8 V and back (both edges), then a 10 mV step, 0.8 V to
+* 0.81 V (DR-1); out closed to inn; load {cload} || 20 kOhm to VDDA/2 (20 pF for the settling row, 2 pF
+* for the small step's row); input through 1 kOhm with 10 ns edges.
+* Prints settle_us (the slower large edge, to within 1 mV of the plateau's end value), slew_vus (the
+* slower large edge, 10 % to 90 %), overshoot_mv (the larger large edge) and small_overshoot_pct (the
+* 10 mV step's overshoot in percent of the step).
 .include ../spice/liege_buffer.spice
+.param cload=20p
 
 vdda vdda 0 pwl(0 0 1u {vdd})
 vss vss 0 0
@@ -10,16 +13,16 @@ vddl vddl 0 {vddl}
 vrun runs 0 {vddl}
 rrun runs run 1k
 vmid mid 0 {vdd/2}
-vin ins 0 pwl(0 0.8 20u 0.8 20.01u 1.8 40u 1.8 40.01u 0.8 60u 0.8)
+vin ins 0 pwl(0 0.8 20u 0.8 20.01u 1.8 40u 1.8 40.01u 0.8 60u 0.8 60.01u 0.81 70u 0.81)
 rin ins inp 1k
 
 xdut vdda vddl vss inp out out run liege_buffer
-cl out mid 20p
+cl out mid {cload}
 rl out mid 20k
 
 .save v(out) v(ins)
 .control
-tran 2n 60u 0 5n
+tran 2n 70u 0 5n
 meas tran vlo0 find v(out) at=19.9u
 meas tran vhi find v(out) at=39.9u
 meas tran vlo find v(out) at=59.9u
@@ -38,6 +41,9 @@ let slew_vus = 0.8 * (vhi - vlo0) / max(tr90 - tr10, tf10 - tf90) / 1e6
 meas tran vmax max v(out) from=20u to=40u
 meas tran vmin min v(out) from=40u to=60u
 let overshoot_mv = max(vmax - vhi, vlo - vmin) * 1000
-print settle_us slew_vus overshoot_mv
+meas tran vsmall find v(out) at=69.9u
+meas tran vsmax max v(out) from=60u to=69.9u
+let small_overshoot_pct = (vsmax - vsmall) / (vsmall - vlo) * 100
+print settle_us slew_vus overshoot_mv small_overshoot_pct
 .endc
 .end

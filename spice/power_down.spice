@@ -4,7 +4,18 @@
 .include level_shift.spice
 .subckt power_down vdda vddl vss run pd pd_b vbp vbpc vbnc vbn
 xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL: the level shifter's complementary input
-xls  vdda vddl vss run_b run pd pd_b level_shift    ; out = pd follows run_b; rests at pd = vdda without VDDL
+xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; latch out pdl follows run_b; rests at pdl = vdda without VDDL
+*** line drivers: the latch (~3 uA of pull-up at ss_hot) sees two gates only; pd and pd_b, which fan out to
+*** nine bias gates and six core/clamp gates, get rail-to-rail drive. Two-high stacks keep two off devices
+*** in each VDDA-VSS path (DR-11); drive >> the latch (hand estimate tens of uA at ss_hot), no static current
+xbp1 bp1  pdl  vdda vdda sg13_hv_pmos w=2u l=0.5u     ; pd_b = not pdl, pull-up 1 of 2
+xbp2 pd_b pdl  bp1  vdda sg13_hv_pmos w=2u l=0.5u     ; pull-up 2 of 2
+xbn2 pd_b pdl  bn1  vss  sg13_hv_nmos w=1u l=0.5u     ; pull-down 2 of 2
+xbn1 bn1  pdl  vss  vss  sg13_hv_nmos w=1u l=0.5u     ; pull-down 1 of 2
+xdp1 dp1  pdl_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; pd = not pdl_b, pull-up 1 of 2
+xdp2 pd   pdl_b dp1  vdda sg13_hv_pmos w=2u l=0.5u    ; pull-up 2 of 2
+xdn2 pd   pdl_b dn1  vss  sg13_hv_nmos w=1u l=0.5u    ; pull-down 2 of 2
+xdn1 dn1  pdl_b vss  vss  sg13_hv_nmos w=1u l=0.5u    ; pull-down 1 of 2
 *** clamps: on only in power-down; hold the lines against the bias devices at PD entry (~10-30 uA)
 xcp1 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbp to vdda; ~0.1 mA at Vsg = VDDA, 10 fF of gate on pd_b
 xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbpc to vdda; as xcp1

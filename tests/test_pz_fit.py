@@ -50,6 +50,17 @@ def test_damping_of_a_lighter_pair_in_both_orders():
         assert pz_fit.natural_frequency_damping(pz_fit.lowest_pair(poles))[1] == pytest.approx(zeta, abs=0.01)
 
 
+def test_a_doublet_is_not_taken_for_the_pair():
+    # a complex pole pair at 1.2 MHz cancelled by a zero pair 2 % away, below the true pair at 20 MHz
+    s = 1j * TWO_PI * F
+    wp, wz = TWO_PI * 1.2e6, TWO_PI * 1.224e6
+    t = known_loop(F) * (1 + 2 * 0.99 * s / wz + (s / wz) ** 2) / (1 + 2 * 0.99 * s / wp + (s / wp) ** 2)
+    poles, zeros, _ = pz_fit.fit(F, t, 3, 6, 1e9)
+    assert pz_fit.lowest_pair(poles) is not None and abs(pz_fit.lowest_pair(poles)) / TWO_PI < 2e6
+    wn, zeta = pz_fit.natural_frequency_damping(pz_fit.lowest_pair(poles, zeros))
+    assert wn / TWO_PI == pytest.approx(20e6, rel=0.01) and zeta == pytest.approx(0.45, abs=0.01)
+
+
 def test_too_low_an_order_is_refused():
     with pytest.raises(LoopError, match="misses the sweep"):
         pz_fit.fit(F, known_loop(F), 0, 1, 1e9)

@@ -1,0 +1,105 @@
+# Design failures
+
+One entry a failure met while building liege-buffer: what was seen, the cause, the fix, and the run.
+"Hand deck" means a plain ngspice deck in the block's own run folder while it was designed (not
+committed); "signoff sim" runs are reproducible from the repository with the command given.
+
+## Amplifier core
+
+**Gain margin 8.6 dB at 20 pF with the planned 35 uA output branches.** Seen: loop hand deck at tt, for
+every Cy from 1.9 to 3.75 pF and every Cc from 5.6 to 7.8 pF. Cause: the sum of the second pair's poles is
+gmc (1/Cc + 1/CL), so at 20 pF the gain margin is set by gmc/gm1 alone (2.35 with 35 uA); Cc and Cy do not
+move it. Fix: 45 uA branches at the contract densities (gmc 0.52 mS, 3.05 gm1): 10.7 dB at tt in the hand
+deck, 10.5 dB under `signoff sim ... loop --corner tt` (20 pF). Stage 1 draws about 120 uA instead of 100.
+
+**DR-1's damping budget not reached (first attempt at closing it).** Seen: the second pole pair's fitted
+zeta is 0.39 at 2 pF and 0.34 at 5 pF at tt (`make pz`: tools/pz_fit.py on the loop sweeps of
+`signoff sim signoff/liege_buffer.toml loop --corner tt`). Tried: Cy from 2.2 pF to 3.0 pF (the plan's
+value). zeta rose to 0.42 and 0.41 only, and the 20 pF phase margin at ff_cold fell to 53.8 deg, under the
+55 deg limit (loop at tt and ff_cold, signoff sim in a scratch copy, with the loop's first break of
+1 GH / 1 F, which read zeta 0.36 and 0.34 for Cy = 2.2 pF). Cause: zeta grows only as sqrt(Cy)
+while the real pole gm2 Cc/(Cy (CL + Cc)) that sets the 20 pF margin falls as 1/Cy. Kept Cy = 2.2 pF;
+listed in signoff/pending (dr1_zeta).
+
+**xa under -0.2 V when out is driven in power-down.** Seen: with the first xa clamp (W/L 220) xa reached
+-0.27 V at ff_hot for a 0 to VDDA edge of 1 ns on out (hand deck pdxa). Cause: 5.4 pF of Cc pushes about
+20 mA into xa. Fix: W/L 355 (w=160u l=0.45u): -0.17 V at ff_hot in the hand deck.
+
+**ngspice pz gives up on the circuit.** Seen: `pz inj 0 out 0 vol pz` in the loop bench at tt: "Pole-zero
+iteration limit reached; giving up after 20191 trials", then the loop break's pole and one pair at
+exactly +-j1e8 rad/s repeated, the same at 2 and 20 pF. Cause: ngspice's pole-zero search on the kit's
+OSDI PSP devices. Fix: poles and zeros from a rational fit of the loop sweep, tools/pz_fit.py (tested on
+networks with stated poles and zeros), within 0.6 to 1.5 % of the sweep up to 100 MHz.
+
+**A deck in a sub-folder found no devices.** Seen: "incomplete or empty netlist". Cause: no .spiceinit
+beside the deck, so the OSDI models were not loaded. Fix: signoff writes its own; hand decks copy one.
+
+## Bias and power-down
+
+**vbnc replica left 38 mV of margin on the sink.** Seen: replica hand deck at tt. Cause: the triode
+self-cascode device (w=4.4u) too wide. Fix: w=3.2u: 72 to 156 mV over the five corners.
+
+**Iref 9.14 uA with rppd l=19u.** Seen: hand deck at tt. Cause: the kit's rppd model adds bend and head
+lengths to the four segments. Fix: l=17.8u: 10.0 uA.
+
+**The vbnc branch carried 8.9 uA instead of 10.** Seen: hand deck at tt. Cause: 12.8 mV across its source
+switch plus body effect on the unit source under it. Fix: switch widened to W/L 16 and the unit source in
+its own well on its source: 9.68 uA.
+
+**pd_b rose to 0.90 V on a 1 us VDDA ramp with VDDL absent.** Seen: DR-5 hand decks. Cause: below about
+1.5 V of VDDA the keepers have no gm, so the latch follows its capacitances. Fix: 54 fF cap_cmim from out
+to vdda and from out_b to vss: 0.46 to 0.73 V at most while VDDA is low, and every ramp ends in
+power-down.
+
+**The whole macro's operating point failed at ss_hot.** Seen: Newton, gmin and source stepping all failed
+for the running follower at ss_hot (loop, psrr; 9 of 9 runs at 2.48 to 2.52 V and 120 to 130 C, hand decks
+with ngspice's transient fallback switched off); other corners needed gmin stepping. Cause: pd_b came
+straight off the level-shifter latch, whose pull-up is about 3 uA, and fanned out to nine bias and clamp
+gates; gmin stepping loads every PSP device's internal gate node, pulled pd_b down (1.45 V at 1e-7 S per
+node), opened the bias switches and dropped the bias into its zero state, from which the stepping could not
+jump back. The circuit has one DC state (bias loop, follower loop and latch each swept open: one crossing).
+At run pd_b also sat 80 mV under VDDA, leaving 78 mV of gate drive on three PMOS in the off state. Fix:
+two-high inverters between the latch and pd, pd_b (power_down): the op converges by gmin stepping at all
+five corners, ss_hot included, pd_b reaches VDDA, and power-down current rises by 0.15 nA at ff_hot.
+
+**The power-down state at a steady supply has no operating point.** Seen: after that fix, startup at
+tramp = 0 stopped with "Transient op failed" when the deck began at a steady VDDA with run low. Cause: in
+power-down most internal nodes hang on leakage alone. Fix at the bench: VDDA rises in 1 us with run low and
+power-down is released at 30 us, still at a steady supply (start_us 1.02 us at tt, sim startup).
+
+## Benches and tools
+
+**`>` in a .control `let` wrote a file.** Seen: "ambiguous output redirect" in powerdown under signoff sim.
+Cause: ngspice takes `<` and `>` in control lines as redirection. Fix: `lt` and `gt`.
+
+**Indexing a measured value failed.** Seen: "indexing a scalar" in powerdown and noise. Cause: a one-point
+vector is a scalar in ngspice. Fix: a `meas ... find ... at=` value, or the scalar itself.
+
+**A bench switch made the powerdown transient stop.** Seen: "Timestep too small ... trouble with node run"
+at 60 us under signoff sim at tt. Cause: an ideal switch closing in 1 ns onto the floating output. Fix: a
+bench resistor falling from 1 TOhm to 100 Ohm over 1 us.
+
+**`.param` values do not reach `.control` commands.** Seen: "TSTOP is invalid" in startup. Cause:
+braces are not evaluated in control lines. Fix: the times as node voltages read back with `$&vector`.
+
+**scipy's cubic RegularGridInterpolator returned 0 for values near 1e-9.** Seen: Cgg error 100 % in the
+first `python3 tools/gmid.py check`. Cause: scipy 1.17.1's cubic path on data of that size. Fix: the tables
+interpolate log(q), or q/max|q| where q changes sign: err_pct 0.389 at tt.
+
+**Cubic interpolation of ID and gm missed by up to 460 % below threshold at VSB 0.8 to 1.5 V.** Cause: ID is
+exponential in VGS and VSB on a coarse VSB grid. Fix: log interpolation and a 0.3 V VSB grid: worst 0.7 %
+at 30 random points with L >= 0.8 um.
+
+**A missing .vvp left the wake-up bench printing no figure, with ngspice exiting 0.** Cause: d_cosim only
+prints Icarus's "Unable to open input file". The row then has no value, which signoff counts as a failure;
+`make` builds the .vvp before every signoff run.
+
+**The loop bench read a railed amplifier at ss_hot.** Seen: in the first CI run, `signoff run` refused the
+loop figures at ss_hot: out sat 1202.6 mV from VDDA/2 (the DC check of tools/loop_margin.py). Cause: at
+ss_hot the whole macro's operating point does not converge by Newton, gmin or source stepping (bias and
+core alone, or bias and power_down alone, do); ngspice then falls back to a transient operating point,
+which can't settle through the 1 GH / 1 F break, so the AC ran about a junk point. Fix: the loop is broken
+by a series 0 V AC source at inn (Middlebrook's voltage injection): DC stays closed with no large element,
+the fallback settles (out 0.2 mV from VDDA/2 at ss_hot), and inn's own gate load stays on out. At tt the two
+methods agree within 0.3 % in ugf and 0.4 deg in phase margin (signoff sim loop --corner tt, before and
+after).
