@@ -6,7 +6,9 @@
 * clock edge (the synchroniser's longest wait short of a setup miss).
 * Prints ready_us (EN to READY), and err_mv = |out at READY - out 20 us after READY| (EN held), which
 * carries 1e3 mV more unless out moved at least 0.5 V from its power-down level (moved_v) and ends within
-* 3 mV of the input (final_err_mv): a buffer that never woke fails ready_error.
+* 3 mV of the input (final_err_mv): a buffer that never woke fails ready_error. Once out has settled the
+* transient solution stands still, so err_mv can read 0: its resolution is the simulator's, reltol 1e-4 of
+* 0.5 V, 0.05 mV.
 .include ../spice/liege_buffer.spice
 
 vdda vdda 0 pwl(0 0 1u {vdd})

@@ -33,9 +33,11 @@ Vsg(10 uA) - Vsg(2.5 uA) = 98.6 mV, R = 9.86 kOhm. Chosen R = 10.15 kOhm (rppd w
 10.0 uA, gm R = 1.154 (hand deck). Over the five corners gm R of the unit is 1.129 to 1.167 (+/-1.7 %), and
 Iref 6.9 (ss_cold) to 15.5 uA (ff_hot) against a strong-inversion hand estimate of 5.8 to 18 uA (hand decks).
 Start-up from the clamped state (DR-7): the pd-gated weak pull-up lifts the detector node while vbn is low,
-and the kick pulls the unit's gate down; hand estimate 0.3 us (2 pF of vbp charged at about 10 uA);
-startup at tramp = 0: 1.00 us at tt to the 5 % band of the bench's copy of the unit sink (sim startup),
-1.32 us worst over the corners (CI, ss_cold).
+and the kick pulls the unit's gate down; hand estimate 0.3 us (2 pF of vbp charged at about 10 uA), and
+0.30 us in the bias block's hand deck with 2 pF and 1 pF line loads. With the whole core on the lines,
+startup at tramp = 0 reads 1.02 us at tt to the 5 % band of the bench's copy of the unit sink (sim startup)
+and 1.40 us at worst (CI, ss_cold): the folding sinks' and cs load's gates load vbn and vbp far more than
+the hand estimate counted.
 
 ## fc_stage, cs_stage, core: the amplifier and its compensation
 
@@ -68,15 +70,27 @@ Cc x1.1 at wcs and x0.9 at bcs).
 
 Settling (sim step, tt, 1 V both edges, 20 pF || 20 kOhm): 0.34 us to 1 mV (hand: slew I_tail/Cc = 30 uA /
 5.41 pF = 5.5 V/us, simulated 4.96 V/us; 0.8 V of slew takes 0.16 us, then about 7 time constants of
-1/(2 pi ugf) = 33 ns). Quiescent (sim quiescent): 320.6 uA, of which the bias 51.6 uA (hand deck), stage 1
-about 118 uA, stage 2 150 uA; budget 340 uA.
+1/(2 pi ugf) = 33 ns). Quiescent (CI): 321.4 uA, of which the bias and power_down 51.6 uA (hand deck, before
+the pd drivers, which add about 0.8 uA), stage 1 about 118 uA, stage 2 150 uA; budget 340 uA.
 
 Offset (CI, 40 fixed seeds at tt): sigma 1.61 mV; hand estimate about 1.45 mV, mostly the folding sinks
 (their gm adds as gm_s/gm1 = 2.9).
 
 ## Corners (CI)
 
-The table is filled from the CI run named in the README; see there.
+DR-10, from the CI run of commit 935ab5e (ugf at 20 pF) with R of the bias from its hand deck and Cc
+scaled x1.1 at the wcs corners and x0.9 at bcs:
+
+| corner | ugf (MHz) | R (kOhm) | Cc | ugf R Cc against tt |
+|---|---|---|---|---|
+| tt | 4.80 | 10.15 | 1.0 | 0 |
+| ss_cold | 3.99 | 11.05 | 1.1 | -0.5 % |
+| ss_hot | 3.80 | 11.38 | 1.1 | -2.3 % |
+| ff_cold | 6.00 | 9.05 | 0.9 | +0.4 % |
+| ff_hot | 5.64 | 9.32 | 0.9 | -2.8 % |
+
+Within +/-5 % (DR-10), and ugf is at least 3.5 MHz at both slow corners. Every row's figure at every corner
+is in the README's table, from the same run.
 
 ## Power-down leakage per path (DR-11)
 
@@ -116,7 +130,7 @@ the input through its own transfer to out (a unit AC current across it in the wh
 | xm1a-d, xm2a-d | input pair quarters | 3.8 | 43 | 6.6 each | 1.4 each |
 | xm5, xm6 | NMOS cascodes | 43.1 | 514 | 0.8 | 0.02 |
 | bias devices through vbn and vbp, rppd | | 10 | 28 to 115 | 0.3 at most | 0.00 |
-| total | | | | 55.1 (sim noise: 55.08) | 100 |
+| total | | | | 55.1 (sim noise before the pd drivers: 55.08; CI now 55.03) | 100 |
 
 Hand estimate (architecture.md): the pair's thermal noise 12 nV/rtHz (13.4 here); sinks and mirror 20 to 24
 thermal (28.6 here, with their currents raised for DR-1), and no flicker term: flicker is 67 % of the power

@@ -103,3 +103,14 @@ by a series 0 V AC source at inn (Middlebrook's voltage injection): DC stays clo
 the fallback settles (out 0.2 mV from VDDA/2 at ss_hot), and inn's own gate load stays on out. At tt the two
 methods agree within 0.3 % in ugf and 0.4 deg in phase margin (signoff sim loop --corner tt, before and
 after).
+
+**`wrdata` after `noise` wrote the integrated noise, not the spectrum.** Seen: "no such vector
+onoise_spectrum" in a hand deck for the noise shares. Cause: `noise` leaves the integrated-noise plot
+current. Fix: `setplot` to the spectrum plot first (benches/noise.sp reads inoise_spectrum there).
+
+**ngspice's transient fallback can report a wrong operating point.** Seen: with a mistyped `optran` line
+the fallback stopped at t near 0 and gave a half powered-down state (pd 0.94 V, vbn 0) as a converged
+point (hand decks for the ss_hot convergence). Cause: `optran 1 1 1 100n 0 0` is refused but its values
+are kept. Fix: the loop bench refuses any run whose out is more than 50 mV from VDDA/2, and the op now
+converges without the fallback in loop and psrr; follow at tt still needed it once in CI (signoff notes
+it), and its figure there, 0.399 mV, agrees with the core's hand deck (0.41 mV).
