@@ -109,5 +109,6 @@ Every item is a row of `signoff/pending`, which CI prints:
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
   signoff's drc runs on every drawn block, and the layout script will meet them by construction.
 - Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
-  docs/design.md), the damping budget of design review DR-1 (zeta 0.34 to 0.47 against 0.5), and ngspice's
-  pz, which can't serve on the kit's OSDI devices.
+  docs/design.md), the damping budget of design review DR-1 (zeta 0.34 to 0.47 against 0.5, after three
+  recorded attempts), the 10 dB gain-margin budget (9.55 dB at ff_cold, 20 pF; the phase-margin row passes),
+  and ngspice's pz, which can't serve on the kit's OSDI devices.

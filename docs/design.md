@@ -63,7 +63,9 @@ can't serve, docs/failures.md). Loop sweeps: sim loop.
 
 wn is at least 4.1 times the unity-gain frequency at every load (budget 3.5); the fitted zeta is under the
 0.5 budget at 2 and 5 pF (pending dr1_zeta). Margins at tt (sim loop): phase 76.9, 74.8, 64.5 deg and gain
-13.4, 12.3, 10.5 dB at 2, 5, 20 pF; one 0 dB crossing each.
+13.4, 12.3, 10.5 dB at 2, 5, 20 pF; one 0 dB crossing each. Over the corners (CI) the least phase margin
+is 60.2 deg and the least gain margin 9.55 dB, both at ff_cold 20 pF, under the 10 dB budget (pending
+gm_budget; the attempts are in docs/failures.md).
 
 DR-10: ugf R Cc over the corners is in the table below (CI ugf at 20 pF; R from the hand deck of the bias,
 Cc x1.1 at wcs and x0.9 at bcs).

@@ -12,14 +12,27 @@ gmc (1/Cc + 1/CL), so at 20 pF the gain margin is set by gmc/gm1 alone (2.35 wit
 move it. Fix: 45 uA branches at the contract densities (gmc 0.52 mS, 3.05 gm1): 10.7 dB at tt in the hand
 deck, 10.5 dB under `signoff sim ... loop --corner tt` (20 pF). Stage 1 draws about 120 uA instead of 100.
 
-**DR-1's damping budget not reached (first attempt at closing it).** Seen: the second pole pair's fitted
-zeta is 0.39 at 2 pF and 0.34 at 5 pF at tt (`make pz`: tools/pz_fit.py on the loop sweeps of
-`signoff sim signoff/liege_buffer.toml loop --corner tt`). Tried: Cy from 2.2 pF to 3.0 pF (the plan's
-value). zeta rose to 0.42 and 0.41 only, and the 20 pF phase margin at ff_cold fell to 53.8 deg, under the
-55 deg limit (loop at tt and ff_cold, signoff sim in a scratch copy, with the loop's first break of
-1 GH / 1 F, which read zeta 0.36 and 0.34 for Cy = 2.2 pF). Cause: zeta grows only as sqrt(Cy)
-while the real pole gm2 Cc/(Cy (CL + Cc)) that sets the 20 pF margin falls as 1/Cy. Kept Cy = 2.2 pF;
-listed in signoff/pending (dr1_zeta).
+**DR-1's damping budget not reached (three attempts).** Seen: the second pole pair's fitted zeta is 0.39
+at 2 pF and 0.34 at 5 pF at tt (`make pz`: tools/pz_fit.py on the loop sweeps of
+`signoff sim signoff/liege_buffer.toml loop --corner tt`). Cause: zeta grows only as the square root of
+gmc Cy/gm2, and every knob that raises it also moves the 20 pF margins or the current. Attempts, each in a
+scratch copy with `signoff sim ... loop` at tt and ff_cold and `tools/pz_fit.py`:
+1. Cy from 2.2 to 3.0 pF (the plan's value), with the loop's first break (1 GH / 1 F, which read zeta 0.36
+   and 0.34 for Cy = 2.2 pF): zeta 0.42 and 0.41 at 2 and 5 pF, but the 20 pF phase margin at ff_cold fell
+   to 53.8 deg, under the 55 deg limit.
+2. Driver w=50u to 25u (gm2 down): zeta 0.44, 0.40, 0.56 at 2, 5, 20 pF at tt; phase margin at ff_cold
+   20 pF 55.8 deg, gain margin 9.35 dB: too close to the limit.
+3. Output branches 45 to 55 uA (sinks 70 uA; gmc up): zeta 0.43, 0.38, 0.50 at tt; phase margin at ff_cold
+   20 pF 59.8 deg and gain margin 10.85 dB (which would also close the gain-margin budget, see the next
+   entry), but quiescent 340.9 uA (sim quiescent; target 340) and noise 59.3 nV/rtHz (sim noise; 55.0 now).
+None reaches 0.5 at 5 pF. Kept as drawn (Cy 2.2 pF, driver w=50u, 45 uA branches); listed in
+signoff/pending (dr1_zeta) with the margins that do pass at every load.
+
+**Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB (CI, commit 935ab5e; 10.5 dB at tt).
+Cause: gmc/gm1 = 3.05 leaves the second pair close to the unity-gain frequency at the fast cold corner,
+where gm1 rises most. Attempt 3 above (55 uA branches) gives 10.85 dB at the cost of 20 uA and 4 nV/rtHz;
+the choice is left to the corner closing with the extracted core, which will move it again; listed in
+signoff/pending (gm_budget). The locked phase-margin row passes there (60.2 deg).
 
 **xa under -0.2 V when out is driven in power-down.** Seen: with the first xa clamp (W/L 220) xa reached
 -0.27 V at ff_hot for a 0 to VDDA edge of 1 ns on out (hand deck pdxa). Cause: 5.4 pF of Cc pushes about

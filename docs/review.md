@@ -8,7 +8,7 @@ loads; the core is not drawn yet.
 
 | finding | what shows it | state |
 |---|---|---|
-| DR-1 underdamped second pole pair | `make pz` (tools/pz_fit.py on the loop sweeps at tt): wn 49.5, 34.7, 19.7 MHz at 2, 5, 20 pF, at least 4.1 times the unity-gain frequency; zeta 0.39, 0.34, 0.47 against the 0.5 budget. The 10 mV step at 2 pF, row small_step_overshoot (CI, every corner; 0.17 % at tt) | open: zeta under budget, one attempt recorded (Cy 3 pF, docs/failures.md); the step and every margin pass; pending dr1_zeta |
+| DR-1 underdamped second pole pair | `make pz` (tools/pz_fit.py on the loop sweeps at tt): wn 49.5, 34.7, 19.7 MHz at 2, 5, 20 pF, at least 4.1 times the unity-gain frequency; zeta 0.39, 0.34, 0.47 against the 0.5 budget. The 10 mV step at 2 pF, row small_step_overshoot (CI, every corner; 0.17 % at tt) | open: zeta under budget after three recorded attempts (docs/failures.md); the step and every margin pass; pending dr1_zeta; the gain margin at ff_cold, 20 pF, is 9.55 dB against the 10 dB budget (pending gm_budget) |
 | DR-2 least damped load between the rows' loads | locked row phase_margin at 2, 5 and 20 pF, every corner (CI) | closed by the row |
 | DR-3 wrong crossing, railed stage, lost gate load | benches/loop.sp keeps DC closed (series AC source at inn, which keeps inn's own gate load on out) and sweeps to 1 GHz; tools/loop_margin.py reads every 0 dB crossing, refuses a run with out more than 50 mV from VDDA/2, prints gain margin; tests/test_loop_margin.py: a network with a second crossing reads < 55 deg, a two-pole network its textbook margin within 1 deg, a three-pole network its gain and phase margins, sign and file faults fail | closed |
 | DR-4 wake-up rows pass a buffer that never wakes | benches/wakeup.sp: input 0.5 V, final 20 us after READY, err_mv fails unless out moved >= 0.5 V and ends within 3 mV of the input; planted fault ls_pulldown_open (a level-shifter pull-down open) fails ready_error (CI faults check; at tt err_mv 2000 while ready_us still reads 8.49) | closed |
