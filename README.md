@@ -82,7 +82,7 @@ PSP's printed `[cgd]`, the intrinsic -dQg/dVd, kept with its sign (docs/design.m
   sweeps at tt (tools/pz_fit.py; ngspice's pz can't serve on these devices).
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
-`make test`. The last CI run took 100 s on 8 cores.
+`make test`. The last CI run, in a fresh clone with an empty HOME, took 91 s of `make test` on 8 cores.
 
 ## Sign-off
 
