@@ -4,10 +4,10 @@
 * copy of it would stand for. T = -v(out)/v(inn) is exact but for Zout/Zin at the break (out is low
 * impedance, inn a gate): at tt against a 1 GH / 1 F break with a gate-load copy on out, ugf agreed within
 * 0.3 % and pm within 0.4 deg (docs/failures.md says why that break was left). out must sit at VDDA/2
-* within 50 mV or no margin is printed. Swept to 1 GHz; the sweep is written to loop_gain.txt and tools/loop_margin.py prints gain_db,
-* ugf_mhz, pm_deg (worst over every 0 dB crossing), gm_db. This deck prints out_dc_mv (also into
-* loop_dc.txt, which the post checks). ngspice pz can't serve here (docs/failures.md): tools/pz_fit.py
-* fits poles and zeros to loop_gain.txt (make pz).
+* within 50 mV or no margin is printed. Swept to 1 GHz; the sweep is written to loop_gain.txt and
+* tools/loop_margin.py prints gain_db, ugf_mhz, pm_deg (worst over every 0 dB crossing), gm_db. This deck
+* prints out_dc_mv (also into loop_dc.txt, which the post checks). ngspice pz can't serve here
+* (docs/failures.md): tools/pz_fit.py fits poles and zeros to loop_gain.txt (make pz).
 .include ../spice/liege_buffer.spice
 .param cload=20p
 

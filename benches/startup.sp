@@ -1,7 +1,7 @@
 * startup: start-up of the bias, from a VDDA ramp from 0 V over {tramp} (1 us, 100 us) with run high, or
 * (tramp = 0) from power-down released at a steady VDDA: VDDA rises in 1 us with run low, and run rises at
-* 30 us through 1 kOhm with a 1 ns edge, after the clamps held the bias loop at zero current (DR-7). The follower runs at VDDA/2 with its
-* load. The reference current is read as the current of a bench copy of the unit sink (w=20u l=4u, gate
+* 30 us through 1 kOhm with a 1 ns edge, after the clamps held the bias loop at zero current (DR-7).
+* The follower runs at VDDA/2 with its load. The reference current is read as the current of a bench copy of the unit sink (w=20u l=4u, gate
 * at vbn, 1 V on its drain), which the contract sets at Iref.
 * Prints start_us (from VDDA passing 90 %, or run passing VDDL/2, until that current stays within 5 % of
 * its value at the end) and iref_ua (that end value).

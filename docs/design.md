@@ -99,20 +99,21 @@ is in the README's table, from the same run.
 Every VDDA-VSS path holds at least two off devices. DR-11's hand figures (3 to 7 nA per unit W/L for HV NMOS,
 1 to 2 for PMOS at 125 C) put the bias and power_down paths at 37 to 83 nA; the kit's models leak 100 to
 300 times less (one off w=1u l=1u at 3.6 V, 125 C, ff: 22 pA NMOS, 52 pA PMOS; hand deck). Simulated at
-ff_hot, 3.6 V, powerdown bench's state at 59 us (a copy of the CI deck with device current probes):
+ff_hot, 3.6 V, in the powerdown bench's state at 59 us (copies of the CI decks of commit 1ff1388 with
+device-current probes added):
 
 | path | off devices | current, VDDL on | VDDL absent |
 |---|---|---|---|
-| bias and power_down, all branches (largest: vbp clamp 0.51 nA, vbnc branch 0.46 nA; hand deck) | two or more each | 1.11 nA | 1.11 nA |
+| bias and power_down, all branches (largest: vbp clamp 0.51 nA, vbnc branch 0.46 nA; hand deck before the pd drivers, which add 0.15 nA) | two or more each | about 1.3 nA | about 1.3 nA |
 | tail xmt (gate at VDDA) into the pair and the off sinks | xmt, sinks | 0.45 nA | 0.45 nA |
-| mirror input xm7 through the off cascode xm9 | xm9, xm6, xm4 | 1.31 nA | 0.49 nA |
-| mirror output xm8 through the off cascode xm10 | xm10, xm5, xm3 and clamp | 1.37 nA | 0.74 nA |
-| cs_stage load xm12 (gate at VDDA) into out | xm12, xm11 (gate y clamped) | 2.27 nA | 2.27 nA |
-| junctions of the PMOS drains and wells (rest of the VDDA current) | - | 6.2 nA | 16.0 nA |
-| whole VDDA current | | 12.7 nA | 21.0 nA |
+| mirror input xm7 through the off cascode xm9 | xm9, xm6, xm4 | 1.38 nA | 0.49 nA |
+| mirror output xm8 through the off cascode xm10 | xm10, xm5, xm3 and clamp | 1.45 nA | 0.74 nA |
+| cs_stage load xm12 (gate at VDDA) into out | xm12, xm11 (gate y clamped) | 2.26 nA | 2.27 nA |
+| junctions of the PMOS drains and wells (rest of the VDDA current) | - | 3.4 nA | 16.0 nA |
+| whole VDDA current | | 10.2 nA | 21.2 nA |
 
-With VDDL absent the output floats low (0.29 V), so the 600 um drain of the cs_stage load is reverse-biased
-by 3.3 V and leaks more. The row's limit is 200 nA and the budget 150 nA; CI reads 21.2 nA at worst.
+With VDDL on the floating output sits at 2.86 V; with VDDL absent it floats low (0.29 V), so the 600 um
+drain of the cs_stage load is reverse-biased by 3.3 V and leaks more. The row's limit is 200 nA and the budget 150 nA; CI reads 21.4 nA at worst.
 Output leakage with out held at 0, VDDA/2, VDDA: 18.6 nA at worst (CI, ff_hot), against the datasheet's
 1 uA.
 
