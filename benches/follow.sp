@@ -1,9 +1,7 @@
-* follow: DC error |out - in| of the follower over the input range 0.3 V to VDDA - 1.3 V, no mismatch,
-* out closed to inn, load 20 kOhm to VDDA/2 (the load current is largest at the ends of the range).
-* Prints err_mv (the worst), and the least drain-source voltages of the output-side folding sink
-* (v(xa)) and NMOS cascode (v(y) - v(xa)) over the range, for the saturation margins of DR-8.
+* follow: follower DC error over the input range
 .include ../spice/liege_buffer.spice
 
+* supplies and run
 vdda vdda 0 {vdd}
 vss vss 0 0
 vddl vddl 0 {vddl}
@@ -11,10 +9,15 @@ vrun runs 0 {vddl}
 rrun runs run 1k
 vmid mid 0 {vdd/2}
 vx x 0 0
+
+* input through its source resistance
 ein ins 0 vol='0.3 + (vdd - 1.6) * v(x)'
 rin ins inp 1k
 
+* follower
 xdut vdda vddl vss inp out out run liege_buffer
+
+* load
 rl out mid 20k
 
 .control

@@ -1,18 +1,22 @@
-* offset: input offset of the follower, one mismatch sample a run (signoff draws the seed), input at
-* VDDA/2 through 1 kOhm, out closed to inn, load 20 pF || 20 kOhm to VDDA/2. The follower's finite gain
-* adds (VDDA/2)/A0 at most, under 0.1 mV at 80 dB. Prints vos_mv, signed: out - in.
+* offset: follower input offset, one mismatch sample a run
 .include ../spice/liege_buffer.spice
 
+* supplies and run
 vdda vdda 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vddl vddl 0 {vddl}
 vrun runs 0 {vddl}
 rrun runs run 1k
 vmid mid 0 {vdd/2}
+
+* input through its source resistance
 vin ins 0 {vdd/2}
 rin ins inp 1k
 
+* follower
 xdut vdda vddl vss inp out out run liege_buffer
+
+* load
 cl out mid 20p
 rl out mid 20k
 

@@ -1,22 +1,23 @@
-* step: the follower's 1 V step, 0.8 V to 1.8 V and back (both edges), then a 10 mV step, 0.8 V to
-* 0.81 V (DR-1); out closed to inn; load {cload} || 20 kOhm to VDDA/2 (20 pF for the settling row, 2 pF
-* for the small step's row); input through 1 kOhm with 10 ns edges.
-* Prints settle_us (the slower large edge, to within 1 mV of the plateau's end value), slew_vus (the
-* slower large edge, 10 % to 90 %), overshoot_mv (the larger large edge) and small_overshoot_pct (the
-* 10 mV step's overshoot in percent of the step).
+* step: follower 1 V steps, both edges, and a 10 mV step
 .include ../spice/liege_buffer.spice
 .param cload=20p
 
+* supplies and run
 vdda vdda 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vddl vddl 0 {vddl}
 vrun runs 0 {vddl}
 rrun runs run 1k
 vmid mid 0 {vdd/2}
+
+* input through its source resistance
 vin ins 0 pwl(0 0.8 20u 0.8 20.01u 1.8 40u 1.8 40.01u 0.8 60u 0.8 60.01u 0.81 70u 0.81)
 rin ins inp 1k
 
+* follower
 xdut vdda vddl vss inp out out run liege_buffer
+
+* load
 cl out mid {cload}
 rl out mid 20k
 

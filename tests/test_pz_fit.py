@@ -27,7 +27,7 @@ def known_loop(f, a0=3e4, fd=150.0, fn=20e6, zeta=0.45, fz=15e6, fp3=40e6):
 def test_stated_poles_and_zeros_come_back():
     poles, zeros, error = pz_fit.fit(F, known_loop(F), 1, 4, 1e9)
     assert error < 1e-4
-    wn, zeta = pz_fit.natural_frequency_damping(pz_fit.lowest_pair(poles))
+    wn, zeta = pz_fit.natural_frequency_damping(pz_fit.least_damped_pair(poles))
     assert wn / TWO_PI == pytest.approx(20e6, rel=0.01)  # in Hz, not rad/s: a factor of 2 pi would show
     assert zeta == pytest.approx(0.45, abs=0.01)
     real = sorted(abs(p) / TWO_PI for p in poles if abs(p.imag) < 1e-6 * abs(p))
@@ -47,17 +47,28 @@ def test_right_half_plane_zero_keeps_its_sign():
 def test_damping_of_a_lighter_pair_in_both_orders():
     for zeta in (0.3, 0.7):
         poles, _, _ = pz_fit.fit(F, known_loop(F, zeta=zeta), 1, 4, 1e9)
-        assert pz_fit.natural_frequency_damping(pz_fit.lowest_pair(poles))[1] == pytest.approx(zeta, abs=0.01)
+        assert pz_fit.natural_frequency_damping(pz_fit.least_damped_pair(poles))[1] == pytest.approx(zeta, abs=0.01)
+
+
+def test_the_least_damped_of_two_pairs_in_both_orders():
+    # a well damped pair below or above the light one: the light one is the pair, at its own frequency
+    s = 1j * TWO_PI * F
+    for f_other in (8e6, 50e6):
+        w = TWO_PI * f_other
+        t = known_loop(F) / (1 + 2 * 0.95 * s / w + (s / w) ** 2)
+        poles, zeros, _ = pz_fit.fit(F, t, 1, 6, 1e9)
+        wn, zeta = pz_fit.natural_frequency_damping(pz_fit.least_damped_pair(poles, zeros))
+        assert wn / TWO_PI == pytest.approx(20e6, rel=0.01) and zeta == pytest.approx(0.45, abs=0.01)
 
 
 def test_a_doublet_is_not_taken_for_the_pair():
-    # a complex pole pair at 1.2 MHz cancelled by a zero pair 2 % away, below the true pair at 20 MHz
+    # a light complex pole pair at 1.2 MHz cancelled by a zero pair 2 % away; the true pair is at 20 MHz
     s = 1j * TWO_PI * F
     wp, wz = TWO_PI * 1.2e6, TWO_PI * 1.224e6
-    t = known_loop(F) * (1 + 2 * 0.99 * s / wz + (s / wz) ** 2) / (1 + 2 * 0.99 * s / wp + (s / wp) ** 2)
+    t = known_loop(F) * (1 + 2 * 0.3 * s / wz + (s / wz) ** 2) / (1 + 2 * 0.3 * s / wp + (s / wp) ** 2)
     poles, zeros, _ = pz_fit.fit(F, t, 3, 6, 1e9)
-    assert pz_fit.lowest_pair(poles) is not None and abs(pz_fit.lowest_pair(poles)) / TWO_PI < 2e6
-    wn, zeta = pz_fit.natural_frequency_damping(pz_fit.lowest_pair(poles, zeros))
+    assert pz_fit.least_damped_pair(poles) is not None and abs(pz_fit.least_damped_pair(poles)) / TWO_PI < 2e6
+    wn, zeta = pz_fit.natural_frequency_damping(pz_fit.least_damped_pair(poles, zeros))
     assert wn / TWO_PI == pytest.approx(20e6, rel=0.01) and zeta == pytest.approx(0.45, abs=0.01)
 
 

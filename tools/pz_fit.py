@@ -13,7 +13,7 @@ error N/D - T. Poles are the roots of D, zeros the roots of N; a complex pole p 
 wn = |p| and zeta = -Re(p)/|p|. A fit whose worst relative error exceeds 2 % is refused.
 
 Usage: python3 tools/pz_fit.py FILE [--zeros 6] [--poles 7] [--fmax 1e8]
-Prints each pole and zero, then `pair_wn_mhz`, `pair_zeta` (the lowest complex pole pair that no zero
+Prints each pole and zero, then `pair_wn_mhz`, `pair_zeta` (the least damped complex pole pair that no zero
 cancels: a doublet is no pair) and `fit_err_pct`.
 """
 
@@ -82,10 +82,10 @@ def cancelled(p, zeros, within=0.05):
     return any(abs(z - p) < within * abs(p) for z in zeros)
 
 
-def lowest_pair(poles, zeros=()):
-    """The complex pole pair of least |p| (its upper half-plane member) that no zero cancels, or None."""
+def least_damped_pair(poles, zeros=()):
+    """The complex pole pair of least zeta (its upper half-plane member) that no zero cancels, or None."""
     pairs = [p for p in poles if p.imag > 0.1 * abs(p) and not cancelled(p, zeros)]
-    return min(pairs, key=abs) if pairs else None
+    return min(pairs, key=lambda p: natural_frequency_damping(p)[1]) if pairs else None
 
 
 def main(argv):
@@ -106,7 +106,7 @@ def main(argv):
         for p in found:
             wn, zeta = natural_frequency_damping(p)
             print(f"{kind} {p.real:+.4g} {p.imag:+.4g}j rad/s: |p|/2pi = {wn / 2 / np.pi / 1e6:.4g} MHz, zeta = {zeta:+.3f}")
-    pair = lowest_pair(poles, zeros)
+    pair = least_damped_pair(poles, zeros)
     if pair is not None:
         wn, zeta = natural_frequency_damping(pair)
         print(f"pair_wn_mhz = {wn / 2 / np.pi / 1e6:.5g}")
