@@ -1,52 +1,7 @@
 """gm/ID tables of sg13_hv_nmos and sg13_hv_pmos, built from ngspice DC sweeps.
 
-One device of reference width W_REF = 10 um (ng = 1) per channel length is swept in ngspice over VGS and
-VDS (and VSB for the NMOS); the operating-point values that the PSP device prints at each point are
-written to a plain text sweep file, one per device (build/gmid/<device>.txt by default). The tables are
-built from it, each quantity by the function named for its equation:
-
-    gm/ID = gm / ID                                  gm_over_id
-    fT    = gm / (2 pi Cgg,tot)                      transit_frequency
-    gm ro = gm / gds                                 intrinsic_gain
-    ID/W, Cgg/W, Cgd/W, Cgd,tot/W, gm/W = q / W      per_width
-    Cgg,tot = Cgg + Cgs,ol + Cgd,ol                  total_gate_capacitance
-    Cgd,tot = Cgd + Cgd,ol                           total_gate_drain_capacitance
-
-and read at any (L, VGS, VDS, VSB) inside the sweep by cubic interpolation (scipy) over the 4 nearest
-grid points on each axis, L on a log scale (`lookup`). Against ngspice at 30 random off-grid points
-(W = 10 um, tt, 27 C) the tables' ID, gm, gds and Cgg were within 0.7 % for L >= 0.8 um and within 1.9 %
-below (the L grid is coarse there); the sizes used in liege-buffer have L >= 1 um.
-
-Conventions (measured on ngspice 45 with the kit's PSP 103 through OSDI):
-- Sign: PMOS voltages are magnitudes (VGS means VSG, VDS means VSD); the PMOS bulk is tied to its source
-  (VSB = 0 only, the input pair sits in its own well). PSP prints ids, gm and gds of either type in its
-  own polarity, positive in normal operation; they are stored as printed, and ID must be positive.
-- Capacitances are PSP's, cij = -dQi/dVj for i != j, and stored as printed. [cgg] and [cgd] hold the
-  intrinsic charge only; the overlaps print separately as [cgsol] and [cgdol] and are stored too.
-  [cgd] is therefore a positive capacitance (Cgg/2 at VDS = 0) that falls to about zero, slightly
-  negative, in saturation: -0.097 fF at the known-answer bias below, where an AC run of the same device
-  gives dQg/dVd = -2.68 fF = -([cgd] + [cgdol]). Cgd in these tables is [cgd] with its printed sign, and
-  Cgd,tot = Cgd + Cgd,ol is the gate-drain (Miller) capacitance to size with. fT uses Cgg,tot, as PSP's
-  own [fug] does; the intrinsic Cgg alone gives an fT about 20 % high.
-
-Known-answer test (`check`, the row gmid_tables, max 2 %): one sg13_hv_nmos of W = 7.3 um, L = 1.3 um at
-VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V (VSB = 0.21 V), every value off the sweep grid. ngspice prints
-@n.xm1.nsg13_hv_nmos[gm], [cgg] and [cgd] at that operating point; the tables give gm/W, Cgg/W and Cgd/W
-there, scaled by W. Each is compared as 100 |table - ngspice| / |ngspice|, and the last line printed is
-`err_pct = <worst of the three>`.
-
-Model header: --header FILE (a file of .lib/.temp lines, included in every deck), else $SIGNOFF_HEADER,
-else one written from $PDK_ROOT for the typical corner at 27 C. Work folder: --dir, else $SIGNOFF_DIR,
-else build/gmid. ngspice start-up: where SPICE_USERINIT_DIR is unset, a .spiceinit that loads the kit's
-OSDI models (one thread) is written into the work folder and ngspice is pointed at it.
-
-Usage (from the repository root):
-    python3 tools/gmid.py sweep [--device D] [--header FILE] [--dir DIR]   sweep files for the tables
-    python3 tools/gmid.py check [--header FILE] [--dir DIR]                the known-answer test (sweeps the NMOS)
-    python3 tools/gmid.py point D --l 2u --vgs 0.9 --vds 1 [--vsb 0]       the tables at one bias
-    python3 tools/gmid.py size D --l 2u --id-per-w 0.15 --vds 1 [--vsb 0]  the bias at a current density (uA/um)
-A missing or garbled sweep file, an unknown device or a point off the table is an error: a message on
-stderr and exit status 1 (2 for a bad command line). Files are replaced only once complete.
+Cgd is PSP's printed [cgd], the intrinsic -dQg/dVd, kept with its sign: positive at VDS = 0 and slightly
+negative in saturation. Cgd,tot adds the overlap and is the Miller capacitance to size with.
 """
 
 import argparse

@@ -1,23 +1,7 @@
-"""Loop-gain margins of the follower, read from the loop bench's AC sweep (design review DR-3).
+"""Loop-gain margins of the follower, read from the loop bench's AC sweep.
 
-The loop bench breaks the follower at inn (DC kept closed), injects at inn and writes the return ratio
-T(f) = -v(out)/v(inn) as columns `frequency tr ti` (real and imaginary parts, ngspice wrdata with
-wr_singlescale and wr_vecnames). Negative feedback makes T real and positive at DC, so its phase starts
-near 0 deg and falls.
-
-    gain_db = 20 log10 |T(f_min)|
-    ugf     = the first frequency where |T| falls through 1
-    pm      = 180 deg + arg T(f_c), the worst over every frequency f_c where |T| crosses 1, either way
-    gm      = -20 log10 |T(f_180)|, the worst over every frequency where arg T crosses -180 deg (mod 360)
-
-A loop that comes back above 0 dB near a resonance has more than one 0 dB crossing; reading only the first
-would hide it, so every crossing is read. A file that is missing, garbled, not ascending, or whose T is
-not positive at DC, or that never reaches 0 dB in the sweep, raises LoopError: no figure is printed.
-The deck also writes loop_dc.txt (`out_dc_mv = number`, out - VDDA/2 at the operating point); where it is
-missing, garbled or beyond 50 mV the loop was not closed at mid-supply and no figure is printed either.
-
-Usage: python3 tools/loop_margin.py [FILE]   (default: $SIGNOFF_DIR/loop_gain.txt)
-Prints `gain_db`, `ugf_mhz`, `pm_deg`, `gm_db`, `crossings` and `f180_mhz`, one `name = number` a line.
+The sweep file holds T(f) = -v(out)/v(inn) as `frequency tr ti`. Every 0 dB crossing is read, because a
+loop that comes back above 0 dB near a resonance would hide behind the first one.
 """
 
 import math

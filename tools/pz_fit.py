@@ -1,20 +1,7 @@
 """Poles and zeros of the follower's loop gain, fitted to the loop bench's AC sweep.
 
-ngspice's `pz` gives up on this circuit ("Pole-zero iteration limit reached"): on the kit's OSDI PSP
-devices it prints the loop break's pole and one pair at exactly +-j1e8 rad/s, repeated, whatever the load
-(loop bench at tt, 2 and 20 pF; docs/failures.md). So the poles and zeros beside the hand estimates of
-docs/design.md come from a rational fit of the swept return ratio T(f) that tools/loop_margin.py reads:
-
-    T(s) = N(s)/D(s) = sum_k b_k x^k / (1 + sum_k a_k x^k),  x = s/w0
-
-found by Sanathanan-Koerner iteration: each pass solves the linear least-squares problem
-N(s_i) - T_i (D(s_i) - 1) = T_i, weighted by 1/|D_prev(s_i)|, so that it converges to the weighted
-error N/D - T. Poles are the roots of D, zeros the roots of N; a complex pole p has
-wn = |p| and zeta = -Re(p)/|p|. A fit whose worst relative error exceeds 2 % is refused.
-
-Usage: python3 tools/pz_fit.py FILE [--zeros 6] [--poles 7] [--fmax 1e8]
-Prints each pole and zero, then `pair_wn_mhz`, `pair_zeta` (the least damped complex pole pair that no zero
-cancels: a doublet is no pair) and `fit_err_pct`.
+ngspice's pz gives up on the kit's OSDI devices, so a rational fit (Sanathanan-Koerner iteration) of the
+swept T(f) stands in for it.
 """
 
 import argparse
