@@ -3,6 +3,7 @@
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
 #   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
+#   make loads    the loop over loads at every corner, recorded in doc/loads.md
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -10,8 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr gmid
 B ?= loop
 C ?= tt
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+LOADS := 20p,25p,30p,35p,40p,45p,50p
 
-.PHONY: all build rtl characterise bench pz pytest signoff test clean
+.PHONY: all build rtl characterise bench pz loads pytest signoff test clean
 
 all: build characterise
 
@@ -35,6 +38,17 @@ pz: build
 	signoff sim $(CONFIG) loop --corner tt | tee build/tt/loop.txt
 	@for f in build/signoff/liege_buffer.sim.loop/spec/loop/tt_cload_*/loop_gain.txt; do \
 	  echo "== $$f"; $(PYTHON) tools/pz_fit.py $$f || exit 1; done | tee build/tt/pz.txt
+
+# A missed row makes signoff sim exit 1 here, as it will past the largest load; the table refuses a
+# corner with a load missing, which is how a failed run shows.
+loads: build
+	@mkdir -p build/loads
+	@for c in $(CORNERS); do echo "== loop at $$c, cload $(LOADS)"; \
+	  signoff sim $(CONFIG) loop --corner $$c --at cload=$(LOADS) > build/loads/$$c.txt; \
+	  cp build/signoff/liege_buffer.sim.loop/spec/values.csv build/loads/$$c.csv || exit 1; done
+	$(PYTHON) tools/load_table.py $(foreach c,$(CORNERS),$(c)=build/loads/$(c).csv) \
+	  --run "make loads at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)" > build/loads/loads.md
+	cp build/loads/loads.md doc/loads.md
 
 pytest:
 	$(PYTHON) -m pytest -q tests
