@@ -3,6 +3,7 @@
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
 #   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
+#   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -10,8 +11,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr gmid
 B ?= loop
 C ?= tt
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
+CROSSING_BENCHES := startup loop follow wakeup powerdown
 
-.PHONY: all build rtl characterise bench pz pytest signoff test clean
+.PHONY: all build rtl characterise bench pz crossings pytest signoff test clean
 
 all: build characterise
 
@@ -35,6 +39,13 @@ pz: build
 	signoff sim $(CONFIG) loop --corner tt | tee build/tt/loop.txt
 	@for f in build/signoff/liege_buffer.sim.loop/spec/loop/tt_cload_*/loop_gain.txt; do \
 	  echo "== $$f"; $(PYTHON) tools/pz_fit.py $$f || exit 1; done | tee build/tt/pz.txt
+
+# One signoff sim a crossing, so that signoff judges each row at each crossing; then the table in doc/crossings.md.
+crossings: build
+	@mkdir -p build/crossings; status=0; set -o pipefail; for c in $(CROSSINGS); do echo "== $$c"; \
+	  signoff sim -j 2 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
+	  | tee build/crossings/$$c.txt || status=1; done; \
+	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
