@@ -18,7 +18,9 @@ rl out mid 20k
 
 .save v(out) v(inp)
 .control
-tran 10n 30u 0 50n
+* max step 20 ns: with 50 ns one ff_cold mismatch sample stopped on 'timestep too small' as the pd drivers
+* switched during the VDDA ramp
+tran 10n 30u 0 20n
 meas tran vout avg v(out) from=25u to=30u
 meas tran vinp avg v(inp) from=25u to=30u
 let vos_mv = (vout - vinp) * 1000
