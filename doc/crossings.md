@@ -76,8 +76,8 @@ Every row is met at every crossing, and no block stopped working. The least marg
 
 Every loop and follow run needed ngspice's dynamic gmin stepping for its operating point, as the loop does
 at tt, and it completed each time. No run fell back to a transient operating point
-(`grep -l "Transient op" build/crossings/*/spec/*/*/run.log` finds none), so the crossings show none of
-the fragility of R-2.
+(`grep -l "Transient op" build/crossings/*/spec/*/*/run.log` finds none), so the operating-point failures
+of R-2 did not appear at these crossings.
 
 Not covered here are mismatch at the crossings, the extracted core, the level shifter's current margin
 of DR-6 (the wakeup bench shows that it flips, not by how much), the excursions of R-3 and R-7, and the
