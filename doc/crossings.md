@@ -89,4 +89,4 @@ step, noise and psrr benches.
 crossings/crossings.toml startup loop follow wakeup powerdown --corner CROSSING` for each crossing, so that
 signoff judges each row at each crossing, and rewrites the table above. It fails if any row is missed or
 can't be measured. A block that stops working or misses a row at a crossing is listed here with its
-figures. The run takes about 2.3 minutes on two cores, or 4.1 minutes of CPU time on one.
+figures. The run takes about 2.3 minutes on two cores, or 4.2 minutes of CPU time on one.
