@@ -4,17 +4,21 @@
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
 #   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
+#   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr gmid
+BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr iref gmid
 B ?= loop
 C ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 LOADS := 20p,25p,30p,35p,40p,45p,50p
+CROSSINGS_CONFIG := crossings/crossings.toml
+CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
+CROSSING_BENCHES := startup loop follow wakeup powerdown
 
-.PHONY: all build rtl characterise bench pz loads pytest signoff test clean
+.PHONY: all build rtl characterise bench pz loads crossings pytest signoff test clean
 
 all: build characterise
 
@@ -49,6 +53,13 @@ loads: build
 	$(PYTHON) tools/load_table.py $(foreach c,$(CORNERS),$(c)=build/loads/$(c).csv) \
 	  --run "make loads at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)" > build/loads/loads.md
 	cp build/loads/loads.md doc/loads.md
+
+# One signoff sim a crossing, so that signoff judges each row at each crossing; then the table in doc/crossings.md.
+crossings: build
+	@mkdir -p build/crossings; status=0; set -o pipefail; for c in $(CROSSINGS); do echo "== $$c"; \
+	  signoff sim -j 2 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
+	  | tee build/crossings/$$c.txt || status=1; done; \
+	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
