@@ -13,7 +13,6 @@ vmid mid 0 {vdd/2}
 vin ins 0 {vdd/2}
 rin ins inp 1k
 
-
 * follower, so the bias lines carry their real gates
 xdut vdda vddl vss inp out out run liege_buffer
 
