@@ -31,10 +31,4 @@ xmcy   y    pd   vss  vss  sg13_hv_nmos w=2u l=0.5u   ; y clamp, W/L = 4: off le
 * holds xa within 0.2 V of vss at ff_hot (W/L = 220 let it reach -0.27 V there, pdxa bench, DR-9);
 * its Cdb (~0.15 pF) adds to the 1/gmc node; off while running with only the 0.3 V of xa across it
 xmcx   xa   pd   vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16 ; xa clamp
-
-* estimated wire loads (replaced by extraction once drawn); the mirror-side folding node and the
-* mirror gate line are inside fc_stage
-xwy    y    vss  cparasitic c=20f   ; y: pair of long runs, cascode to driver gate and Cy
-xwx    xa   vss  cparasitic c=30f   ; xa: sink, cascode, pair drains and the Cc plate
-xwo    out  vss  cparasitic c=30f   ; out: driver, load and Cc plate to the pin
 .ends core

@@ -47,9 +47,4 @@ xm8    sa   mi   vdda vdda sg13_hv_pmos w=180u l=4u ng=18   ; mirror output sour
 xm9    mi   vbpc sb   vdda sg13_hv_pmos w=90u l=1u ng=9    ; input-side cascode, 45 uA; mi = its drain (diode node)
 xm10   y    vbpc sa   vdda sg13_hv_pmos w=90u l=1u ng=9    ; output-side cascode, twin of xm9, drain on y
 
-* estimated wire loads of the internal long nets (replaced by extraction once drawn)
-xwxb   xb   vss  cparasitic c=20f   ; mirror-side folding node: pair drains, sink, cascode
-xwmi   mi   vss  cparasitic c=20f   ; mirror gate line across both PMOS sources
-xwt    tail vss  cparasitic c=20f   ; tail: common-centroid pair sources
-
 .ends fc_stage

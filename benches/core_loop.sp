@@ -1,0 +1,40 @@
+* core_loop: loop gain of the core alone in a follower, broken at inn by a series AC source, biased by the
+* bias block with power-down released; input at VDDA/2, load {cload} || 20 kOhm to VDDA/2, as in loop.
+* The sweep goes to loop_gain.txt and out - VDDA/2 to loop_dc.txt, which tools/loop_margin.py reads.
+.include ../spice/bias.spice
+.param cload=20p
+
+vdda vdda 0 {vdd}
+vss vss 0 0
+vmid mid 0 {vdd/2}
+vin ins 0 {vdd/2}
+rin ins inp 1k
+
+* power-down released: pd held at vss, pd_b at vdda
+rpd pd vss 1k
+rpdb pd_b vdda 1k
+
+xbias vdda vss pd pd_b vbp vbpc vbnc vbn bias
+xcore vdda vss inp inn out vbp vbpc vbnc vbn pd core
+
+* load: {cload} || 20 kOhm to mid-supply
+cl out mid {cload}
+rl out mid 20k
+
+* the break: out to inn through a 0 V source that carries the AC
+vinj inn out dc 0 ac 1
+
+.control
+op
+let out_dc_mv = (v(out) - v(mid)) * 1000
+print out_dc_mv
+print out_dc_mv > loop_dc.txt
+ac dec 50 1 1g
+let t = -v(out) / v(inn)
+let tr = real(t)
+let ti = imag(t)
+set wr_singlescale
+set wr_vecnames
+wrdata loop_gain.txt tr ti
+.endc
+.end

@@ -1,0 +1,709 @@
+"""Draws the liege-buffer core (fc_stage, cs_stage, Cc, Cy and the clamps of y and xa) into build/gds/core.gds."""
+
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "spice" / "core.spice"
+GDS = ROOT / "build" / "gds" / "core.gds"
+TOP = "core"
+
+# layers (number, datatype); text on datatype 25 of the same metal
+ACTIV, GATPOLY, CONT, PSD, NWELL, TGO = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0), (44, 0)
+M1, V1, M2, V2, M3, V3, M4, V4, M5 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (66, 0), (67, 0)
+TV1, TM1, MIM, VMIM = (125, 0), (126, 0), (36, 0), (129, 0)
+METALS = [M1, M2, M3, M4, M5]
+VIAS = [V1, V2, V3, V4]
+
+GRID = 0.005
+MOS_MODELS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+FINGER_W = (0.30, 10.0)
+MIN_L = {"n": 0.45, "p": 0.40}
+
+# finger and strip geometry (um)
+GATE_GAP = 0.19          # strip centre to gate edge: 0.16 contact, 0.11 to the gate
+END = 0.15               # strip centre to the end of its active
+BREAK = 0.70             # active to active where neighbouring strips differ in net
+STRIP_M1 = 0.26
+WIRE_M2 = 0.20
+TRACK = 0.20
+PITCH = 0.80             # track pitch: 0.6 um between neighbours keeps coupling low
+FIRST_TRACK = 1.00       # active edge to the first track's centre
+RAIL = (-2.20, -0.60)    # rail Metal1, below the active
+TAP = (-1.90, -0.90)     # tap active under the rail
+MAX_ROW = 90.0           # longest row of the first stage
+MAX_LOAD_ROW = 50.0      # longest row of the output load
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ---- schematic ----
+
+UNITS = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+
+
+def number(text):
+    found = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?[a-z]*", text.lower())
+    if not found:
+        raise SystemExit(f"core.py: {text!r} is not a number")
+    return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
+
+
+def read_subcircuits(path, found=None):
+    """{name: [(instance, nodes, model, params)]} from a SPICE file and the files it includes."""
+    found = {} if found is None else found
+    lines = []
+    for raw in path.read_text().splitlines():
+        text = re.split(r"[;$]", raw, maxsplit=1)[0].strip().lower()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        else:
+            lines.append(text)
+    current = None
+    for line in lines:
+        words = line.split()
+        if words[0] == ".include":
+            read_subcircuits(path.parent / words[1].strip("'\""), found)
+        elif words[0] == ".subckt":
+            current = found.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None and words[0][0] in "xcmr":
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            plain = [word for word in words[1:] if "=" not in word]
+            current.append((words[0], plain[:-1], plain[-1], params))
+    return found
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    w: float = 0.0
+    l: float = 0.0
+    ng: int = 1
+
+
+def core_devices():
+    """Every leaf device under core, by instance name, with W and L in um."""
+    subcircuits = read_subcircuits(SCHEMATIC)
+    if TOP not in subcircuits:
+        raise SystemExit(f"core.py: no .subckt {TOP} in {SCHEMATIC}")
+    devices = {}
+
+    def walk(cell, path):
+        for name, _, model, params in subcircuits[cell]:
+            if model in subcircuits:
+                walk(model, path + [name])
+                continue
+            if name in devices:
+                raise SystemExit(f"core.py: two devices named {name} under {TOP}")
+            device = Device(name, model)
+            if model in MOS_MODELS or model == "cap_cmim":
+                device.w = number(params["w"]) * 1e6
+                device.l = number(params["l"]) * 1e6
+                device.ng = int(number(params.get("ng", "1")))
+            devices[name] = device
+
+    walk(TOP, [])
+    return devices
+
+
+# ---- drawing ----
+
+class Drawing:
+    def __init__(self):
+        self.library = gdstk.Library(unit=1e-6, precision=1e-9)
+        self.cell = self.library.new_cell(TOP)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
+            return
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=25))
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space, margin):
+        """An array of square cuts inside a box, centred, at least margin from its edges."""
+        pitch = size + space
+        nx = max(1, int((x1 - x0 - 2 * margin - size) // pitch) + 1)
+        ny = max(1, int((y1 - y0 - 2 * margin - size) // pitch) + 1)
+        left = (x0 + x1) / 2 - ((nx - 1) * pitch + size) / 2
+        bottom = (y0 + y1) / 2 - ((ny - 1) * pitch + size) / 2
+        for i in range(nx):
+            for j in range(ny):
+                x, y = left + i * pitch, bottom + j * pitch
+                self.box(layer, x, y, x + size, y + size)
+
+    def via(self, lower, x0, y0, x1, y1):
+        """Vias from metal index lower to lower + 1 over a box that both metals cover."""
+        self.cuts(VIAS[lower], x0, y0, x1, y1, 0.19, 0.31, 0.05)
+
+    def stack(self, lower, upper, x0, y0, x1, y1):
+        """Metal pads and vias from metal index lower up to upper over one box."""
+        for index in range(lower, upper + 1):
+            self.box(METALS[index], x0, y0, x1, y1)
+        for index in range(lower, upper):
+            self.via(index, x0, y0, x1, y1)
+
+
+# ---- rows of fingers ----
+
+@dataclass
+class Finger:
+    device: str           # None for a dummy
+    gate: str
+    left: str
+    right: str
+    w: float
+    l: float
+
+
+@dataclass
+class Strip:
+    net: str
+    x: float
+    w: float
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    xs: list = field(default_factory=list)
+
+
+class Row:
+    """Fingers side by side on one rail: gates, straps and tracks on one side, the tap rail on the other.
+
+    Local y runs from the rail (below 0) through the active (0 to W) to the tracks. A strip on the rail's
+    net drops to the rail in Metal1; every other strip rises in Metal2 to its net's track in Metal3.
+    """
+
+    def __init__(self, name, kind, fingers, rail, tracks, facing):
+        self.name, self.kind, self.rail, self.facing = name, kind, rail, facing
+        self.fingers, self.strips, self.gates, self.islands = fingers, [], [], []
+        x = 0.0
+        for finger in fingers:
+            if not self.strips or self.strips[-1].net != finger.left or self.strips[-1].w != finger.w:
+                if self.strips:
+                    self.islands[-1][1] = self.strips[-1].x + END
+                    x = self.strips[-1].x + 2 * END + BREAK
+                self.islands.append([x, None, finger.w])
+                self.strips.append(Strip(finger.left, x + END, finger.w))
+            left = self.strips[-1].x + GATE_GAP
+            self.gates.append((finger, left))
+            self.strips.append(Strip(finger.right, left + finger.l + GATE_GAP, finger.w))
+        self.islands[-1][1] = self.strips[-1].x + END
+        self.length = self.islands[-1][1]
+        self.w = max(finger.w for finger in fingers)
+        self.tracks = [Track(net, self.w + FIRST_TRACK + i * PITCH) for i, net in enumerate(tracks)]
+        self.reach = self.tracks[-1].y + TRACK / 2 if self.tracks else self.w + 0.6
+        nets = {strip.net for strip in self.strips} | {finger.gate for finger in fingers}
+        missing = nets - set(tracks) - {rail}
+        if missing:
+            raise SystemExit(f"core.py: row {name} has no track for {', '.join(sorted(missing))}")
+        self.rail_x = [0.0, self.length]
+        self.x0 = self.y0 = 0.0
+
+    def track(self, net):
+        return next(track for track in self.tracks if track.net == net)
+
+    # global coordinates: facing +1 puts the tracks above the active, -1 below
+    def gx(self, x):
+        return self.x0 + x
+
+    def gy(self, y):
+        return self.y0 + self.facing * y
+
+    def top(self):
+        return self.gy(self.reach) if self.facing > 0 else self.gy(RAIL[0])
+
+    def bottom(self):
+        return self.gy(RAIL[0]) if self.facing > 0 else self.gy(self.reach)
+
+    def extent_up(self):
+        return self.reach if self.facing > 0 else -RAIL[0]
+
+    def extent_down(self):
+        return -RAIL[0] if self.facing > 0 else self.reach
+
+    def box(self, drawing, layer, x0, y0, x1, y1):
+        drawing.box(layer, self.gx(x0), self.gy(y0), self.gx(x1), self.gy(y1))
+
+    def well_box(self):
+        """NWell over the actives and the tap, 0.62 past each."""
+        return (self.gx(-0.62), min(self.gy(TAP[0] - 0.62), self.gy(self.w + 0.62)),
+                self.gx(self.length + 0.62), max(self.gy(TAP[0] - 0.62), self.gy(self.w + 0.62)))
+
+    def draw(self, drawing):
+        for x0, x1, w in self.islands:
+            self.box(drawing, ACTIV, x0, 0, x1, w)
+        if self.kind == "p":
+            self.box(drawing, PSD, -0.18, -0.40, self.length + 0.18, self.w + 0.60)
+
+        # gates
+        for finger, left in self.gates:
+            self.box(drawing, GATPOLY, left, -0.18, left + finger.l, finger.w + 0.18)
+        runs = []
+        for finger, left in self.gates:
+            if runs and runs[-1][0] == finger.gate and runs[-1][3] == finger.w and left - runs[-1][2] < 1.0:
+                runs[-1][2] = left + finger.l
+                runs[-1][4].append((left, finger.l))
+            else:
+                runs.append([finger.gate, left, left + finger.l, finger.w, [(left, finger.l)]])
+        for net, x0, x1, w, gates in runs:
+            self.box(drawing, GATPOLY, x0, w + 0.18, x1, w + 0.48)
+            for left, length in gates:
+                drawing_cuts_x(self, drawing, left + 0.07, left + length - 0.07, w + 0.25)
+            self.box(drawing, M1, x0, w + 0.20, x1, w + 0.46)
+            if net == self.rail:
+                self.tie_to_rail(drawing, x0, x1, w)
+                continue
+            left, length = gates[len(gates) // 2]
+            centre = left + length / 2
+            self.box(drawing, M2, centre - WIRE_M2 / 2, w + 0.185, centre + WIRE_M2 / 2, self.track(net).y + 0.145)
+            self.box(drawing, V1, centre - 0.095, w + 0.235, centre + 0.095, w + 0.425)
+            self.via2(drawing, net, centre)
+
+        # source and drain strips
+        for strip in self.strips:
+            x = strip.x
+            contacts = max(1, int((strip.w - 0.14 - 0.16) // 0.34) + 1)
+            first = strip.w / 2 - ((contacts - 1) * 0.34 + 0.16) / 2
+            for i in range(contacts):
+                self.box(drawing, CONT, x - 0.08, first + i * 0.34, x + 0.08, first + i * 0.34 + 0.16)
+            if strip.net == self.rail:
+                self.box(drawing, M1, x - STRIP_M1 / 2, RAIL[1], x + STRIP_M1 / 2, strip.w)
+                continue
+            self.box(drawing, M1, x - STRIP_M1 / 2, 0, x + STRIP_M1 / 2, strip.w)
+            # two vias at the track end of the strip; Metal2 over the rest of the finger would only add load
+            vias = [strip.w / 2] if strip.w < 1.0 else [strip.w - 0.25, strip.w - 0.75]
+            low = min(vias)
+            for y in vias:
+                self.box(drawing, V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            self.box(drawing, M2, x - WIRE_M2 / 2, low - 0.145, x + WIRE_M2 / 2, self.track(strip.net).y + 0.145)
+            self.via2(drawing, strip.net, x)
+
+        # tap and rail
+        self.box(drawing, ACTIV, 0, TAP[0], self.length, TAP[1])
+        if self.kind == "n":
+            self.box(drawing, PSD, -0.10, TAP[0] - 0.10, self.length + 0.10, TAP[1] + 0.10)
+        drawing.cuts(CONT, self.gx(0), min(self.gy(TAP[0]), self.gy(TAP[1])), self.gx(self.length),
+                     max(self.gy(TAP[0]), self.gy(TAP[1])), 0.16, 0.24, 0.12)
+        self.box(drawing, M1, min(self.rail_x), RAIL[0], max(self.rail_x), RAIL[1])
+
+    def tie_to_rail(self, drawing, x0, x1, w):
+        """A dummy's gate strap joins the rail-net strips on either side of it, which run down to the rail."""
+        ends = [self.strips[0], self.strips[-1]]
+        beside = [strip for strip in ends if x0 - 0.5 < strip.x < x0 or x1 < strip.x < x1 + 0.5]
+        if not beside:
+            raise SystemExit(f"core.py: row {self.name}: a dummy away from the row's ends")
+        for strip in beside:
+            if strip.net != self.rail:
+                raise SystemExit(f"core.py: row {self.name}: a dummy beside a {strip.net} strip")
+            self.box(drawing, M1, strip.x - STRIP_M1 / 2, 0, strip.x + STRIP_M1 / 2, w + 0.46)
+            self.box(drawing, M1, min(strip.x, x0), w + 0.20, max(strip.x, x1), w + 0.46)
+
+    def via2(self, drawing, net, x):
+        track = self.track(net)
+        track.xs.append(self.gx(x))
+        self.box(drawing, V2, x - 0.095, track.y - 0.095, x + 0.095, track.y + 0.095)
+
+    def draw_tracks(self, drawing):
+        for track in self.tracks:
+            if not track.xs:
+                raise SystemExit(f"core.py: row {self.name}: track {track.net} reaches nothing")
+            y = self.gy(track.y)
+            drawing.box(M3, min(track.xs) - 0.20, y - TRACK / 2, max(track.xs) + 0.20, y + TRACK / 2)
+
+
+def drawing_cuts_x(row, drawing, x0, x1, y):
+    """Gate contacts along the poly bar over one finger."""
+    count = max(1, int((x1 - x0 - 0.16) // 0.36) + 1)
+    left = (x0 + x1) / 2 - ((count - 1) * 0.36 + 0.16) / 2
+    for i in range(count):
+        row.box(drawing, CONT, left + i * 0.36, y, left + i * 0.36 + 0.16, y + 0.16)
+
+
+# ---- the core: connections, placement and wiring, by hand ----
+
+# drain, gate, source of each MOS; bulks follow from the wells (PMOS vdda but the pair, NMOS vss)
+TERMINALS = {
+    "xmt": ("tail", "vbp", "vdda"),
+    "xm1a": ("xa", "inp", "tail"), "xm1b": ("xa", "inp", "tail"),
+    "xm1c": ("xa", "inp", "tail"), "xm1d": ("xa", "inp", "tail"),
+    "xm2a": ("xb", "inn", "tail"), "xm2b": ("xb", "inn", "tail"),
+    "xm2c": ("xb", "inn", "tail"), "xm2d": ("xb", "inn", "tail"),
+    "xm3": ("xa", "vbn", "vss"), "xm4": ("xb", "vbn", "vss"),
+    "xm5": ("y", "vbnc", "xa"), "xm6": ("mi", "vbnc", "xb"),
+    "xm7": ("sb", "mi", "vdda"), "xm8": ("sa", "mi", "vdda"),
+    "xm9": ("mi", "vbpc", "sb"), "xm10": ("y", "vbpc", "sa"),
+    "xm11": ("out", "y", "vss"), "xm12": ("out", "vbp", "vdda"),
+    "xmcy": ("y", "pd", "vss"), "xmcx": ("xa", "pd", "vss"),
+}
+# top plate (the schematic's first terminal, TopMetal1) and bottom plate (Metal5)
+PLATES = {"xcc": ("xa", "out"), "xcy": ("y", "vss")}
+PORTS = ["vdda", "vss", "inp", "inn", "out", "vbp", "vbpc", "vbnc", "vbn", "pd"]
+
+
+class Fingers:
+    """Hands out the fingers of each schematic MOS and checks at the end that all were placed."""
+
+    def __init__(self, devices):
+        self.devices, self.used = devices, {}
+
+    def device(self, name):
+        if name not in self.devices:
+            raise SystemExit(f"core.py: the layout places {name}, which {SCHEMATIC.name} and its children lack")
+        device = self.devices[name]
+        if device.model not in MOS_MODELS:
+            raise SystemExit(f"core.py: {name} is a {device.model}, not a MOS")
+        return device
+
+    def size(self, name):
+        device = self.device(name)
+        w, l = snap(device.w / device.ng), snap(device.l)
+        if not FINGER_W[0] <= w <= FINGER_W[1] or not MIN_L[MOS_MODELS[device.model]] <= l <= 10:
+            raise SystemExit(f"core.py: {name} has fingers of {w:g} x {l:g} um, outside the kit's range")
+        return w, l
+
+    def count(self, name):
+        return self.device(name).ng
+
+    def take(self, name, count, drain_first=False):
+        """count fingers of name, strips alternating source and drain (or drain first)."""
+        self.used[name] = self.used.get(name, 0) + count
+        if self.used[name] > self.count(name):
+            raise SystemExit(f"core.py: {name} has {self.count(name)} fingers; the layout asks for {self.used[name]}")
+        drain, gate, source = TERMINALS[name]
+        w, l = self.size(name)
+        ends = [drain, source] if drain_first else [source, drain]
+        return [Finger(name, gate, ends[i % 2], ends[(i + 1) % 2], w, l) for i in range(count)]
+
+    def units(self, name, size=2):
+        """All fingers of name in units of size (source, drain, source), the last unit maybe shorter."""
+        left, units = self.count(name) - self.used.get(name, 0), []
+        while left > 0:
+            units.append(self.take(name, min(size, left)))
+            left -= size
+        return units
+
+    def dummy(self, like, rail):
+        w, l = self.size(like)
+        return Finger(None, rail, rail, rail, w, l)
+
+    def check(self, placed_caps):
+        mos = {name for name, device in self.devices.items() if device.model in MOS_MODELS}
+        unplaced = sorted(name for name in self.devices if name not in self.used and name not in placed_caps)
+        if unplaced:
+            raise SystemExit(f"core.py: the schematic's {', '.join(unplaced)} are not placed")
+        short = sorted(name for name in mos if self.used.get(name) != self.count(name))
+        if short:
+            raise SystemExit(f"core.py: not every finger of {', '.join(short)} is placed")
+
+
+def rows_needed(total, pitch, longest, even=True):
+    rows = max(1, math.ceil(total * pitch / longest))
+    return rows + (rows % 2 if even else 0)
+
+
+def interleave(fingers, a, b, rail, longest):
+    """Two matched devices in units of two fingers, ABAB over BABA, a dummy at each end of each row."""
+    units_a, units_b = fingers.units(a), fingers.units(b)
+    w, l = fingers.size(a)
+    if fingers.size(b) != (w, l):
+        raise SystemExit(f"core.py: {a} and {b} are interleaved and need equal fingers")
+    total = fingers.count(a) + fingers.count(b)
+    rows = rows_needed(total + 4, l + 2 * GATE_GAP, longest)
+    per_row = [len(units_a + units_b) // rows + (1 if i < len(units_a + units_b) % rows else 0) for i in range(rows)]
+    result = []
+    for index, count in enumerate(per_row):
+        order, row = ([units_a, units_b] if index % 2 == 0 else [units_b, units_a]), []
+        for k in range(count):
+            pool = order[k % 2] if order[k % 2] else order[(k + 1) % 2]
+            row += pool.pop(0)
+        result.append([fingers.dummy(a, rail)] + row + [fingers.dummy(a, rail)])
+    return result
+
+
+def spread(fingers, name, longest):
+    """One wide device as parallel rows of at most longest um (the LVS merges them)."""
+    w, l = fingers.size(name)
+    rows = rows_needed(fingers.count(name), l + 2 * GATE_GAP, longest)
+    counts = [fingers.count(name) // rows + (1 if i < fingers.count(name) % rows else 0) for i in range(rows)]
+    return [fingers.take(name, count) for count in counts]
+
+
+def stack(rows, top, right=None, centre=None):
+    """Rows top to bottom from y = top, each (row, gap below it), ending at x = right or centred on centre."""
+    y = top
+    for row, gap in rows:
+        row.y0 = y - row.extent_up()
+        row.x0 = right - row.length if right is not None else centre - row.length / 2
+        y = row.y0 - row.extent_down() - gap
+    return y
+
+
+def zone(start, nets):
+    """Trunk positions from x = start rightwards: {net: (x, width)} and the zone's end."""
+    found, x = {}, start
+    for net in nets:
+        width = 2.0 if net in ("vdda", "vss") else TRACK
+        found[net] = (x + width / 2, width)
+        x += width + (0.6 if width > 1 else 0.5)
+    return found, x
+
+
+def trunk(drawing, net, x, width, rows, reach=()):
+    """A Metal4 trunk at x joining the net's tracks and rails in rows, and reaching the y values given."""
+    ys = list(reach)
+    for row in rows:
+        tracks = [track for track in row.tracks if track.net == net]
+        if not tracks and row.rail != net:
+            raise SystemExit(f"core.py: trunk {net} meets row {row.name}, which has no {net}")
+        for track in tracks:
+            y = row.gy(track.y)
+            track.xs.append(x)
+            drawing.box(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            ys.append(y)
+        if row.rail == net:
+            row.rail_x.append(x - row.x0 - width / 2 - 0.3)
+            row.rail_x.append(x - row.x0 + width / 2 + 0.3)
+            low, high = sorted((row.gy(RAIL[0]), row.gy(RAIL[1])))
+            drawing.stack(0, 3, x - width / 2, low + 0.1, x + width / 2, high - 0.1)
+            ys += [low, high]
+    drawing.box(M4, x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
+    return min(ys), max(ys)
+
+
+def capacitor(drawing, device, x0, y0):
+    """A cap_cmim as the kit's PCell draws it: MIM, Vmim array, TopMetal1 top plate, Metal5 bottom plate."""
+    w, l = snap(device.w), snap(device.l)
+    drawing.box(MIM, x0, y0, x0 + w, y0 + l)
+    drawing.box(M5, x0 - 0.6, y0 - 0.6, x0 + w + 0.6, y0 + l + 0.6)
+    drawing.box(TM1, x0 - 0.04, y0 - 0.04, x0 + w + 0.04, y0 + l + 0.04)
+    drawing.cuts(VMIM, x0, y0, x0 + w, y0 + l, 0.42, 0.84, 0.38)
+    return w, l
+
+
+def top_plate_tab(drawing, x_plate, x_trunk, y):
+    """A TopMetal1 tab from a top plate's edge to a trunk, down through a Metal5 island."""
+    drawing.box(TM1, min(x_plate, x_trunk - 1.5), y - 1.5, max(x_plate, x_trunk + 1.5), y + 1.5)
+    drawing.cuts(TV1, x_trunk - 0.63, y - 0.63, x_trunk + 0.63, y + 0.63, 0.42, 0.42, 0.0)
+    drawing.box(M5, x_trunk - 1.2, y - 1.2, x_trunk + 1.2, y + 1.2)
+    drawing.cuts(V4, x_trunk - 0.15, y - 1.1, x_trunk + 0.15, y + 1.1, 0.19, 0.31, 0.05)
+
+
+def bottom_plate_tab(drawing, x_plate, x_trunk, y):
+    """A Metal5 tab from a bottom plate's edge to a trunk."""
+    drawing.box(M5, min(x_plate, x_trunk - 0.6), y - 1.5, max(x_plate, x_trunk + 0.6), y + 1.5)
+    drawing.cuts(V4, x_trunk - 0.15, y - 1.4, x_trunk + 0.15, y + 1.4, 0.19, 0.31, 0.05)
+
+
+def draw_core(devices):
+    drawing, fingers = Drawing(), Fingers(devices)
+
+    # first stage: mirror sources, PMOS cascodes, tail, pair, NMOS cascodes and clamps, folding sinks
+    mirror = [Row(f"mirror{i}", "p", row, "vdda", ["mi", "sb", "sa"], -1 if i % 2 == 0 else 1)
+              for i, row in enumerate(interleave(fingers, "xm7", "xm8", "vdda", MAX_ROW))]
+    cascode_p = Row("cascode_p", "p", fingers.take("xm9", fingers.count("xm9"))
+                    + fingers.take("xm10", fingers.count("xm10"), drain_first=True)[::-1],
+                    "vdda", ["sb", "sa", "mi", "vbpc", "y"], -1)
+    tail = Row("tail", "p", fingers.take("xmt", fingers.count("xmt")), "vdda", ["vbp", "tail"], -1)
+    pair = []
+    for i, order in enumerate([["xm1a", "xm2a", "xm2b", "xm1b"], ["xm2c", "xm1c", "xm1d", "xm2d"]]):
+        row = [fingers.dummy("xm1a", "tail")]
+        for name in order:
+            row += fingers.take(name, fingers.count(name))
+        row.append(fingers.dummy("xm1a", "tail"))
+        pair.append(Row(f"pair{i}", "p", row, "tail", ["xa", "inp", "inn", "xb"], -1 if i == 0 else 1))
+    cascode_n = Row("cascode_n", "n", fingers.take("xmcy", fingers.count("xmcy"))
+                    + fingers.take("xm5", fingers.count("xm5"))
+                    + [mirror_finger(f) for f in fingers.take("xm6", fingers.count("xm6"))][::-1]
+                    + fingers.take("xmcx", fingers.count("xmcx")),
+                    "vss", ["xa", "vbnc", "xb", "mi", "pd", "y"], -1)
+    sinks = [Row(f"sink{i}", "n", row, "vss", ["xa", "vbn", "xb"], -1 if i % 2 == 0 else 1)
+             for i, row in enumerate(interleave(fingers, "xm3", "xm4", "vss", MAX_ROW))]
+    first = mirror + [cascode_p, tail] + pair + [cascode_n] + sinks
+
+    # output stage: load rows facing in pairs, driver below
+    load = [Row(f"load{i}", "p", row, "vdda", ["vbp", "out"], -1 if i % 2 == 0 else 1)
+            for i, row in enumerate(spread(fingers, "xm12", MAX_LOAD_ROW))]
+    driver = Row("driver", "n", fingers.take("xm11", fingers.count("xm11")), "vss", ["y", "out"], 1)
+    second = load + [driver]
+    fingers.check(PLATES)
+
+    # vertical placement, first stage
+    gaps = {}
+    for upper, lower in zip(first, first[1:]):
+        facing = upper.facing < 0 and lower.facing > 0
+        gaps[upper.name] = 0.3 if facing else 1.0
+    gaps[tail.name] = 3.2          # vdda well to the pair's well
+    gaps[pair[1].name] = 2.0       # pair's well to the NMOS
+    left_nets = ["vdda", "vss", "tail", "inp", "inn", "vbn", "sb"]
+    right_nets = ["mi", "sa", "xb", "y", "xa"]
+    left, start = zone(1.0, left_nets)
+    # rows end at the right-hand trunks, which are next to the caps, to keep xa and y short
+    width = max(row.length for row in first)
+    row_end = start + 1.0 + width
+    right, end_first = zone(row_end + 1.0, right_nets)
+    strap = 4.0
+    height = sum(row.extent_up() + row.extent_down() + gaps.get(row.name, 0) for row in first)
+    top = strap + 1.5 + height
+    stack([(row, gaps.get(row.name, 0)) for row in first], top, right=row_end)
+
+    # caps column: Cy on the vss strap, Cc above it
+    cy, cc = devices["xcy"], devices["xcc"]
+    x_caps = end_first + 2.0
+    cy_x, cy_y = x_caps + 0.6, strap - 0.6 + 0.6 + 0.6
+    capacitor(drawing, cy, cy_x, cy_y)
+    cc_x, cc_y = x_caps + 0.6, cy_y + cy.l + 0.6 + 4.0 + 0.6
+    capacitor(drawing, cc, cc_x, cc_y)
+    caps_end = x_caps + 1.2 + max(cy.w, cc.w) + 2.0
+
+    # vertical placement, output stage
+    out_left, out_start = zone(caps_end, ["vbp", "y", "out"])
+    out_width = max(row.length for row in second)
+    out_centre = out_start + 1.0 + out_width / 2
+    out_right, core_width = zone(out_centre + out_width / 2 + 1.0, ["vss", "vdda"])
+    out_gaps = {row.name: (0.3 if row.facing < 0 else 1.0) for row in load}
+    out_gaps[load[-1].name] = 2.5
+    stack([(row, out_gaps.get(row.name, 0)) for row in second], top, centre=out_centre)
+
+    # rows
+    for row in first + second:
+        row.draw(drawing)
+
+    # wells and thick oxide
+    def well(rows):
+        boxes = [row.well_box() for row in rows]
+        drawing.box(NWELL, min(b[0] for b in boxes), min(b[1] for b in boxes),
+                    max(b[2] for b in boxes), max(b[3] for b in boxes))
+    well(mirror + [cascode_p, tail])
+    well(pair)
+    well(load)
+    for rows in (first, second):
+        drawing.box(TGO, min(row.x0 for row in rows) - 1.0, min(row.bottom() for row in rows) - 0.5,
+                    max(row.x0 + row.length for row in rows) + 1.0, max(row.top() for row in rows) + 0.5)
+
+    # trunks, first stage
+    def at(zone_map, net):
+        return zone_map[net]
+    y_top_strap = top + 1.5
+    x, w = left["vdda"]
+    trunk(drawing, "vdda", x, w, mirror + [cascode_p, tail], [y_top_strap + 1.0])
+    x, w = left["vss"]
+    trunk(drawing, "vss", x, w, [cascode_n] + sinks, [strap - 1.0])
+    x, w = left["tail"]
+    trunk(drawing, "tail", x, w, [tail] + pair)
+    for net in ("inp", "inn"):
+        x, w = left[net]
+        trunk(drawing, net, x, w, pair)
+    x, w = left["vbn"]
+    trunk(drawing, "vbn", x, w, sinks)
+    x, w = left["sb"]
+    trunk(drawing, "sb", x, w, mirror + [cascode_p])
+    x, w = right["sa"]
+    trunk(drawing, "sa", x, w, mirror + [cascode_p])
+    x, w = right["mi"]
+    trunk(drawing, "mi", x, w, mirror + [cascode_p, cascode_n])
+    x, w = right["xb"]
+    trunk(drawing, "xb", x, w, pair + [cascode_n] + sinks)
+
+    # xa: pair, cascode source, clamp and sinks, and Cc's top plate at the middle of its run
+    x, w = right["xa"]
+    ys = [row.gy(row.track("xa").y) for row in pair + [cascode_n] + sinks]
+    y_cc = min(max((min(ys) + max(ys)) / 2, cc_y + 3.0), cc_y + cc.l - 3.0)
+    trunk(drawing, "xa", x, w, pair + [cascode_n] + sinks, [y_cc - 1.3, y_cc + 1.3])
+    top_plate_tab(drawing, cc_x, x, y_cc)
+
+    # y: cascodes, clamp, Cy's top plate, and across Cy to the driver's gate
+    y_cy = cy_y + cy.l - 3.0
+    x, w = right["y"]
+    trunk(drawing, "y", x, w, [cascode_p, cascode_n], [y_cy - 1.3, y_cy + 1.3])
+    top_plate_tab(drawing, cy_x, x, y_cy)
+    x, w = out_left["y"]
+    trunk(drawing, "y", x, w, [driver], [y_cy - 1.3, y_cy + 1.3])
+    top_plate_tab(drawing, cy_x + cy.w, x, y_cy)
+
+    # out: load, driver, Cc's bottom plate
+    x, w = out_left["out"]
+    ys = [row.gy(row.track("out").y) for row in load + [driver]]
+    y_out = min(max((min(ys) + max(ys)) / 2, cc_y + 3.0), cc_y + cc.l - 3.0)
+    trunk(drawing, "out", x, w, load + [driver], [y_out - 1.6, y_out + 1.6])
+    bottom_plate_tab(drawing, cc_x + cc.w + 0.6, x, y_out)
+
+    # vbp: tail gate track across the caps column to the load's gates
+    x, w = out_left["vbp"]
+    trunk(drawing, "vbp", x, w, load, [tail.gy(tail.track("vbp").y)])
+    tail.track("vbp").xs.append(x)
+    y = tail.gy(tail.track("vbp").y)
+    drawing.box(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # supplies, output stage
+    x, w = out_right["vdda"]
+    trunk(drawing, "vdda", x, w, load, [y_top_strap + 1.0])
+    x, w = out_right["vss"]
+    trunk(drawing, "vss", x, w, [driver], [strap - 1.0])
+
+    for row in first + second:
+        row.draw_tracks(drawing)
+    # rails were drawn before the trunks widened them
+    for row in first + second:
+        row.box(drawing, M1, min(row.rail_x), RAIL[0], max(row.rail_x), RAIL[1])
+
+    # supply straps on Metal5, Cy's bottom plate on the vss strap
+    drawing.box(M5, 0, 0, core_width, strap)
+    drawing.box(M5, 0, y_top_strap, core_width, y_top_strap + strap)
+    drawing.box(M5, cy_x - 0.6, strap - 0.5, cy_x + cy.w + 0.6, cy_y)
+    for net, x_w in (("vss", left["vss"]), ("vss", out_right["vss"]), ("vdda", left["vdda"]), ("vdda", out_right["vdda"])):
+        x, w = x_w
+        y0, y1 = (0.5, strap - 0.5) if net == "vss" else (y_top_strap + 0.5, y_top_strap + strap - 0.5)
+        drawing.box(M4, x - w / 2, y0, x + w / 2, y1)
+        drawing.via(3, x - w / 2, y0, x + w / 2, y1)
+
+    # ports
+    drawing.label(M5, "vss", 2.0, strap / 2)
+    drawing.label(M5, "vdda", 2.0, y_top_strap + strap / 2)
+    for net in ("inp", "inn"):
+        x, _ = left[net]
+        drawing.label(M4, net, x, pair[0].gy(pair[0].track(net).y))
+    drawing.label(M4, "out", out_left["out"][0], y_out)
+    for row, net in ((tail, "vbp"), (cascode_p, "vbpc"), (cascode_n, "vbnc"), (cascode_n, "pd")):
+        track = row.track(net)
+        drawing.label(M3, net, min(track.xs) + 0.1, row.gy(track.y))
+    drawing.label(M4, "vbn", left["vbn"][0], sinks[0].gy(sinks[0].track("vbn").y))
+
+    size = (core_width, y_top_strap + strap)
+    return drawing, size
+
+
+def mirror_finger(finger):
+    return Finger(finger.device, finger.gate, finger.right, finger.left, finger.w, finger.l)
+
+
+def main():
+    devices = core_devices()
+    drawing, (width, height) = draw_core(devices)
+    if width > 250 or height > 200:
+        print(f"core.py: warning: the core is {width:.1f} x {height:.1f} um, over 250 x 200 um", file=sys.stderr)
+    GDS.parent.mkdir(parents=True, exist_ok=True)
+    drawing.library.write_gds(GDS)
+    print(f"{GDS.relative_to(ROOT)}: {width:.1f} x {height:.1f} um")
+
+
+if __name__ == "__main__":
+    main()
