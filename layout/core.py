@@ -29,15 +29,16 @@ MIN_L = {"n": 0.45, "p": 0.40}
 GATE_GAP = 0.19          # strip centre to gate edge: 0.16 contact, 0.11 to the gate
 END = 0.15               # strip centre to the end of its active
 BREAK = 0.70             # active to active where neighbouring strips differ in net
-STRIP_M1 = 0.26
+STRIP_M1 = 0.16          # Metal1 on the contacts, as the kit's PCell draws it
+VIA_M1 = 0.26            # where a strip takes Via1
 WIRE_M2 = 0.20
 TRACK = 0.20
-PITCH = 0.80             # track pitch: 0.6 um between neighbours keeps coupling low
+PITCH = 0.80             # track pitch: 0.6 um between neighbours keeps their coupling low
 FIRST_TRACK = 1.00       # active edge to the first track's centre
 RAIL = (-2.20, -0.60)    # rail Metal1, below the active
 TAP = (-1.90, -0.90)     # tap active under the rail
 MAX_ROW = 90.0           # longest row of the first stage
-MAX_LOAD_ROW = 50.0      # longest row of the output load
+MAX_LOAD_ROW = 40.0      # longest row of the output load
 
 
 def snap(value):
@@ -292,6 +293,7 @@ class Row:
             # two vias at the track end of the strip; Metal2 over the rest of the finger would only add load
             vias = [strip.w / 2] if strip.w < 1.0 else [strip.w - 0.25, strip.w - 0.75]
             low = min(vias)
+            self.box(drawing, M1, x - VIA_M1 / 2, low - 0.15, x + VIA_M1 / 2, max(vias) + 0.15)
             for y in vias:
                 self.box(drawing, V1, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             self.box(drawing, M2, x - WIRE_M2 / 2, low - 0.145, x + WIRE_M2 / 2, self.track(strip.net).y + 0.145)
@@ -326,8 +328,9 @@ class Row:
         for track in self.tracks:
             if not track.xs:
                 raise SystemExit(f"core.py: row {self.name}: track {track.net} reaches nothing")
-            y = self.gy(track.y)
-            drawing.box(M3, min(track.xs) - 0.20, y - TRACK / 2, max(track.xs) + 0.20, y + TRACK / 2)
+            y, x0, x1 = self.gy(track.y), min(track.xs) - 0.20, max(track.xs) + 0.20
+            grow = max(0.0, 0.8 - (x1 - x0)) / 2       # Metal3 area at least 0.144 um2
+            drawing.box(M3, x0 - grow, y - TRACK / 2, x1 + grow, y + TRACK / 2)
 
 
 def drawing_cuts_x(row, drawing, x0, x1, y):
@@ -427,7 +430,7 @@ def interleave(fingers, a, b, rail, longest):
     if fingers.size(b) != (w, l):
         raise SystemExit(f"core.py: {a} and {b} are interleaved and need equal fingers")
     total = fingers.count(a) + fingers.count(b)
-    rows = rows_needed(total + 4, l + 2 * GATE_GAP, longest)
+    rows = min(rows_needed(total + 4, l + 2 * GATE_GAP, longest), len(units_a + units_b))
     per_row = [len(units_a + units_b) // rows + (1 if i < len(units_a + units_b) % rows else 0) for i in range(rows)]
     result = []
     for index, count in enumerate(per_row):
@@ -442,7 +445,7 @@ def interleave(fingers, a, b, rail, longest):
 def spread(fingers, name, longest):
     """One wide device as parallel rows of at most longest um (the LVS merges them)."""
     w, l = fingers.size(name)
-    rows = rows_needed(fingers.count(name), l + 2 * GATE_GAP, longest)
+    rows = min(rows_needed(fingers.count(name), l + 2 * GATE_GAP, longest), fingers.count(name))
     counts = [fingers.count(name) // rows + (1 if i < fingers.count(name) % rows else 0) for i in range(rows)]
     return [fingers.take(name, count) for count in counts]
 
@@ -463,7 +466,7 @@ def zone(start, nets):
     for net in nets:
         width = 2.0 if net in ("vdda", "vss") else TRACK
         found[net] = (x + width / 2, width)
-        x += width + (0.6 if width > 1 else 0.5)
+        x += width + (0.6 if width > 1 else 1.0)
     return found, x
 
 
@@ -487,6 +490,31 @@ def trunk(drawing, net, x, width, rows, reach=()):
             ys += [low, high]
     drawing.box(M4, x - width / 2, min(ys) - 0.2, x + width / 2, max(ys) + 0.2)
     return min(ys), max(ys)
+
+
+def tie_strip(drawing, x0, y0, x1, y1):
+    """A substrate tie: P+ active under Metal1, contacted along its length."""
+    drawing.box(ACTIV, x0, y0, x1, y1)
+    drawing.box(PSD, x0 - 0.1, y0 - 0.1, x1 + 0.1, y1 + 0.1)
+    drawing.cuts(CONT, x0, y0, x1, y1, 0.16, 0.24, 0.12)
+    drawing.box(M1, x0 - 0.3, y0 - 0.3, x1 + 0.3, y1 + 0.3)
+
+
+def tie_ring(drawing, rows, above=None):
+    """Substrate ties around a group of NMOS rows: their rails, a column at each end, and a strip above if asked."""
+    left = min(row.x0 for row in rows) - 2.0
+    right = max(row.x0 + row.length for row in rows) + 2.0
+    rails = [y for row in rows for y in (row.gy(RAIL[0]), row.gy(RAIL[1]))]
+    low, high = min(rails), max(rails)
+    top = high
+    if above is not None:
+        tie_strip(drawing, left - 0.5, above, right + 0.5, above + 1.0)
+        high, top = above - 0.5, above + 0.5
+    for x in (left, right):
+        tie_strip(drawing, x - 0.5, low + 0.3, x + 0.5, high - 0.3)
+        drawing.box(M1, x - 0.8, low, x + 0.8, top)
+    for row in rows:
+        row.rail_x += [left - row.x0, right - row.x0]
 
 
 def capacitor(drawing, device, x0, y0):
@@ -580,10 +608,12 @@ def draw_core(devices):
     out_centre = out_start + 1.0 + out_width / 2
     out_right, core_width = zone(out_centre + out_width / 2 + 1.0, ["vss", "vdda"])
     out_gaps = {row.name: (0.3 if row.facing < 0 else 1.0) for row in load}
-    out_gaps[load[-1].name] = 2.5
+    out_gaps[load[-1].name] = 5.0         # room for the driver's tie strip under the load's well
     stack([(row, out_gaps.get(row.name, 0)) for row in second], top, centre=out_centre)
 
-    # rows
+    # rows, and substrate ties around the NMOS groups
+    tie_ring(drawing, [cascode_n] + sinks)
+    tie_ring(drawing, [driver], above=driver.top() + 1.0)
     for row in first + second:
         row.draw(drawing)
 
