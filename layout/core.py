@@ -57,6 +57,9 @@ def number(text):
     return float(found.group(1)) * UNITS.get(found.group(2), 1.0)
 
 
+PORT_ORDER = {}
+
+
 def read_subcircuits(path, found=None):
     """{name: [(instance, nodes, model, params)]} from a SPICE file and the files it includes."""
     found = {} if found is None else found
@@ -76,6 +79,7 @@ def read_subcircuits(path, found=None):
             read_subcircuits(path.parent / words[1].strip("'\""), found)
         elif words[0] == ".subckt":
             current = found.setdefault(words[1], [])
+            PORT_ORDER[words[1]] = [word for word in words[2:] if "=" not in word]
         elif words[0] == ".ends":
             current = None
         elif current is not None and words[0][0] in "xcmr":
@@ -101,10 +105,10 @@ def core_devices():
         raise SystemExit(f"core.py: no .subckt {TOP} in {SCHEMATIC}")
     devices = {}
 
-    def walk(cell, path):
+    def walk(cell):
         for name, _, model, params in subcircuits[cell]:
             if model in subcircuits:
-                walk(model, path + [name])
+                walk(model)
                 continue
             if name in devices:
                 raise SystemExit(f"core.py: two devices named {name} under {TOP}")
@@ -115,7 +119,7 @@ def core_devices():
                 device.ng = int(number(params.get("ng", "1")))
             devices[name] = device
 
-    walk(TOP, [])
+    walk(TOP)
     return devices
 
 
@@ -305,7 +309,6 @@ class Row:
             self.box(drawing, PSD, -0.10, TAP[0] - 0.10, self.length + 0.10, TAP[1] + 0.10)
         drawing.cuts(CONT, self.gx(0), min(self.gy(TAP[0]), self.gy(TAP[1])), self.gx(self.length),
                      max(self.gy(TAP[0]), self.gy(TAP[1])), 0.16, 0.24, 0.12)
-        self.box(drawing, M1, min(self.rail_x), RAIL[0], max(self.rail_x), RAIL[1])
 
     def tie_to_rail(self, drawing, x0, x1, w):
         """A dummy's gate strap joins the rail-net strips on either side of it, which run down to the rail."""
@@ -324,7 +327,9 @@ class Row:
         track.xs.append(self.gx(x))
         self.box(drawing, V2, x - 0.095, track.y - 0.095, x + 0.095, track.y + 0.095)
 
-    def draw_tracks(self, drawing):
+    def draw_wires(self, drawing):
+        """Tracks and rail, once every trunk has said how far they reach."""
+        self.box(drawing, M1, min(self.rail_x), RAIL[0], max(self.rail_x), RAIL[1])
         for track in self.tracks:
             if not track.xs:
                 raise SystemExit(f"core.py: row {self.name}: track {track.net} reaches nothing")
@@ -359,7 +364,6 @@ TERMINALS = {
 }
 # top plate (the schematic's first terminal, TopMetal1) and bottom plate (Metal5)
 PLATES = {"xcc": ("xa", "out"), "xcy": ("y", "vss")}
-PORTS = ["vdda", "vss", "inp", "inn", "out", "vbp", "vbpc", "vbnc", "vbn", "pd"]
 
 
 class Fingers:
@@ -408,11 +412,17 @@ class Fingers:
         w, l = self.size(like)
         return Finger(None, rail, rail, rail, w, l)
 
-    def check(self, placed_caps):
+    def capacitor(self, name):
+        if name not in self.devices or self.devices[name].model != "cap_cmim":
+            raise SystemExit(f"core.py: the layout places the cap_cmim {name}, which {SCHEMATIC.name} lacks")
+        self.used[name] = 1
+        return self.devices[name]
+
+    def check(self):
         mos = {name for name, device in self.devices.items() if device.model in MOS_MODELS}
-        unplaced = sorted(name for name in self.devices if name not in self.used and name not in placed_caps)
+        unplaced = sorted(name for name in self.devices if name not in self.used)
         if unplaced:
-            raise SystemExit(f"core.py: the schematic's {', '.join(unplaced)} are not placed")
+            raise SystemExit(f"core.py: devices of the schematic that the layout does not place: {', '.join(unplaced)}")
         short = sorted(name for name in mos if self.used.get(name) != self.count(name))
         if short:
             raise SystemExit(f"core.py: not every finger of {', '.join(short)} is placed")
@@ -515,6 +525,7 @@ def tie_ring(drawing, rows, above=None):
         drawing.box(M1, x - 0.8, low, x + 0.8, top)
     for row in rows:
         row.rail_x += [left - row.x0, right - row.x0]
+    return left - 0.5, low, right + 0.5, max(high, top)
 
 
 def capacitor(drawing, device, x0, y0):
@@ -572,33 +583,37 @@ def draw_core(devices):
             for i, row in enumerate(spread(fingers, "xm12", MAX_LOAD_ROW))]
     driver = Row("driver", "n", fingers.take("xm11", fingers.count("xm11")), "vss", ["y", "out"], 1)
     second = load + [driver]
-    fingers.check(PLATES)
+    cy, cc = fingers.capacitor("xcy"), fingers.capacitor("xcc")
+    fingers.check()
 
     # vertical placement, first stage
     gaps = {}
     for upper, lower in zip(first, first[1:]):
-        facing = upper.facing < 0 and lower.facing > 0
-        gaps[upper.name] = 0.3 if facing else 1.0
+        shared_channel = upper.facing < 0 and lower.facing > 0
+        gaps[upper.name] = 0.3 if shared_channel else 1.0
     gaps[tail.name] = 3.2          # vdda well to the pair's well
     gaps[pair[1].name] = 2.0       # pair's well to the NMOS
     left_nets = ["vdda", "vss", "tail", "inp", "inn", "vbn", "sb"]
-    right_nets = ["mi", "sa", "xb", "y", "xa"]
+    right_nets = ["vbp", "mi", "sa", "xb", "y", "xa"]
     left, start = zone(1.0, left_nets)
     # rows end at the right-hand trunks, which are next to the caps, to keep xa and y short
     width = max(row.length for row in first)
     row_end = start + 1.0 + width
     right, end_first = zone(row_end + 1.0, right_nets)
-    strap = 4.0
-    height = sum(row.extent_up() + row.extent_down() + gaps.get(row.name, 0) for row in first)
-    top = strap + 1.5 + height
+    out_gaps = {row.name: (0.3 if row.facing < 0 else 1.0) for row in load}
+    out_gaps[load[-1].name] = 5.0         # room for the driver's tie strip under the load's well
+    strap, gap_caps = 4.0, 4.0
+    heights = [sum(row.extent_up() + row.extent_down() + spaces.get(row.name, 0) for row in rows)
+               for rows, spaces in ((first, gaps), (second, out_gaps))]
+    heights.append(cy.l + cc.l + 2.4 + gap_caps)
+    top = strap + 1.5 + max(heights)
     stack([(row, gaps.get(row.name, 0)) for row in first], top, right=row_end)
 
     # caps column: Cy on the vss strap, Cc above it
-    cy, cc = devices["xcy"], devices["xcc"]
     x_caps = end_first + 2.0
-    cy_x, cy_y = x_caps + 0.6, strap - 0.6 + 0.6 + 0.6
+    cy_x, cy_y = x_caps + 0.6, strap + 0.6
     capacitor(drawing, cy, cy_x, cy_y)
-    cc_x, cc_y = x_caps + 0.6, cy_y + cy.l + 0.6 + 4.0 + 0.6
+    cc_x, cc_y = x_caps + 0.6, cy_y + cy.l + 0.6 + gap_caps + 0.6
     capacitor(drawing, cc, cc_x, cc_y)
     caps_end = x_caps + 1.2 + max(cy.w, cc.w) + 2.0
 
@@ -607,13 +622,10 @@ def draw_core(devices):
     out_width = max(row.length for row in second)
     out_centre = out_start + 1.0 + out_width / 2
     out_right, core_width = zone(out_centre + out_width / 2 + 1.0, ["vss", "vdda"])
-    out_gaps = {row.name: (0.3 if row.facing < 0 else 1.0) for row in load}
-    out_gaps[load[-1].name] = 5.0         # room for the driver's tie strip under the load's well
     stack([(row, out_gaps.get(row.name, 0)) for row in second], top, centre=out_centre)
 
     # rows, and substrate ties around the NMOS groups
-    tie_ring(drawing, [cascode_n] + sinks)
-    tie_ring(drawing, [driver], above=driver.top() + 1.0)
+    rings = [tie_ring(drawing, [cascode_n] + sinks), tie_ring(drawing, [driver], above=driver.top() + 1.0)]
     for row in first + second:
         row.draw(drawing)
 
@@ -625,13 +637,11 @@ def draw_core(devices):
     well(mirror + [cascode_p, tail])
     well(pair)
     well(load)
-    for rows in (first, second):
-        drawing.box(TGO, min(row.x0 for row in rows) - 1.0, min(row.bottom() for row in rows) - 0.5,
-                    max(row.x0 + row.length for row in rows) + 1.0, max(row.top() for row in rows) + 0.5)
+    for rows, ring in zip((first, second), rings):
+        drawing.box(TGO, min([row.x0 for row in rows] + [ring[0]]) - 1.0, min([row.bottom() for row in rows] + [ring[1]]) - 0.5,
+                    max([row.x0 + row.length for row in rows] + [ring[2]]) + 1.0, max([row.top() for row in rows] + [ring[3]]) + 0.5)
 
     # trunks, first stage
-    def at(zone_map, net):
-        return zone_map[net]
     y_top_strap = top + 1.5
     x, w = left["vdda"]
     trunk(drawing, "vdda", x, w, mirror + [cascode_p, tail], [y_top_strap + 1.0])
@@ -654,34 +664,39 @@ def draw_core(devices):
     trunk(drawing, "xb", x, w, pair + [cascode_n] + sinks)
 
     # xa: pair, cascode source, clamp and sinks, and Cc's top plate at the middle of its run
-    x, w = right["xa"]
-    ys = [row.gy(row.track("xa").y) for row in pair + [cascode_n] + sinks]
+    cc_top, cc_bottom = PLATES["xcc"]
+    x, w = right[cc_top]
+    ys = [row.gy(row.track(cc_top).y) for row in pair + [cascode_n] + sinks]
     y_cc = min(max((min(ys) + max(ys)) / 2, cc_y + 3.0), cc_y + cc.l - 3.0)
-    trunk(drawing, "xa", x, w, pair + [cascode_n] + sinks, [y_cc - 1.3, y_cc + 1.3])
+    trunk(drawing, cc_top, x, w, pair + [cascode_n] + sinks, [y_cc - 1.3, y_cc + 1.3])
     top_plate_tab(drawing, cc_x, x, y_cc)
 
     # y: cascodes, clamp, Cy's top plate, and across Cy to the driver's gate
+    cy_top, cy_bottom = PLATES["xcy"]
     y_cy = cy_y + cy.l - 3.0
-    x, w = right["y"]
-    trunk(drawing, "y", x, w, [cascode_p, cascode_n], [y_cy - 1.3, y_cy + 1.3])
+    x, w = right[cy_top]
+    trunk(drawing, cy_top, x, w, [cascode_p, cascode_n], [y_cy - 1.3, y_cy + 1.3])
     top_plate_tab(drawing, cy_x, x, y_cy)
-    x, w = out_left["y"]
-    trunk(drawing, "y", x, w, [driver], [y_cy - 1.3, y_cy + 1.3])
+    x, w = out_left[cy_top]
+    trunk(drawing, cy_top, x, w, [driver], [y_cy - 1.3, y_cy + 1.3])
     top_plate_tab(drawing, cy_x + cy.w, x, y_cy)
 
     # out: load, driver, Cc's bottom plate
-    x, w = out_left["out"]
-    ys = [row.gy(row.track("out").y) for row in load + [driver]]
+    x, w = out_left[cc_bottom]
+    ys = [row.gy(row.track(cc_bottom).y) for row in load + [driver]]
     y_out = min(max((min(ys) + max(ys)) / 2, cc_y + 3.0), cc_y + cc.l - 3.0)
-    trunk(drawing, "out", x, w, load + [driver], [y_out - 1.6, y_out + 1.6])
+    trunk(drawing, cc_bottom, x, w, load + [driver], [y_out - 1.6, y_out + 1.6])
     bottom_plate_tab(drawing, cc_x + cc.w + 0.6, x, y_out)
 
-    # vbp: tail gate track across the caps column to the load's gates
-    x, w = out_left["vbp"]
-    trunk(drawing, "vbp", x, w, load, [tail.gy(tail.track("vbp").y)])
-    tail.track("vbp").xs.append(x)
-    y = tail.gy(tail.track("vbp").y)
-    drawing.box(V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    # vbp: from the tail's gates to the load's, across the caps column between Cy and Cc, under neither
+    y_gap = cy_y + cy.l + 0.6 + gap_caps / 2
+    x_fc, w = right["vbp"]
+    trunk(drawing, "vbp", x_fc, w, [tail], [y_gap])
+    x_out, w = out_left["vbp"]
+    trunk(drawing, "vbp", x_out, w, load, [y_gap])
+    drawing.box(M3, x_fc - 0.3, y_gap - TRACK / 2, x_out + 0.3, y_gap + TRACK / 2)
+    for x in (x_fc, x_out):
+        drawing.box(V3, x - 0.095, y_gap - 0.095, x + 0.095, y_gap + 0.095)
 
     # supplies, output stage
     x, w = out_right["vdda"]
@@ -690,14 +705,13 @@ def draw_core(devices):
     trunk(drawing, "vss", x, w, [driver], [strap - 1.0])
 
     for row in first + second:
-        row.draw_tracks(drawing)
-    # rails were drawn before the trunks widened them
-    for row in first + second:
-        row.box(drawing, M1, min(row.rail_x), RAIL[0], max(row.rail_x), RAIL[1])
+        row.draw_wires(drawing)
 
     # supply straps on Metal5, Cy's bottom plate on the vss strap
     drawing.box(M5, 0, 0, core_width, strap)
     drawing.box(M5, 0, y_top_strap, core_width, y_top_strap + strap)
+    if cy_bottom != "vss":
+        raise SystemExit("core.py: Cy's bottom plate sits on the vss strap")
     drawing.box(M5, cy_x - 0.6, strap - 0.5, cy_x + cy.w + 0.6, cy_y)
     for net, x_w in (("vss", left["vss"]), ("vss", out_right["vss"]), ("vdda", left["vdda"]), ("vdda", out_right["vdda"])):
         x, w = x_w
@@ -716,6 +730,9 @@ def draw_core(devices):
         track = row.track(net)
         drawing.label(M3, net, min(track.xs) + 0.1, row.gy(track.y))
     drawing.label(M4, "vbn", left["vbn"][0], sinks[0].gy(sinks[0].track("vbn").y))
+    labelled = {label.text for label in drawing.cell.labels}
+    if labelled != set(PORT_ORDER[TOP]):
+        raise SystemExit(f"core.py: ports labelled {sorted(labelled)}, the schematic's {PORT_ORDER[TOP]}")
 
     size = (core_width, y_top_strap + strap)
     return drawing, size
