@@ -199,7 +199,7 @@ class Row:
 
     def __init__(self, name, kind, fingers, rail, tracks, facing):
         self.name, self.kind, self.rail, self.facing = name, kind, rail, facing
-        self.fingers, self.strips, self.gates, self.islands = fingers, [], [], []
+        self.strips, self.gates, self.islands = [], [], []
         x = 0.0
         for finger in fingers:
             if not self.strips or self.strips[-1].net != finger.left or self.strips[-1].w != finger.w:
