@@ -5,6 +5,8 @@
 #   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
+#   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
+#   make layout-png   doc/core_layout.png from that GDS
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -18,17 +20,24 @@ CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := startup loop follow wakeup powerdown
 
-.PHONY: all build rtl characterise bench pz loads crossings pytest signoff test clean
+.PHONY: all build rtl layout layout-png characterise bench pz loads crossings pytest signoff test clean
 
 all: build characterise
 
-build: rtl
+build: rtl layout
 
 # The sequencer for d_cosim: Icarus compiles the wrapper and the module to a .vvp that ngspice's ivlng loads.
 rtl: build/rtl/wake_seq_cosim.vvp
 build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s wake_seq_cosim -o $@ rtl/wake_seq.sv rtl/wake_seq_cosim.sv
+
+# The core's GDS is drawn again on every build: the script takes a second and reads the sizes from the schematics.
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
 
 characterise: build
 	@mkdir -p build/tt

@@ -16,9 +16,4 @@ xcy    y    vss  cap_cmim w=38u l=38u   ; Cy 2.2 pF: damps the second pole pair
 xmcy   y    pd   vss  vss  sg13_hv_nmos w=2u l=0.5u            ; holds the driver off, leakage only
 xmcx   xa   pd   vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16   ; W/L 355: holds xa within 0.2 V of vss when out is driven
 
-* estimated wire loads
-xwy    y    vss  cparasitic c=20f
-xwx    xa   vss  cparasitic c=30f
-xwo    out  vss  cparasitic c=30f
-
 .ends core

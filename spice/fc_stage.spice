@@ -30,9 +30,4 @@ xm8    sa   mi   vdda vdda sg13_hv_pmos w=180u l=4u ng=18   ; twin of xm7, 1:1
 xm9    mi   vbpc sb   vdda sg13_hv_pmos w=90u l=1u ng=9    ; 45 uA at the cascode density, diode node mi
 xm10   y    vbpc sa   vdda sg13_hv_pmos w=90u l=1u ng=9    ; twin of xm9
 
-* estimated wire loads
-xwxb   xb   vss  cparasitic c=20f
-xwmi   mi   vss  cparasitic c=20f
-xwt    tail vss  cparasitic c=20f
-
 .ends fc_stage
