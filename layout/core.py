@@ -688,9 +688,17 @@ def draw_core(devices):
     trunk(drawing, cc_bottom, x, w, load + [driver], [y_out - 1.6, y_out + 1.6])
     bottom_plate_tab(drawing, cc_x + cc.w + 0.6, x, y_out)
 
-    # vbp: from the tail's gates to the load's, across the caps column between Cy and Cc, under neither
-    y_gap = cy_y + cy.l + 0.6 + gap_caps / 2
+    # vbp: from the tail's gates to the load's, across the caps column between Cy and Cc, under neither.
+    # Its Metal3 passes the first stage's tracks that run out to the right-hand trunks, so it takes the
+    # height in the gap that lies farthest from them.
     x_fc, w = right["vbp"]
+    crossed = [row.gy(track.y) for row in first for track in row.tracks
+               if track.net != "vbp" and track.xs and max(track.xs) > x_fc - 1.0]
+    low, high = cy_y + cy.l + 0.6 + TRACK, cc_y - 0.6 - TRACK
+    heights = [low + i * GRID for i in range(int((high - low) / GRID) + 1)]
+    y_gap = snap(max(heights, key=lambda y: min([abs(y - c) for c in crossed] + [99.0])))
+    if min([abs(y_gap - c) for c in crossed] + [99.0]) < TRACK + 0.25:
+        raise SystemExit(f"core.py: no height between Cy and Cc keeps vbp's Metal3 clear of the tracks at {crossed}")
     trunk(drawing, "vbp", x_fc, w, [tail], [y_gap])
     x_out, w = out_left["vbp"]
     trunk(drawing, "vbp", x_out, w, load, [y_gap])
