@@ -1,5 +1,6 @@
 """layout/core.py follows the schematic's sizes and refuses a schematic that it does not place."""
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -27,6 +28,14 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new))
 
 
+def resize(path, instance, size):
+    """Give one instance of a schematic file a new w, l and ng, whatever it had."""
+    text, count = re.subn(rf"^({instance}\s.*?)w=\S+\s+l=\S+(\s+ng=\d+)?", lambda m: f"{m.group(1)}{size}",
+                          path.read_text(), flags=re.M)
+    assert count == 1
+    path.write_text(text)
+
+
 def test_every_finger_placed_within_budget(schematic):
     drawing, (width, height) = core.draw_core(core.core_devices())
     assert width <= 250 and height <= 200
@@ -34,7 +43,7 @@ def test_every_finger_placed_within_budget(schematic):
 
 def test_resized_load_is_drawn_from_the_schematic(schematic):
     before = core.draw_core(core.core_devices())[1]
-    edit(schematic / "cs_stage.spice", "w=600u l=4u ng=60", "w=800u l=4u ng=80")
+    resize(schematic / "cs_stage.spice", "xm12", "w=1000u l=4u ng=100")
     after = core.draw_core(core.core_devices())[1]
     assert after != before
 
@@ -53,6 +62,6 @@ def test_schematic_device_not_placed(schematic):
 
 
 def test_finger_outside_the_kit_range(schematic):
-    edit(schematic / "cs_stage.spice", "w=50u l=1u ng=5", "w=60u l=1u ng=5")
+    resize(schematic / "cs_stage.spice", "xm11", "w=60u l=1u ng=5")
     with pytest.raises(SystemExit, match="xm11 has fingers of 12"):
         core.draw_core(core.core_devices())
