@@ -26,13 +26,20 @@ scratch copy with `signoff sim ... loop` at tt and ff_cold and `tools/pz_fit.py`
    20 pF 59.8 deg and gain margin 10.85 dB (which would also close the gain-margin budget, see the next
    entry), but quiescent 340.9 uA (sim quiescent; target 340) and noise 59.3 nV/rtHz (sim noise; 55.0 now).
 None reaches 0.5 at 5 pF. Kept as drawn (Cy 2.2 pF, driver w=50u, 45 uA branches); listed in
-signoff/pending (dr1_zeta) with the margins that do pass at every load.
+signoff/pending (dr1_zeta) with the margins that do pass at every load. The later resize for the gain
+margin (next entry) left zeta where it was: 0.40, 0.35 and 0.43 at 2, 5 and 20 pF on the extracted core at
+tt (`make pz`, which reports the least damped pair).
 
-**Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB (CI, commit 935ab5e; 10.5 dB at tt).
-Cause: gmc/gm1 = 3.05 leaves the second pair close to the unity-gain frequency at the fast cold corner,
-where gm1 rises most. Attempt 3 above (55 uA branches) gives 10.85 dB at the cost of 20 uA and 4 nV/rtHz;
-the choice is left to the corner closing with the extracted core, which will move it again; listed in
-signoff/pending (gm_budget). The locked phase-margin row passes there (60.2 deg).
+**Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB on the schematic (CI, commit
+935ab5e; 10.5 dB at tt) and 9.54 dB on the first drawn core (signoff sim loop --corner ff_cold, layout at
+the old sizes). Cause: gmc/gm1 = 3.05 leaves the second pair close to the unity-gain frequency at the fast
+cold corner, where gm1 rises most. Fix: the NMOS cascodes at half their density (w=90u at 45 uA, gm/ID up,
+no current) and the second stage at 200 uA with the driver at its old density (w=70u, load w=800u). Swept
+first on the schematic at ff_cold, 20 pF (hand script over signoff sim loop): the wider cascodes alone gave
+10.90 dB and 59.9 deg, the 200 uA stage alone 9.76 dB and 64.7 deg, both 11.21 dB and 64.2 deg, where 55 uA
+branches (attempt 3 above) gave 10.87 dB and 59.8 deg for 20 uA more. On the extracted core:
+11.19 dB and 64.4 deg at ff_cold, 20 pF, the least over the corners and loads (signoff sim loop, every
+corner). Quiescent current rises by 51 uA to 372.8 uA (sim quiescent, schematic).
 
 **xa under -0.2 V when out is driven in power-down.** Seen: with the first xa clamp (W/L 220) xa reached
 -0.27 V at ff_hot for a 0 to VDDA edge of 1 ns on out (hand deck pdxa). Cause: 5.4 pF of Cc pushes about
@@ -46,6 +53,39 @@ networks with stated poles and zeros), within 0.6 to 1.5 % of the sweep up to 10
 
 **A deck in a sub-folder found no devices.** Seen: "incomplete or empty netlist". Cause: no .spiceinit
 beside the deck, so the OSDI models were not loaded. Fix: signoff writes its own; hand decks copy one.
+
+## The drawn core
+
+Each entry was seen in `signoff run signoff/core.toml --only drc,lvs` or `signoff extract signoff/core.toml`
+while layout/core.py was written, and fixed in the script.
+
+**M1.b, 12 errors.** Seen: first drc run. Cause: the dummies' gate tie also raised the inner strip, 0.06 um
+from the next gate strap. Fix: the dummy gate ties to the rail through the row-end strip only.
+
+**V4.c1.** Seen: drc. Cause: the Via4 column under Cy's right tab ran past the end of the y trunk. Fix: the
+trunk reaches 1.3 um either side of each tab.
+
+**xa 135 fF and y 90 fF in the first extraction.** Cause: xa's tracks ran beside xb's (43 fF between them)
+and Metal2 ran the full length of every strip. Fix: quiet bias tracks between xa and xb and beside y, 0.2 um
+tracks at 0.8 um pitch, the first-stage rows right-aligned to the trunks beside the caps, Metal2 only at the
+track end of each strip: 71 fF on xa and 55 fF on y. A 1.0 um pitch gained 2 fF more for 5 um of height and
+was left.
+
+**V1.b, CntB.b, CntB.b2.** Seen: drc after the strip change. Cause: two strip vias 0.21 um apart; the tie
+ring's column contacts overlapping the strip contacts at the driver. Fix: 0.5 um via pitch; the column
+contacts stop short of the strip.
+
+**Resized schematics broke the script.** Seen: runs on resized copies of the schematics. Cause: a device with
+fewer fingers than rows gave an empty row; a one-via track broke M3.d (area); the tie ring stuck out of the
+thick oxide (TGO.a); "0.45u" read as 0.44999 um was refused. Fix: rows capped at the finger count, tracks at
+least 0.8 um long, the oxide box over the rings, sizes snapped to the grid before the range check.
+
+**vbp shorted to xb after the core was resized.** Seen: lvs, "16 nets in the layout, 17 in the schematic",
+and the core_loop bench reading out 61.6 mV from mid-supply on that netlist. Cause: vbp crosses the caps
+column in Metal3 between Cy and Cc at a fixed height; the taller output stage (w=800u load) moved the first
+stage's rows so that xb's track, which runs out to its trunk, lay at that height. Fix: the script takes the
+height in the gap farthest from every track that the crossing passes, and stops if none clears: lvs match,
+core_loop -0.3 mV at tt.
 
 ## Bias and power-down
 
@@ -81,6 +121,20 @@ power-down most internal nodes hang on leakage alone. Fix at the bench: VDDA ris
 power-down is released at 30 us, still at a steady supply (start_us 1.02 us at tt, sim startup).
 
 ## Benches and tools
+
+**An offset sample stopped at ff_cold.** Seen: mismatch sample 6 of the offset bench at ff_cold stopped with
+"Timestep too small ... trouble with node run" at 0.319 us, during the VDDA ramp where the pd drivers
+switch, at a maximum step of 50, 40 and 25 ns. Cause: not found; the same sample runs with 20 and 10 ns
+(-1.795 mV). Fix at the bench: a 20 ns maximum step, with which all 40 samples run at ss_hot and ff_cold
+(`signoff sim signoff/liege_buffer.toml offset --corner ff_cold --samples 40`).
+
+**A crossings configuration named liege_buffer took the project's pending list.** Seen: signoff failed the
+pending rows of signoff/pending on crossings/liege_buffer.toml with "nothing fails under the pending row".
+Cause: signoff applies signoff/pending by the configuration's file name. Fix: crossings/crossings.toml.
+
+**Layout tests tied to the schematic's sizes.** Seen: two tests of tests/test_layout.py failed once the core
+was resized, on an edit that looked for the old size. Fix: the tests resize an instance by name, whatever
+its sizes are.
 
 **`>` in a .control `let` wrote a file.** Seen: "ambiguous output redirect" in powerdown under signoff sim.
 Cause: ngspice takes `<` and `>` in control lines as redirection. Fix: `lt` and `gt`.
