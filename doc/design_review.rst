@@ -1,29 +1,163 @@
-# Review table
+Design review
+=============
 
-The design review of the plan (findings DR-1 to DR-13) and the cases of the second review, each with the
-test or run that shows it closed, or why it is open. "CI" means `signoff run signoff/liege_buffer.toml`
-as `make test` runs it, at the five locked corners; "hand deck" means a plain ngspice deck in the block's
-own run folder while it was designed (not committed). Figures are on the schematic with estimated wire
-loads; the core is not drawn yet.
+Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
+open. DR-1 to DR-13 come from the review of the plan before any circuit, the output-leakage case from its
+second round, and R-1 to R-8 from the review of the whole buffer at typical. "CI" is ``make test``, which
+runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
+BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
+core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed.
 
-| finding | what shows it | state |
-|---|---|---|
-| DR-1 underdamped second pole pair | `make pz` (tools/pz_fit.py on the loop sweeps at tt): wn 49.5, 34.7, 19.7 MHz at 2, 5, 20 pF, at least 4.1 times the unity-gain frequency; zeta 0.39, 0.34, 0.47 against the 0.5 budget. The 10 mV step at 2 pF, row small_step_overshoot (CI, every corner; 0.17 % at tt) | open: zeta under budget after three recorded attempts (docs/failures.md); the step and every margin pass; pending dr1_zeta; the gain margin at ff_cold, 20 pF, is 9.55 dB against the 10 dB budget (pending gm_budget) |
-| DR-2 least damped load between the rows' loads | locked row phase_margin at 2, 5 and 20 pF, every corner (CI) | closed by the row |
-| DR-3 wrong crossing, railed stage, lost gate load | benches/loop.sp keeps DC closed (series AC source at inn, which keeps inn's own gate load on out) and sweeps to 1 GHz; tools/loop_margin.py reads every 0 dB crossing, refuses a run with out more than 50 mV from VDDA/2, prints gain margin; tests/test_loop_margin.py: a network with a second crossing reads < 55 deg, a two-pole network its textbook margin within 1 deg, a three-pole network its gain and phase margins, sign and file faults fail | closed |
-| DR-4 wake-up rows pass a buffer that never wakes | benches/wakeup.sp: input 0.5 V, final 20 us after READY, err_mv fails unless out moved >= 0.5 V and ends within 3 mV of the input; planted fault ls_pulldown_open (a level-shifter pull-down open) fails ready_error (CI faults check; at tt err_mv 2000 while ready_us still reads 8.49) | closed |
-| DR-5 power-down undefined without VDDL | keepers in level_shift; powerdown with vddl_on = 0 at every corner (CI: the 1 us VDDA ramp with VDDL at 0 ends in power-down, idd within the row); 100 us ramps and VDDL dropped while running: hand decks at seven corners, all end with pd = VDDA | closed; the 100 us ramp and the VDDL drop are hand decks only |
-| DR-6 level shifter at slow cold, high VDDA, low VDDL | wakeup at 2.5 V and 3.6 V at every corner (CI), ss_cold at 3.6 V with VDDL 1.08 V among them; hand deck at ss and sf, -40 C, 3.6 V / 1.08 V: pull-down over pull-up current 3.40 and 3.61, and the latch still flips with its pull-ups doubled | closed |
-| DR-7 start-up from the clamped state | row startup_current and startup_time at tramp = 0 (power-down released at a steady supply), every corner (CI); planted fault startup_kick_cut fails startup_current (CI faults check) | closed |
-| DR-8 headroom under y, gain at ff_hot | follow prints the least Vds of the output-side sink (v(xa)) and cascode over the input range (CI, every corner); hand deck margins Vds - Vdsat of 73 to 149 mV (sink) and >= 160 mV (cascode); dc_gain at ff_hot (CI) | closed; the Vds - Vdsat margin itself is a hand deck figure |
-| DR-9 output driven in power-down pushes xa below ground | xa clamp in core; powerdown drives out 0 to VDDA and back with 1 ns and 100 ns edges and fails pd_current unless xa stays within -0.2 V and VDDA + 0.2 V (CI, every corner) | closed |
-| DR-10 GBW tracks 1/R only with a matched unit device | PMOS unit device at the pair's density in bias; hand deck: gm R of the unit 1.129 to 1.167 over the five corners; ugf at the ss corners and ugf R Cc across corners in docs/design.md (CI) | closed, figures in docs/design.md |
-| DR-11 single off devices across VDDA | series switches in bias, stacked level-shifter pull-downs, per-path count in docs/design.md; pd_current at ff_hot 3.6 V (CI) | closed |
-| DR-12 noise against headroom | binding rows kept; per-device shares at 10 kHz in docs/design.md; stretch row noise printed unmet (55.1 nV/rtHz at tt) | open as a stretch row, pending noise_stretch |
-| DR-13 the load must be a mirror | PMOS low-voltage cascode mirror, input on the inn side (fc_stage); ugf 4.79 MHz at 20 pF (signoff sim loop at tt) against gm1/(2 pi Cc) = 5.00 MHz, within 10 % | closed |
+Severity: *high* where a row of the specification or the function fails, or a device can't be built;
+*medium* where a design budget is missed or a case no row sees could fail; *low* where the documents or
+the benches say less than they should.
 
-## Second review of the plan
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 30
 
-| case | what shows it | state |
-|---|---|---|
-| 1. No row fails when the powered-down output is not high-impedance | The datasheet limit of output leakage in power-down is 1 uA at every corner. benches/powerdown.sp enters power-down from running, holds out at 0, VDDA/2 and VDDA, and prints leak_na; idd_na carries 1e6 nA more when the leakage passes 1 uA, so pd_current fails; the project's own row pd_out_leakage holds leak_na to 1 uA (CI, every corner). Planted fault y_clamp_to_out (the y clamp's source on out: out a diode to vss in power-down while the VDDA current stays at 0.25 nA) fails pd_current: leak_na 9.9e6 nA at tt. A y left floating alone, as the case supposed, was run too (hand copy, ff_hot): y drifts low and the leakage stayed at 57 nA, so this design needs the slip above to show the case. | fixed |
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - DR-1
+     - With 15 uA output branches, gmc ~ gm1 and Cy ~ 0.2 pF, the second pole pair has zeta ~ 0.08, so the
+       loop gain rises back above 0 dB near wn at 2 and 20 pF.
+     - high
+     - 45 uA branches, NMOS cascodes at half density (gmc 0.66 mS, 3.8 gm1), a deliberate Cy of 2.2 pF,
+       closed forms beside the fitted poles in doc/design.md. The zeta >= 0.5 budget is still missed
+       (0.40, 0.35, 0.43 at 2, 5, 20 pF) after three recorded attempts (doc/failures.md); it stays in
+       signoff/pending as dr1_zeta. Every margin and the 10 mV step pass.
+     - ``make pz`` on the extracted core at tt; row small_step_overshoot at 2 pF, every corner (CI).
+   * - DR-2
+     - zeta is least at CL = Cc ~ 5 pF, between the rows' loads: a follower stable at 2 and 20 pF could ring
+       on a 5 pF ADC input.
+     - medium
+     - The locked phase_margin row runs at 5 pF too.
+     - phase_margin at 2, 5 and 20 pF, every corner (CI); 73.4 deg at least at 5 pF (sim loop, every corner).
+   * - DR-3
+     - ``meas when vdb=0`` reads the first crossing; a loop held open at DC rails its output; breaking at inn
+       drops its gate load from out.
+     - high
+     - The loop stays closed at DC through a 0 V series source at inn that carries the AC, which keeps inn's
+       gate on out; tools/loop_margin.py reads every 0 dB crossing, refuses a run with out more than 50 mV
+       from mid-supply, and prints the gain margin.
+     - tests/test_loop_margin.py (a second crossing reads < 55 deg, a two-pole network its textbook margin
+       within 1 deg, sign and file faults fail); every loop run of CI.
+   * - DR-4
+     - In power-down the load parks out at VDDA/2; with the input there, or final taken as out's own last
+       value, a buffer that never wakes reads err_mv = 0.
+     - high
+     - Input at 0.5 V; final is out 20 us after READY; err_mv carries 1 V more unless out moved 0.5 V from its
+       park level and ends within 3 mV of the input.
+     - Planted fault ls_pulldown_open (a level-shifter pull-down open) fails ready_error (CI faults check).
+   * - DR-5
+     - With VDDL absent the latch resolves at random: the buffer may wake and drive the pin.
+     - high
+     - @@H2-DR5
+     - Row pd_current with vddl_on = 0 at every corner (CI). @@H2-DR5RUN
+   * - DR-6
+     - At slow, cold, VDDA 3.6 V and VDDL 1.08 V the level shifter's HV NMOS has ~0.2 V of overdrive against
+       a latch PMOS at 3.6 V, a case the locked corners do not pair.
+     - high
+     - Long weak latch PMOS against stacked pull-downs; the wake-up rows run at 2.5 and 3.6 V at every corner.
+     - ready_time at ss_cold and 3.6 V (CI); wakeup at the crossings ss_cold_3v6 and sf_cold_3v6
+       (doc/crossings.md).
+   * - DR-7
+     - Start-up was only shown from a supply ramp; every wake-up starts from the clamps holding the loop at
+       zero current.
+     - high
+     - The start-up rows also release power-down at a steady supply (tramp = 0).
+     - startup_time and startup_current at tramp = 0 (CI); planted fault startup_kick_cut fails
+       startup_current (CI faults check).
+   * - DR-8
+     - y sits at the driver's Vgs; at ff_hot the constant-gm currents leave no headroom under it and cut the
+       gain to 63 to 74 dB.
+     - high
+     - 90 dB and more at tt, vbnc from a replica of the sink, y at the driver's Vgs of 0.85 V.
+     - follow prints the least Vds of the output-side sink and cascode over the input range at every corner
+       (CI); dc_gain at ff_hot, 97.9 dB (sim loop at ff_hot).
+   * - DR-9
+     - An output driven 0 to VDDA in power-down pushes xa to about -3 V through Cc.
+     - high
+     - xa clamped to vss in power-down beside the clamp of y (W/L 355).
+     - powerdown drives out 0 to VDDA and back with 1 ns and 100 ns edges and fails pd_current unless xa stays
+       within -0.2 V and VDDA + 0.2 V (CI, every corner).
+   * - DR-10
+     - gm1 tracks 1/R only with a unit device like the pair; an NMOS unit leaves GBW at 2.9 to 3.35 MHz at
+       ss_cold.
+     - high
+     - A PMOS unit device at the pair's density.
+     - ugf >= 3.5 MHz at both slow corners and ugf R Cc within +/-5 % over the corners (sim loop at every
+       corner, table in doc/design.md).
+   * - DR-11
+     - Gate clamps alone leave single off devices across VDDA, whose leakage grows 300 to 700 times to 125 C.
+     - high
+     - @@H2-DR11
+     - pd_current at ff_hot and 3.6 V (CI); the per-path count in doc/design.md.
+   * - DR-12
+     - The noise stretch target competes with the headroom and damping fixes.
+     - medium
+     - The binding rows win. The stretch row prints unmet with the per-device shares in doc/design.md; it stays
+       in signoff/pending as noise_stretch.
+     - Row noise at tt (CI).
+   * - DR-13
+     - With both PMOS tops biased from vbp, only half of gm1 reaches y (GBW ~ 2.4 MHz).
+     - high
+     - A PMOS low-voltage cascode mirror, input on the inn side.
+     - ugf against gm1/(2 pi Cc) within 10 % (sim loop at tt, doc/design.md).
+   * - Leakage
+     - No row fails when the powered-down output is not high-impedance.
+     - high
+     - Output leakage limit of 1 uA at every corner; powerdown holds out at 0, VDDA/2 and VDDA after entering
+       power-down from running.
+     - Row pd_out_leakage (CI); planted fault y_clamp_to_out fails pd_current (CI faults check).
+   * - R-1
+     - Keepers of 0.15 um and 0.3 um width and 60 to 120 um length, start-up pull-ups of 30 um length and unit
+       devices of 16.7 um fingers lie outside the kit's hv range.
+     - high
+     - @@H2-R1
+     - tests/test_device_range.py reads the limits from the kit's tech file and fails any sg13_hv instance of
+       spice/ outside them.
+   * - R-2
+     - The whole macro's operating point needed ngspice's transient fallback in some benches, and failed in
+       some at the low end of the input range.
+     - medium
+     - @@H2-R2
+     - @@H2-R2RUN
+   * - R-3
+     - At wake-up out overshoots its final value by about 0.5 V (ss_cold, input 1.2 V).
+     - medium
+     - @@H2-R3
+     - @@H2-R3RUN
+   * - R-4
+     - Files leaned on documents outside the project, named a person and the steps of the work.
+     - low
+     - The facts they needed (unit densities, budgets) are stated once in doc/design.md; the references are
+       gone.
+     - Read of every file in spice/, benches/, tools/, signoff/ and doc/.
+   * - R-5
+     - The review table was docs/review.md with no severity column.
+     - low
+     - This table; one documentation folder, doc/.
+     - This file.
+   * - R-6
+     - 60.2 deg and 9.55 dB at ff_cold, 20 pF on the schematic, before extraction adds capacitance on xa, y
+       and mi.
+     - medium
+     - NMOS cascodes at half density and a 200 uA second stage: 64.4 deg and 11.19 dB on the extracted core,
+       the least over every corner and load.
+     - sim loop at every corner on the extracted core; row core_pm of signoff/core.toml (CI).
+   * - R-7
+     - At power-down entry (ss_hot, 2 pF) the y clamp acts before the PMOS load is off, and out jumps 0.76 V
+       beyond both its running and its parked level.
+     - medium
+     - @@H2-R7
+     - @@H2-R7RUN
+   * - R-8
+     - No largest load is stated; at ff_cold the phase margin falls about 0.7 deg a pF above 20 pF.
+     - medium
+     - The largest load that keeps 55 deg at every corner on the extracted core is recorded by ``make loads``
+       in doc/loads.md, for the datasheet.
+     - ``make loads`` (doc/loads.md names its run).

@@ -15,6 +15,7 @@ def record(path, margins):
     lines = ["row,where,value,unit,netlist", "dc_gain,tt cload=20p,95,dB,schematic"]
     lines += [f"phase_margin,tt cload={load},{value},deg,extracted" for load, value in margins.items()]
     path.write_text("\n".join(lines) + "\n")
+    path.with_suffix(".txt").write_text("Not a sign-off. Schematic of bias, power_down; runs in build\n")
     return path
 
 
@@ -41,6 +42,13 @@ def test_no_load_meets_the_limit(tmp_path):
     margins = {"a": load_table.read_margins(record(tmp_path / "a.csv", {"20p": 54.9}))}
     assert load_table.largest_load(margins) is None
     assert "none of the swept loads" in load_table.table_text(margins, "make loads")
+
+
+def test_the_netlists_come_from_the_log(tmp_path):
+    assert load_table.read_netlists(record(tmp_path / "a.csv", {"20p": 60})) == {"Schematic of bias, power_down"}
+    (tmp_path / "a.txt").write_text("loop tt: pm_deg=60\n")
+    with pytest.raises(load_table.TableError, match="names the netlists"):
+        load_table.read_netlists(tmp_path / "a.csv")
 
 
 def test_a_corner_without_a_load_fails(tmp_path):

@@ -75,7 +75,7 @@ op
 
 print @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[gm] @n.xdut.xcore.xfc.xm1a.nsg13_hv_pmos[ids]
 print @n.xdut.xcore.xfc.xm5.nsg13_hv_nmos[gm] @n.xdut.xcore.xfc.xm5.nsg13_hv_nmos[gmb] @n.xdut.xcore.xfc.xm5.nsg13_hv_nmos[ids] @n.xdut.xcore.xfc.xm5.nsg13_hv_nmos[vdss]
-print @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[gm] @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[ids] v(xdut.xcore.y) v(xdut.xcore.xa)
+print @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[cgg] @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[cgsol] @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[cgdol] @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[gm] @n.xdut.xcore.xcs.xm11.nsg13_hv_nmos[ids] v(xdut.xcore.y) v(xdut.xcore.xa)
 print @n.xdut.xcore.xfc.xm3.nsg13_hv_nmos[gm] @n.xdut.xcore.xfc.xm3.nsg13_hv_nmos[ids] @n.xdut.xcore.xfc.xm3.nsg13_hv_nmos[vdss]
 .endc
 .end

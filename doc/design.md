@@ -1,10 +1,54 @@
 # liege-buffer: design notes
 
-Hand estimates beside the simulated figures, a block at a time. Every figure names the run that made it:
-`sim BENCH` is `signoff sim signoff/liege_buffer.toml BENCH --corner tt` on the schematic (estimated wire
-loads as cparasitic); "CI" is the `signoff run` of `make test` at the five locked corners; "hand deck" is a
-plain ngspice deck in the block's run folder while it was designed (not committed). The core is not drawn
-yet, so no figure here is extracted.
+These notes explain the buffer as it is built, block by block, with the hand estimates beside the simulated
+figures. Each figure names its run: "sim BENCH at C" is `signoff sim signoff/liege_buffer.toml BENCH
+--corner C`, which simulates the drawn core from its extraction and the other blocks from their schematics
+with estimated wire loads; "CI" is `signoff run` as `make test` runs it; "hand deck" is a plain ngspice
+deck in a designer's run folder, not committed. Unless a line says otherwise, a figure comes from the
+circuit as committed with these notes.
+
+## How it works
+
+The buffer is a two-stage amplifier closed as a follower outside the macro (out to inn). A PMOS-input
+folded cascode (fc_stage) drives a class-A NMOS common-source stage with a PMOS current-source load
+(cs_stage). The compensation capacitor Cc runs from out into xa, the source of the output-side NMOS
+cascode. That node has an impedance of about 1/gmc, so the feedback current reaches y through the cascode
+while the feed-forward path that makes the right-half-plane Miller zero gm2/Cc is gone, with no nulling
+resistor. A second capacitor Cy from y to vss sets the damping of the pole pair that the indirect
+compensation leaves. A constant-gm beta multiplier biases everything, and its unit device is a PMOS at
+the input pair's current density, so gm1 tracks 1/R and the unity-gain frequency tracks 1/(R Cc).
+
+In power-down (run low) the level shifter holds pd at VDDA and pd_b at 0. Clamps pull the PMOS gate lines
+to VDDA and the NMOS gate lines, y and xa to vss, series switches open every bias branch, and out is
+high-impedance. The sequencer wake_seq releases run through a two-flop synchroniser and raises READY 32
+clock cycles later.
+
+## Bias lines and unit devices
+
+Every current in the buffer is a multiple of a 10 uA unit, and every device that carries it runs at its
+line's unit density, so the replicas that make the cascode lines hold for every device.
+
+| line | made by | unit device | density | feeds |
+|---|---|---|---|---|
+| vbn | NMOS diode of the multiplier | sg13_hv_nmos w=20u l=4u at 10 uA | 0.5 uA/um | folding sinks (6 units each), bias sinks |
+| vbp | PMOS diode fed by a unit sink | sg13_hv_pmos w=40u l=4u at 10 uA | 0.25 uA/um | tail (3 units), cs_stage load (20 units) |
+| vbnc | self-cascode replica of the unit sink | cascode w=10u l=1u per 10 uA | 1 uA/um | NMOS cascodes (at half that density) |
+| vbpc | self-cascode replica of the unit source | cascode w=20u l=1u per 10 uA | 0.5 uA/um | PMOS cascodes |
+| (multiplier) | beta multiplier, K = 4 | sg13_hv_pmos l=2u at 0.15 uA/um | 0.15 uA/um | the input pair runs at the same density |
+
+The replicas set the unit sink and source at Vdsat + 0.1 V under their cascodes. The NMOS cascodes of the
+core run at half the replica's density (w=90u at 45 uA) for their gm, so their Vgs is lower and xa sits
+above the replica's point, which gives the sinks more Vds and the cascodes less (follow prints both).
+
+Current budget at tt, 3.3 V, 27 C:
+
+| part | current (uA) |
+|---|---|
+| bias: multiplier 2 x 10, vbp, vbpc, vbnc branches 10 each, start-up 0.5 | about 50 |
+| stage 1: tail 30, two mirror branches of 45 (the sinks carry 60 each) | 120 |
+| stage 2: driver and load | 200 |
+| level-shifter keepers and pd drivers | about 1 |
+| total | 372.8 (sim quiescent at tt; limit 420) |
 
 ## Sizing: the gm/ID tables
 
@@ -25,101 +69,108 @@ Points the circuit uses (`python3 tools/gmid.py size`, tt 27 C):
 | nmos l=1u (NMOS cascodes), VDS = 0.5 V | 1 uA/um | 0.745 | 11.6 | 560 | 78 |
 | pmos l=4u (unit source, mirror, loads), \|VDS\| = 0.5 V | 0.25 uA/um | 0.917 | 6.9 | 21 | 798 |
 
-## bias: constant-gm beta multiplier
+@@H2-BIAS
 
-K = 4; the unit device is a PMOS at the input pair's density (w=66.7u l=2u at 10 uA), so gm1 tracks 1/R
-(DR-10). Hand: gm R = 2(1 - 1/sqrt K) = 1 in strong inversion, ln 4 = 1.39 in weak; from the unit's
-Vsg(10 uA) - Vsg(2.5 uA) = 98.6 mV, R = 9.86 kOhm. Chosen R = 10.15 kOhm (rppd w=2u, 4 x 17.8 um): Iref
-10.0 uA, gm R = 1.154 (hand deck). Over the five corners gm R of the unit is 1.129 to 1.167 (+/-1.7 %), and
-Iref 6.9 (ss_cold) to 15.5 uA (ff_hot) against a strong-inversion hand estimate of 5.8 to 18 uA (hand decks).
-Start-up from the clamped state (DR-7): the pd-gated weak pull-up lifts the detector node while vbn is low,
-and the kick pulls the unit's gate down; hand estimate 0.3 us (2 pF of vbp charged at about 10 uA), and
-0.30 us in the bias block's hand deck with 2 pF and 1 pF line loads. With the whole core on the lines,
-startup at tramp = 0 reads 1.02 us at tt to the 5 % band of the bench's copy of the unit sink (sim startup)
-and 1.40 us at worst (CI, ss_cold): the folding sinks' and cs load's gates load vbn and vbp far more than
-the hand estimate counted.
+## The amplifier: fc_stage, cs_stage and core
 
-## fc_stage, cs_stage, core: the amplifier and its compensation
+The tail is three unit sources (30 uA) and each side of the pair is four w=25u l=2u quarters at the
+multiplier's unit density. The folding sinks carry 60 uA (15 from the pair and 45 for the branch) and the
+PMOS cascode mirror, with its input on the inn side, carries 45 uA a branch, so both halves of gm1 reach y.
+The driver is w=70u l=1u at 200 uA (2.9 uA/sq), which puts y at 0.85 V, and its load is 20 unit sources.
 
-Operating point at tt (hand deck, op): gm1 = 169.9 uS a side (four quarters of 25u/2u at 3.75 uA, gm/ID 11.3);
-gmc = 0.519 mS (0.652 mS with gmbs; 45 uA branches, 3.05 gm1); gm2 = 1.161 mS (driver 50u/1u at 150 uA);
-Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM + driver Cgs and wire = 2.33 pF.
+Operating point at tt (hand deck of the loop at tt, schematic): gm1 = 171.7 uS a side (four quarters of
+42.9 uS at 3.80 uA); gmc = 0.656 mS plus gmb 0.167 mS (xm5 at 43.4 uA, 3.8 gm1); gm2 = 1.594 mS (xm11 at
+204 uA, Cgg 0.19 pF); Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM plus the driver's 0.19 pF and 66 fF of
+extracted wiring, 2.43 pF. v(y) = 0.847 V, v(xa) = 0.340 V.
 
-Poles and zeros: hand closed forms (DR-1) with gmc without and with gmbs, beside the rational fit of the
-loop sweep (`make pz`, tools/pz_fit.py, 6/7 order up to 100 MHz, worst fit error 0.11 to 0.37 %; ngspice pz
-can't serve, docs/failures.md). Loop sweeps: sim loop.
+Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside the rational fit of the loop sweep
+on the extracted core (`make pz`, tools/pz_fit.py, 6 zeros and 7 poles up to 100 MHz, fit error 0.08 to
+0.56 %). ngspice's pz can't serve on these devices (doc/failures.md).
 
-| quantity | hand | fit of sim loop (tt) |
+| quantity | hand | fit (make pz, tt) |
 |---|---|---|
-| GBW = gm1/(2 pi Cc) | 5.00 MHz | ugf 4.79 MHz at 20 pF (-4 %, DR-13 within 10 %) |
-| dominant pole | gm1/(A0 Cc) | 84 Hz (-530 rad/s); DC gain 95.3 dB |
-| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 18.1 to 20.3 MHz, 0.54 to 0.60 | 19.7 MHz, 0.47 |
-| second pair at 5 pF | 36.2 to 40.6 MHz, 0.44 to 0.49 | 34.7 MHz, 0.34 |
-| second pair at 2 pF | 57.2 to 64.1 MHz, 0.49 to 0.55 | 49.5 MHz, 0.39 |
-| mirror pole and zero (pole-zero doublet) | about 10 and 20 MHz | doublet at 1.2 MHz and a real pole at 12.6 MHz |
-| left-half-plane zero gmc/Cc | 15.3 to 19.2 MHz | near-real zero pairs at 24 to 29 MHz |
-| Miller right-half-plane zero gm2/Cc | 34.2 MHz, absent with indirect compensation | absent |
-| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 34.8 to 39.0 MHz, one root in the right half-plane | complex right-half-plane pair at 40.3 MHz (8.4 ugf) |
+| GBW = gm1/(2 pi Cc) | 5.05 MHz | ugf 4.74 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
+| DC gain | | 100.6 dB (sim loop at tt) |
+| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 22.4 MHz, 0.43 |
+| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 40.5 MHz, 0.35 |
+| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 58.7 MHz, 0.40 |
+| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | zero pairs near 15 to 17 MHz, with pole pairs at 11.8 to 15.4 MHz (the mirror doublet) |
+| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | complex right-half-plane pair at 45.5 MHz |
+| Miller zero gm2/Cc | absent with indirect compensation | absent |
 
-wn is at least 4.1 times the unity-gain frequency at every load (budget 3.5); the fitted zeta is under the
-0.5 budget at 2 and 5 pF (pending dr1_zeta). Margins at tt (sim loop): phase 76.9, 74.8, 64.5 deg and gain
-13.4, 12.3, 10.5 dB at 2, 5, 20 pF; one 0 dB crossing each. Over the corners (CI) the least phase margin
-is 60.2 deg and the least gain margin 9.55 dB, both at ff_cold 20 pF, under the 10 dB budget (pending
-gm_budget; the attempts are in docs/failures.md).
+The fitted zeta is under the 0.5 budget at every load (pending dr1_zeta, three recorded attempts in
+doc/failures.md), while wn stays at least 4.7 times the unity-gain frequency. The margins are what the
+rows judge. On the extracted core (sim loop at every corner) the least phase margin is 64.4 deg and the
+least gain margin 11.19 dB, both at ff_cold with 20 pF; at tt they are 77.3, 75.8, 68.1 deg and 15.05,
+13.93, 12.14 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).
 
-DR-10: ugf R Cc over the corners is in the table below (CI ugf at 20 pF; R from the hand deck of the bias,
-Cc x1.1 at wcs and x0.9 at bcs).
+Settling (sim step at tt, 1 V both edges, 20 pF || 20 kOhm): 0.33 us to 1 mV. By hand the slew rate is
+I_tail/Cc = 30 uA/5.41 pF = 5.5 V/us (simulated 5.0 V/us), so 0.8 V of slew takes 0.16 us, then about
+seven time constants of 1/(2 pi ugf) = 34 ns. Offset (offset at tt, 40 fixed seeds): sigma 1.61 mV against
+a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the pair's as gm_s/gm1 = 2.9.
 
-Settling (sim step, tt, 1 V both edges, 20 pF || 20 kOhm): 0.34 us to 1 mV (hand: slew I_tail/Cc = 30 uA /
-5.41 pF = 5.5 V/us, simulated 4.96 V/us; 0.8 V of slew takes 0.16 us, then about 7 time constants of
-1/(2 pi ugf) = 33 ns). Quiescent (CI): 321.4 uA, of which the bias and power_down 51.6 uA (hand deck, before
-the pd drivers, which add about 0.8 uA), stage 1 about 118 uA, stage 2 150 uA; budget 340 uA.
+## The drawn core
 
-Offset (CI, 40 fixed seeds at tt): sigma 1.61 mV; hand estimate about 1.45 mV, mostly the folding sinks
-(their gm adds as gm_s/gm1 = 2.9).
+`layout/core.py` draws the core with gdstk and reads every device's W, L and ng from the core's schematics,
+so a resize needs no edit of the placement (`make layout` writes build/gds/core.gds; `make layout-png` the
+picture below). The first stage is one column: the mirror rows (ABAB over BABA), the PMOS cascodes, the
+tail, the input pair's eight quarters in two rows (ABBA over BAAB) with a dummy at each end of each row in
+one n-well tied to the tail, then the NMOS cascodes with both clamps, and the folding sinks interdigitated.
+Cy stands on the vss strap in the middle column with Cc above it; Cc's top plate (TopMetal1) goes to xa
+and its bottom plate (Metal5) to out. The output load (eight rows) and the driver sit in the right column
+beside the out port. Substrate-tie rings surround both NMOS groups, so every N+ area lies within 20 um of a
+tie (LU.b), and the supplies run as 2 um Metal4 trunks into Metal5 straps.
 
-## Corners (CI)
+The core is 220.6 x 176.6 um (core.area_um2 = 38965 um2, inside the 250 x 200 um budget), clean in the
+kit's KLayout DRC and matched by netgen (CI, signoff/core.toml). Extracted capacitance per net
+(build/signoff/core/netlists/core.spice, every capacitor on the net summed):
 
-DR-10, from the CI run of commit 935ab5e (ugf at 20 pF) with R of the bias from its hand deck and Cc
-scaled x1.1 at the wcs corners and x0.9 at bcs:
+| net | extracted | largest parts |
+|---|---|---|
+| xa | 75.8 fF | vss 25.1, vbn 10.4, inp 8.2, y 8.0 |
+| y | 66.1 fF | vss 29.5, xa 8.0, out 5.3, pd 5.0 |
+| mi | 232.6 fF | vdda 177.5 |
+| out | 140.0 fF | vbp 61.1, vss 43.2, vdda 25.0 |
+
+The kit's Magic extraction rules count the gate area of every transistor as poly to substrate, about
+87 aF/um2 and 44.5 aF/um of perimeter, on top of the model's own gate capacitance. Gate nets therefore read
+high (most of mi's 233 fF, and vbp's 538 fF), so the extracted figures are a little pessimistic. On xa and
+y the effect is small: the extracted core moves the phase margin by less than 0.2 deg and the gain margin
+by less than 0.1 dB against the schematic with the old estimated wire loads.
+
+![core layout](core_layout.png)
+
+## Corners, mismatch and crossings
+
+DR-10: the unity-gain frequency at 20 pF over the corners (sim loop, extracted core), with R of the bias
+from the kit's rppd corners (x1.1 wcs, x0.9 bcs) and temperature coefficients (170 ppm/K, 0.4 ppm/K2) and
+Cc x1.1 at wcs and x0.9 at bcs:
 
 | corner | ugf (MHz) | R (kOhm) | Cc | ugf R Cc against tt |
 |---|---|---|---|---|
-| tt | 4.80 | 10.15 | 1.0 | 0 |
-| ss_cold | 3.99 | 11.05 | 1.1 | -0.5 % |
-| ss_hot | 3.80 | 11.38 | 1.1 | -2.3 % |
-| ff_cold | 6.00 | 9.05 | 0.9 | +0.4 % |
-| ff_hot | 5.64 | 9.32 | 0.9 | -2.8 % |
+| tt | 4.74 | 10.15 | 1.0 | 0 |
+| ss_cold | 3.93 | 11.05 | 1.1 | -0.7 % |
+| ss_hot | 3.76 | 11.38 | 1.1 | -2.1 % |
+| ff_cold | 5.91 | 9.05 | 0.9 | +0.1 % |
+| ff_hot | 5.58 | 9.32 | 0.9 | -2.6 % |
 
-Within +/-5 % (DR-10), and ugf is at least 3.5 MHz at both slow corners. Every row's figure at every corner
-is in the README's table, from the same run.
+So ugf R Cc stays within +/-5 % and ugf is at least 3.5 MHz at both slow corners.
 
-## Power-down leakage per path (DR-11)
+Mismatch past typical (40 fixed seeds each): offset sigma 1.73 mV at ss_hot and 1.50 mV at ff_cold
+(`signoff sim signoff/liege_buffer.toml offset --corner ss_hot --samples 40`, and ff_cold), and the
+reference current's sigma/mean 0.97 % at tt (iref bench, 40 seeds), each held by a project row.
 
-Every VDDA-VSS path holds at least two off devices. DR-11's hand figures (3 to 7 nA per unit W/L for HV NMOS,
-1 to 2 for PMOS at 125 C) put the bias and power_down paths at 37 to 83 nA; the kit's models leak 100 to
-300 times less (one off w=1u l=1u at 3.6 V, 125 C, ff: 22 pA NMOS, 52 pA PMOS; hand deck). Simulated at
-ff_hot, 3.6 V, in the powerdown bench's state at 59 us (copies of the CI decks of commit 1ff1388 with
-device-current probes added):
+The crossings of the specification's ranges that the locked corners leave out (slow and cold at 3.6 V,
+fast and hot at 2.5 V, sf and fs at both supply ends, passives against transistors) are in
+doc/crossings.md, and the largest capacitive load that keeps 55 deg at every corner is in doc/loads.md.
 
-| path | off devices | current, VDDL on | VDDL absent |
-|---|---|---|---|
-| bias and power_down, all branches (largest: vbp clamp 0.51 nA, vbnc branch 0.46 nA; hand deck before the pd drivers, which add 0.15 nA) | two or more each | about 1.3 nA | about 1.3 nA |
-| tail xmt (gate at VDDA) into the pair and the off sinks | xmt, sinks | 0.45 nA | 0.45 nA |
-| mirror input xm7 through the off cascode xm9 | xm9, xm6, xm4 | 1.38 nA | 0.49 nA |
-| mirror output xm8 through the off cascode xm10 | xm10, xm5, xm3 and clamp | 1.45 nA | 0.74 nA |
-| cs_stage load xm12 (gate at VDDA) into out | xm12, xm11 (gate y clamped) | 2.26 nA | 2.27 nA |
-| junctions of the PMOS drains and wells (rest of the VDDA current) | - | 3.4 nA | 16.0 nA |
-| whole VDDA current | | 10.2 nA | 21.2 nA |
-
-With VDDL on the floating output sits at 2.86 V; with VDDL absent it floats low (0.29 V), so the 600 um
-drain of the cs_stage load is reverse-biased by 3.3 V and leaks more. The row's limit is 200 nA and the budget 150 nA; CI reads 21.4 nA at worst.
-Output leakage with out held at 0, VDDA/2, VDDA: 18.6 nA at worst (CI, ff_hot), against the datasheet's
-1 uA.
+@@H2-PD
 
 ## Noise (DR-12)
 
-ngspice's .noise on the OSDI PSP devices gives totals only, so each device's share was found by
+The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage 2
+adds almost nothing to the input noise, and the total now is 54.9 nV/rtHz at 10 kHz on the extracted core
+(sim noise at tt). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's share was found by
 reproducing it alone at its operating point (its drain-current noise S_id from .noise) and referring it to
 the input through its own transfer to out (a unit AC current across it in the whole circuit), S_id |Z_i|^2
 / |A|^2; the shares add up to the circuit's total within 0.01 nV/rtHz from 10 Hz to 1 MHz (hand decks; the
@@ -133,9 +184,9 @@ the input through its own transfer to out (a unit AC current across it in the wh
 | xm1a-d, xm2a-d | input pair quarters | 3.8 | 43 | 6.6 each | 1.4 each |
 | xm5, xm6 | NMOS cascodes | 43.1 | 514 | 0.8 | 0.02 |
 | bias devices through vbn and vbp, rppd | | 10 | 28 to 115 | 0.3 at most | 0.00 |
-| total | | | | 55.1 (sim noise before the pd drivers: 55.08; CI now 55.03) | 100 |
+| total | | | | 55.1 | 100 |
 
-Hand estimate (architecture.md): the pair's thermal noise 12 nV/rtHz (13.4 here); sinks and mirror 20 to 24
+Hand estimate: the pair's thermal noise 12 nV/rtHz (13.4 here); sinks and mirror 20 to 24
 thermal (28.6 here, with their currents raised for DR-1), and no flicker term: flicker is 67 % of the power
 at 10 kHz (flicker corner 13 to 20 kHz; floor 35.9 nV/rtHz at 1 MHz). Three trials toward 25 nV/rtHz (hand
 decks on copies): sinks and mirror W, L x2: 41.1 nV/rtHz but phase margin 54.6 deg at 20 pF (fails 55);
@@ -143,3 +194,44 @@ sinks alone x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.
 quiescent, not yet run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so
 area alone can't reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending
 noise_stretch).
+
+## Benches
+
+Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for noise), loads out with
+{cload} (20 pF unless a row varies it) || 20 kOhm to VDDA/2, and takes run from VDDL through 1 kOhm.
+
+- loop breaks the follower at inn with a 0 V series source that carries the AC (voltage injection). DC stays
+  closed through it, so the amplifier is not railed by its own offset, and inn's gate stays on out, which
+  is what a copy of the gate load would stand for. T = -v(out)/v(inn) is exact but for Zout/Zin at the
+  break (out is low impedance, inn a gate). At tt against a 1 GH / 1 F break with a gate-load copy on out,
+  the two agreed within 0.3 % in ugf and 0.4 deg in phase margin (doc/failures.md says why that break was
+  left). The sweep runs to 1 GHz into loop_gain.txt, and out - VDDA/2 goes into loop_dc.txt for the check.
+  core_loop is the same around the core alone, biased by the bias block with pd at vss and pd_b at VDDA.
+- step applies 0.8 to 1.8 V and back with 10 ns edges, then a 10 mV step at 2 pF (DR-1). settle_us is the
+  slower large edge to within 1 mV of its plateau.
+- follow sweeps the input over 0.3 V to VDDA - 1.3 V, where the load current is largest at the ends, and
+  prints the least Vds of the output-side sink (v(xa)) and cascode (v(y) - v(xa)) for DR-8.
+- offset draws one mismatch sample a run; the follower's finite gain adds (VDDA/2)/A0, under 0.1 mV.
+- noise refers the output noise to the input; the 50 Ohm source adds its own 0.9 nV/rtHz.
+- psrr puts 1 V of AC on VDDA and reads out at 100 kHz.
+- quiescent and powerdown take their currents from transient averages after the state is set by the
+  inputs, since a failed operating point would leave the latch anywhere.
+- iref reads the drain current of the multiplier's NMOS diode (xmn3) 8 us after power-down is released.
+@@H2-BENCHES
+
+## Tools
+
+- tools/loop_margin.py reads loop_gain.txt (`frequency tr ti`), anchors the phase at DC, where T must be
+  real and positive, and prints gain_db, ugf_mhz (the first falling 0 dB crossing), pm_deg (the worst
+  over every 0 dB crossing), gm_db (the worst over every -180 deg crossing), crossings and f180_mhz. A file
+  that is missing, garbled, not ascending, negative at DC or that never reaches 0 dB gives no figure, nor
+  does a loop_dc.txt that is missing or shows out more than 50 mV from mid-supply.
+- tools/pz_fit.py fits T(s) = N(s)/D(s) in x = s/(2 pi 1 MHz) by Sanathanan-Koerner iteration (each pass a
+  linear least-squares problem weighted by 1/|D_prev|), refuses a fit worse than 2 %, and prints every pole
+  and zero, then the least damped complex pole pair that no zero within 5 % cancels.
+- tools/gmid.py sweeps one 10 um device per length, builds the tables and reads them by cubic interpolation
+  on log L (`sweep`, `check`, `point`, `size`). Its work folder is --dir, $SIGNOFF_DIR or build/gmid, and
+  its model header --header, $SIGNOFF_HEADER or one written for tt at 27 C.
+- tools/load_table.py tabulates the recorded load sweep of `make loads` and refuses a corner that lacks a
+  load, which is how a failed run shows.
+- doc/crossings_table.py writes the table of doc/crossings.md from the runs of `make crossings`.
