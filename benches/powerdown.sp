@@ -10,7 +10,7 @@
 * Prints idd_na, leak_na, xa_min_v, xa_max_v. idd_na carries 1e6 nA more for each of a leakage above 1 uA
 * or xa out of its range, so the row pd_current fails on either.
 .include ../spice/liege_buffer.spice
-.param vddl_on=1
+.param vddl_on=1 vin={vdd/2} cload=20p
 .param von={vddl_on * vddl}
 
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -19,12 +19,17 @@ vddl vddl 0 {von}
 vrun runs 0 pwl(0 0 1u {von} 20u {von} 20.001u 0)
 rrun runs run 1k
 vmid mid 0 {vdd/2}
-vin ins 0 {vdd/2}
+vin ins 0 {vin}
 rin ins inp 1k
 
 xdut vdda vddl vss inp inn out run liege_buffer
 * follower closed while running; the loop stays closed in power-down (inn is an input gate)
 rfb out inn 1
+
+* load {cload} || 20 kOhm to VDDA/2 through entry, then let go: bench resistors rise 1e8 times over 1 us
+rl out mid r='20k * pow(10, 8 * min(max((time - 30u) / 1u, 0), 1))'
+cl out lc {cload}
+rlc lc mid r='pow(10, 12 * min(max((time - 30u) / 1u, 0), 1))'
 
 * out forced from 60 us on: a bench resistor that falls from 1 TOhm to 100 Ohm over 1 us
 vforce fo 0 pwl(0 0 70u 0 70.1u {vdd/2} 80u {vdd/2} 80.1u {vdd} 90u {vdd} 90.001u 0 92u 0 92.001u {vdd}
@@ -34,6 +39,10 @@ rforce out fo r='pow(10, 12 - 10 * min(max((time - 60u) / 1u, 0), 1))'
 .save i(vdda) i(vforce) v(vdda) v(out) v(xdut.xcore.xa)
 .control
 tran 5n 100u 0 20n
+meas tran v_run find v(out) at=19.9u
+meas tran v_park find v(out) at=29.9u
+meas tran out_max max v(out) from=20u to=29.9u
+meas tran out_min min v(out) from=20u to=29.9u
 meas tran iidle avg i(vdda) from=50u to=60u
 meas tran ilo avg i(vforce) from=66u to=70u
 meas tran imid avg i(vforce) from=76u to=80u
@@ -45,6 +54,7 @@ let leak_na = max(max(abs(ilo), abs(imid)), abs(ihi)) * 1e9
 meas tran vdda_end find v(vdda) at=99u
 let xa_bad = (xa_min_v lt -0.2) + (xa_max_v gt vdda_end + 0.2)
 let idd_na = idd_float_na + 1e6 * (leak_na gt 1000) + 1e6 * (xa_bad gt 0)
-print idd_float_na leak_na xa_min_v xa_max_v idd_na
+let entry_glitch_mv = max(max(out_max - max(v_run, v_park), min(v_run, v_park) - out_min), 0) * 1000
+print v_run v_park entry_glitch_mv idd_float_na leak_na xa_min_v xa_max_v idd_na
 .endc
 .end

@@ -10,16 +10,17 @@
 * transient solution stands still, so err_mv can read 0: its resolution is the simulator's, reltol 1e-4 of
 * 0.5 V, 0.05 mV.
 .include ../spice/liege_buffer.spice
+.param vin=0.5 cload=20p
 
 vdda vdda 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vddl vddl 0 {vddl}
 vmid mid 0 {vdd/2}
-vin ins 0 0.5
+vin ins 0 {vin}
 rin ins inp 1k
 
 xdut vdda vddl vss inp out out run liege_buffer
-cl out mid 20p
+cl out mid {cload}
 rl out mid 20k
 
 * bench stimuli for the sequencer, 1 ns edges through 100 Ohm
@@ -54,9 +55,14 @@ meas tran v_pd find v(out) at=9.9u
 meas tran v_ready find v(out) when v(ready_a)=$&vhalf rise=1
 meas tran v_final find v(out) at=$&t_final
 meas tran v_in find v(inp) at=$&t_final
+meas tran out_max max v(out) from=$&t_en to=$&t_final
+meas tran out_min min v(out) from=$&t_en to=$&t_final
 let moved_v = abs(v_final - v_pd)
 let final_err_mv = abs(v_final - v_in) * 1000
 let err_mv = abs(v_ready - v_final) * 1000 + 1e3 * (moved_v lt 0.5) + 1e3 * (final_err_mv gt 3)
-print ready_us moved_v final_err_mv err_mv
+let span_hi = max(v_pd, v_final)
+let span_lo = min(v_pd, v_final)
+let wake_glitch_mv = max(max(out_max - span_hi, span_lo - out_min), 0) * 1000
+print ready_us moved_v final_err_mv err_mv wake_glitch_mv
 .endc
 .end

@@ -1,25 +1,48 @@
-* power_down: run (1.2 V logic) to pd, pd_b (VDDA levels) and the gate clamps of the bias lines.
-* run = 0 (or VDDL absent): pd = vdda, pd_b = 0; clamps pull vbp, vbpc to vdda and vbn, vbnc to vss.
-* Wake-up budget: bias up within 2 us of run rising (architecture.md).
+* power_down: run to pd and pd_b, and the gate clamps of the bias lines
 .include level_shift.spice
 .subckt power_down vdda vddl vss run pd pd_b vbp vbpc vbnc vbn
-xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL: the level shifter's complementary input
-xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; latch out pdl follows run_b; rests at pdl = vdda without VDDL
-*** line drivers: the latch (about 3 uA of pull-up at ss_hot) sees two gates only; pd_b (six bias gates, two
-*** clamps) and pd (four bias gates, two clamps, the core's two clamps, one of them 160 um wide) get
-*** rail-to-rail drive, so pd_b reaches VDDA while running and the op converges at ss_hot (docs/failures.md).
-*** Two-high stacks keep two off devices in each VDDA-VSS path (DR-11); no static current.
-xbp1 bp1  pdl  vdda vdda sg13_hv_pmos w=2u l=0.5u     ; pd_b = not pdl, pull-up 1 of 2: the stack sources 70 uA at ss_hot into VDDA/2, 20x the latch
-xbp2 pd_b pdl  bp1  vdda sg13_hv_pmos w=2u l=0.5u     ; pull-up 2 of 2, twin of xbp1 (short L: speed, not matching)
-xbn2 pd_b pdl  bn1  vss  sg13_hv_nmos w=1u l=0.5u     ; pull-down 2 of 2: half the PMOS width for the mobility ratio, 113 uA at ss_hot
-xbn1 bn1  pdl  vss  vss  sg13_hv_nmos w=1u l=0.5u     ; pull-down 1 of 2, twin of xbn2
-xdp1 dp1  pdl_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; pd = not pdl_b, pull-up 1 of 2, as xbp1
-xdp2 pd   pdl_b dp1  vdda sg13_hv_pmos w=2u l=0.5u    ; pull-up 2 of 2, as xbp2
-xdn2 pd   pdl_b dn1  vss  sg13_hv_nmos w=1u l=0.5u    ; pull-down 2 of 2, as xbn2
-xdn1 dn1  pdl_b vss  vss  sg13_hv_nmos w=1u l=0.5u    ; pull-down 1 of 2, as xbn1
-*** clamps: on only in power-down; hold the lines against the bias devices at PD entry (~10-30 uA)
-xcp1 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbp to vdda; ~0.1 mA at Vsg = VDDA, 10 fF of gate on pd_b
-xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u   ; vbpc to vdda; as xcp1
-xcn1 vbn  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u   ; vbn to vss; holds the diode line against a full K-device surge
-xcn2 vbnc pd   vss  vss  sg13_hv_nmos w=2u l=0.5u   ; vbnc to vss; as xcn1
+
+xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL, the shifter's second input
+xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; pdl = vdda in power-down and without VDDL
+
+* entry order
+* First the load fades: eb follows pdl and a weak clamp lifts vbp over ~0.3 us while the follower
+* still holds out. pd rises through a slow pull-up and clamps y, xa and the NMOS lines only after
+* that; pd_b follows pd. On wake-up all three move within ~0.1 us of each other. Every line comes
+* from pdl, which the pull-down stack holds hard while running: the weakly held pdl_b sagged under
+* the simulator's gmin steps and took the bias into its zero-current state.
+
+* eb: inverter from pdl
+xep1 ep1  pdl  vdda vdda sg13_hv_pmos w=2u l=0.5u    ; two-high stacks: two off devices across VDDA in either state
+xep2 eb   pdl  ep1  vdda sg13_hv_pmos w=2u l=0.5u
+xen2 eb   pdl  en1  vss  sg13_hv_nmos w=1u l=0.5u    ; half the PMOS width for the mobility ratio
+xen1 en1  pdl  vss  vss  sg13_hv_nmos w=1u l=0.5u
+
+* pd: inverter from eb with a slow pull-up
+xdp1 dp1  eb    vdda vdda sg13_hv_pmos w=0.3u l=10u  ; eight-high weak stack: 0.2 to 0.6 uA, pd reaches the clamps' threshold 0.6 to 1.5 us after entry
+xdp2 dp2  eb    dp1  vdda sg13_hv_pmos w=0.3u l=10u
+xdp3 dp3  eb    dp2  vdda sg13_hv_pmos w=0.3u l=10u
+xdp4 dp4  eb    dp3  vdda sg13_hv_pmos w=0.3u l=10u
+xdp5 dp5  eb    dp4  vdda sg13_hv_pmos w=0.3u l=10u
+xdp6 dp6  eb    dp5  vdda sg13_hv_pmos w=0.3u l=10u
+xdp7 dp7  eb    dp6  vdda sg13_hv_pmos w=0.3u l=10u
+xdp8 pd   eb    dp7  vdda sg13_hv_pmos w=0.3u l=10u
+xdn2 pd   eb    dn1  vss  sg13_hv_nmos w=1u l=0.5u   ; fast pull-down: wake-up is not held back
+xdn1 dn1  eb    vss  vss  sg13_hv_nmos w=1u l=0.5u
+
+* pd_b: inverter from pd, its pull-up also cut by pdl
+* On a VDDA ramp without VDDL, pd lags the supply behind its weak pull-up; pdl rises with vdda, so
+* pd_b stays low. On entry pdl cuts the pull-up first and pd_b floats high until pd pulls it down.
+xbp1 bp1  pdl  vdda vdda sg13_hv_pmos w=4u l=0.5u    ; six bias gates and two clamps on pd_b
+xbp2 pd_b pd   bp1  vdda sg13_hv_pmos w=4u l=0.5u
+xbn2 pd_b pd   bn1  vss  sg13_hv_nmos w=2u l=0.5u
+xbn1 bn1  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u
+xch  pd_b vss  cap_cmim w=6u l=6u                    ; 54 fF holds pd_b down against the clamps' gate coupling on a ramp
+
+* clamps, on only in power-down
+xcp1 vbp  eb   vdda vdda sg13_hv_pmos w=1u l=2u      ; weak: 15 to 40 uA against the 4.5 uA behind the bias filter
+xcp3 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; holds vbp at vdda once pd_b is low
+xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; vbpc to vdda, ~0.1 mA
+xcn1 vbn  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u    ; vbn to vss, holds the diode line against a K-device surge
+xcn2 vbnc pd   vss  vss  sg13_hv_nmos w=2u l=0.5u    ; vbnc to vss
 .ends power_down
