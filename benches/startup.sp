@@ -1,15 +1,12 @@
-* startup: start-up of the bias, from a VDDA ramp from 0 V over {tramp} (1 us, 100 us) with run high, or
-* (tramp = 0) from power-down released at a steady VDDA: VDDA rises in 1 us with run low, and run rises at
-* 30 us through 1 kOhm with a 1 ns edge, after the clamps held the bias loop at zero current (DR-7).
-* The follower runs at VDDA/2 with its load. The reference current is read as the current of a bench copy of the unit sink (w=20u l=4u, gate
-* at vbn, 1 V on its drain), which the contract sets at Iref.
-* Prints start_us (from VDDA passing 90 %, or run passing VDDL/2, until that current stays within 5 % of
-* its value at the end) and iref_ua (that end value).
+* startup: bias start-up time and reference current, from a VDDA ramp or from power-down
 .include ../spice/liege_buffer.spice
 .param tramp=0
 .param tref={tramp > 0 ? 0.9 * tramp : 30u}
 .param tend={tramp > 0 ? tramp + 30u : 60u}
 
+* supplies and run
+* tramp > 0 ramps VDDA from 0 V with run high. tramp = 0 ramps VDDA in 1 us with run low and
+* releases power-down at 30 us, after the clamps held the bias at zero current.
 vdda vdda 0 pwl(0 0 {tramp > 0 ? tramp : 1u} {vdd})
 vss vss 0 0
 vddl vddl 0 {vddl}
@@ -23,12 +20,12 @@ xdut vdda vddl vss inp out out run liege_buffer
 cl out mid 20p
 rl out mid 20k
 
-* the bench's copy of the unit sink, driven by a copy of vbn so that it loads nothing
+* copy of the unit sink on a copy of vbn, so it loads nothing: Iref
 evbn gsen 0 vol='v(xdut.vbn)'
 xsen dsen gsen 0 0 sg13_hv_nmos w=20u l=4u
 vsen dsen 0 1
 
-* the times, as node voltages, for the control section
+* times as node voltages for the control section
 vptend ptend 0 {tend}
 vptavg ptavg 0 {tend - 2u}
 vptref ptref 0 {tref}
@@ -43,6 +40,8 @@ set tend = "$&tend_v"
 set tavg = "$&tavg_v"
 set tref = "$&tref_v"
 tran 5n $tend 0 20n
+
+* start_us from VDDA at 90 % or run at VDDL/2 until Iref stays within 5 % of its end value
 let isen = i(vsen)
 meas tran ifin avg isen from=$tavg to=$tend
 let dev = abs(isen - ifin) / abs(ifin)

@@ -38,13 +38,9 @@ xmnt  vbnc vbnc nt  vss  sg13_hv_nmos w=10u l=1u        ; cascode density 10u/1u
 xmnr  nt  vbnc vss  vss  sg13_hv_nmos w=3.2u l=4u       ; triode part, l=4u like the sink: Vds = Vdsat + 0.1 V
 
 * start-up: st high while vbn is low pulls na down
-xms1  s1  pd   vdda vdda sg13_hv_pmos w=0.3u l=10u      ; weak pull-up of st, six-high: 0.5 uA at tt, off in power-down
-xms2  s2  pd   s1   vdda sg13_hv_pmos w=0.3u l=10u
-xms3  s3  pd   s2   vdda sg13_hv_pmos w=0.3u l=10u
-xms4  s4  pd   s3   vdda sg13_hv_pmos w=0.3u l=10u
-xms5  s5  pd   s4   vdda sg13_hv_pmos w=0.3u l=10u
-xms6  st  pd   s5   vdda sg13_hv_pmos w=0.3u l=10u
-xmsd  st  vbn  vss  vss  sg13_hv_nmos w=2u l=1u         ; detector: vbn up sinks ~4 uA, st low
+xms1  s1  pd   vdda vdda sg13_hv_pmos w=0.3u l=10u      ; weak pull-up of st, two-high: 1.5 uA at tt, off in power-down
+xms2  st  pd   s1   vdda sg13_hv_pmos w=0.3u l=10u
+xmsd  st  vbn  vss  vss  sg13_hv_nmos w=6u l=1u         ; detector: with vbn up it holds st under 25 mV
 xmsn  st  pd   vss  vss  sg13_hv_nmos w=0.5u l=0.5u     ; holds st low in power-down
 xmsu  na  st   su   vss  sg13_hv_nmos w=1u l=1u         ; kick: pulls na down, mp1 and mp2 conduct
 xsw6  su  pd_b vss  vss  sg13_hv_nmos w=1u l=1u         ; series switch of the kick path

@@ -15,16 +15,15 @@ xnb2 nb   in   vss  vss  sg13_hv_nmos w=2u l=0.5u    ; stacked twin of xna2
 
 * rest-state keeper
 * Without VDDL both pull-downs are off and only leakage holds the low side, so an always-on
-* pull-up on out makes out = vdda the one state left. Its 0.8 uA (tt) flows only while out is low.
-xkp1 k1   vss  vdda vdda sg13_hv_pmos w=0.3u l=10u   ; four-high stack, 0.3 to 1.2 uA over the corners
-xkp2 k2   vss  k1   vdda sg13_hv_pmos w=0.3u l=10u
-xkp3 k3   vss  k2   vdda sg13_hv_pmos w=0.3u l=10u
-xkp4 out  vss  k3   vdda sg13_hv_pmos w=0.3u l=10u
+* pull-up on out makes out = vdda the one state left. Its current flows only while out is low.
+* Longer stacks of weak devices left nodes that hung on leakage during a VDDA ramp, and the
+* transient stopped on "timestep too small".
+xkp1 k1   vss  vdda vdda sg13_hv_pmos w=0.3u l=10u   ; two-high: 1.5 uA at tt, 0.55 to 2.5 uA, over 30 times under the pull-down
+xkp2 out  vss  k1   vdda sg13_hv_pmos w=0.3u l=10u
 
 * out_b follows out low, so the rest state is driven on both sides
 * Gated by out, it is off while running and fights no pull-up in DC.
-xkn1 out_b out  kn   vss  sg13_hv_nmos w=0.5u l=1u   ; on once out is high; stack keeps two off devices while running
-xkn2 kn   out  vss  vss  sg13_hv_nmos w=0.5u l=1u
+xkn  out_b out  vss  vss  sg13_hv_nmos w=0.5u l=2u   ; on once out is high
 
 * ramp aid
 * While VDDA is under ~1.5 V the devices have no gain: couple out up with vdda and hold out_b at

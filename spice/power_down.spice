@@ -3,14 +3,16 @@
 .subckt power_down vdda vddl vss run pd pd_b vbp vbpc vbnc vbn
 
 xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL, the shifter's second input
+xwr  run  vss  cparasitic c=20f                     ; estimated wire load of run
 xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; pdl = vdda in power-down and without VDDL
 
 * entry order
-* First the load fades: eb follows pdl and a weak clamp lifts vbp over ~0.3 us while the follower
-* still holds out. pd rises through a slow pull-up and clamps y, xa and the NMOS lines only after
-* that; pd_b follows pd. On wake-up all three move within ~0.1 us of each other. Every line comes
-* from pdl, which the pull-down stack holds hard while running: the weakly held pdl_b sagged under
-* the simulator's gmin steps and took the bias into its zero-current state.
+* First the load fades: eb follows pdl within 20 to 60 ns and a weak clamp lifts vbp to 0.3 V
+* from vdda in 0.15 to 0.5 us while the follower still holds out. pd rises through a slow pull-up
+* and clamps y, xa and the NMOS lines 0.5 to 2.6 us after entry; pd_b follows pd. On wake-up all
+* three move within 40 ns of run. Every line comes from pdl, which the pull-down stack holds hard
+* while running: lines from the weakly held pdl_b sagged under the simulator's gmin steps and
+* took the bias into its zero-current state.
 
 * eb: inverter from pdl
 xep1 ep1  pdl  vdda vdda sg13_hv_pmos w=2u l=0.5u    ; two-high stacks: two off devices across VDDA in either state
@@ -19,16 +21,11 @@ xen2 eb   pdl  en1  vss  sg13_hv_nmos w=1u l=0.5u    ; half the PMOS width for t
 xen1 en1  pdl  vss  vss  sg13_hv_nmos w=1u l=0.5u
 
 * pd: inverter from eb with a slow pull-up
-xdp1 dp1  eb    vdda vdda sg13_hv_pmos w=0.3u l=10u  ; eight-high weak stack: 0.2 to 0.6 uA, pd reaches the clamps' threshold 0.6 to 1.5 us after entry
-xdp2 dp2  eb    dp1  vdda sg13_hv_pmos w=0.3u l=10u
-xdp3 dp3  eb    dp2  vdda sg13_hv_pmos w=0.3u l=10u
-xdp4 dp4  eb    dp3  vdda sg13_hv_pmos w=0.3u l=10u
-xdp5 dp5  eb    dp4  vdda sg13_hv_pmos w=0.3u l=10u
-xdp6 dp6  eb    dp5  vdda sg13_hv_pmos w=0.3u l=10u
-xdp7 dp7  eb    dp6  vdda sg13_hv_pmos w=0.3u l=10u
-xdp8 pd   eb    dp7  vdda sg13_hv_pmos w=0.3u l=10u
+xdp1 dp1  eb    vdda vdda sg13_hv_pmos w=0.3u l=10u  ; two-high weak stack, 0.55 to 2.5 uA
+xdp2 pd   eb    dp1  vdda sg13_hv_pmos w=0.3u l=10u
 xdn2 pd   eb    dn1  vss  sg13_hv_nmos w=1u l=0.5u   ; fast pull-down: wake-up is not held back
 xdn1 dn1  eb    vss  vss  sg13_hv_nmos w=1u l=0.5u
+xcpd pd   vdda cap_cmim w=32u l=32u                   ; 1.5 pF sets the slow edge; MINUS on the rail
 
 * pd_b: inverter from pd, its pull-up also cut by pdl
 * On a VDDA ramp without VDDL, pd lags the supply behind its weak pull-up; pdl rises with vdda, so
@@ -40,7 +37,7 @@ xbn1 bn1  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u
 xch  pd_b vss  cap_cmim w=6u l=6u                    ; 54 fF holds pd_b down against the clamps' gate coupling on a ramp
 
 * clamps, on only in power-down
-xcp1 vbp  eb   vdda vdda sg13_hv_pmos w=1u l=2u      ; weak: 15 to 40 uA against the 4.5 uA behind the bias filter
+xcp1 vbp  eb   vdda vdda sg13_hv_pmos w=1u l=2u      ; weak: 15 to 46 uA against the 4.5 uA behind the bias filter
 xcp3 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; holds vbp at vdda once pd_b is low
 xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; vbpc to vdda, ~0.1 mA
 xcn1 vbn  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u    ; vbn to vss, holds the diode line against a K-device surge
