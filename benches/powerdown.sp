@@ -5,8 +5,7 @@
 
 * supplies and run
 * With vddl_on = 0 VDDL and run stay at 0 V and the level shifter's keepers alone hold power-down.
-* run rises at 2 us, once VDDA is up: rising with the VDDA ramp, the latch flipped under a
-* ramping supply and ngspice stopped on "timestep too small" at some corners.
+* run rises at 2 us, once VDDA is up, with a 1 ns edge as from the sequencer's buffer.
 vdda vdda 0 pwl(0 0 1u {vdd})
 vss vss 0 0
 vddl vddl 0 {von}
