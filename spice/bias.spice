@@ -16,7 +16,7 @@ xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-do
 
 * vbp: unit source as a diode, behind a filter
 * The 200 kOhm and the line's ~15 pF of gates (mostly the cs_stage load) make vbp fall over a few us
-* on wake-up, slowly enough for the follower to keep its output while the load current comes up.
+* on wake-up, so the load current comes up slowly enough for the follower to track most of it.
 * No DC flows in it. On entry power_down lifts the line against the 4.5 uA that it lets through.
 xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
 xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
