@@ -6,7 +6,8 @@ open. DR-1 to DR-13 come from the review of the plan before any circuit, the out
 second round, and R-1 to R-8 from the review of the whole buffer at typical. "CI" is ``make test``, which
 runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
-core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed.
+core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
+without a run named are from the characterisation of doc/design.md, every bench at each row's corners.
 
 Severity: *high* where a row of the specification or the function fails, or a device can't be built;
 *medium* where a design budget is missed or a case no row sees could fail; *low* where the documents or
@@ -27,15 +28,16 @@ the benches say less than they should.
      - high
      - 45 uA branches, NMOS cascodes at half density (gmc 0.66 mS, 3.8 gm1), a deliberate Cy of 2.2 pF,
        closed forms beside the fitted poles in doc/design.md. The zeta >= 0.5 budget is still missed
-       (0.40, 0.35, 0.43 at 2, 5, 20 pF) after three recorded attempts (doc/failures.md); it stays in
+       (0.41, 0.36, 0.45 at 2, 5, 20 pF) after three recorded attempts (doc/failures.md); it stays in
        signoff/pending as dr1_zeta. Every margin and the 10 mV step pass.
-     - ``make pz`` on the extracted core at tt; row small_step_overshoot at 2 pF, every corner (CI).
+     - tools/pz_fit.py on the loop sweeps at tt (``make pz``); row small_step_overshoot at 2 pF, every corner
+       (CI).
    * - DR-2
      - zeta is least at CL = Cc ~ 5 pF, between the rows' loads: a follower stable at 2 and 20 pF could ring
        on a 5 pF ADC input.
      - medium
      - The locked phase_margin row runs at 5 pF too.
-     - phase_margin at 2, 5 and 20 pF, every corner (CI); 73.4 deg at least at 5 pF (sim loop, every corner).
+     - phase_margin at 2, 5 and 20 pF, every corner (CI); 73.2 deg at least at 5 pF.
    * - DR-3
      - ``meas when vdb=0`` reads the first crossing; a loop held open at DC rails its output; breaking at inn
        drops its gate load from out.
@@ -55,8 +57,11 @@ the benches say less than they should.
    * - DR-5
      - With VDDL absent the latch resolves at random: the buffer may wake and drive the pin.
      - high
-     - @@H2-DR5
-     - Row pd_current with vddl_on = 0 at every corner (CI). @@H2-DR5RUN
+     - An always-on weak pull-up on the latch output leaves power-down as its one state without VDDL, and an
+       NMOS gated by that output drives the other side low; neither fights the latch while running.
+     - Row pd_current with vddl_on = 0 at every corner (CI). Hand decks at the five corners: VDDA ramps
+       of 1 us and 100 us with VDDL at 0 keep pd_b at or under 84 mV and end in power-down; VDDL dropped
+       while running reaches power-down.
    * - DR-6
      - At slow, cold, VDDA 3.6 V and VDDL 1.08 V the level shifter's HV NMOS has ~0.2 V of overdrive against
        a latch PMOS at 3.6 V, a case the locked corners do not pair.
@@ -77,7 +82,7 @@ the benches say less than they should.
      - high
      - 90 dB and more at tt, vbnc from a replica of the sink, y at the driver's Vgs of 0.85 V.
      - follow prints the least Vds of the output-side sink and cascode over the input range at every corner
-       (CI); dc_gain at ff_hot, 97.9 dB (sim loop at ff_hot).
+       (CI); dc_gain at ff_hot, 97.9 dB.
    * - DR-9
      - An output driven 0 to VDDA in power-down pushes xa to about -3 V through Cc.
      - high
@@ -89,12 +94,13 @@ the benches say less than they should.
        ss_cold.
      - high
      - A PMOS unit device at the pair's density.
-     - ugf >= 3.5 MHz at both slow corners and ugf R Cc within +/-5 % over the corners (sim loop at every
-       corner, table in doc/design.md).
+     - ugf >= 3.5 MHz at both slow corners (3.79 MHz at least) and ugf R Cc within +/-5 % over the corners
+       (-2.6 to +0.1 %; table in doc/design.md).
    * - DR-11
      - Gate clamps alone leave single off devices across VDDA, whose leakage grows 300 to 700 times to 125 C.
      - high
-     - @@H2-DR11
+     - Series switches open every bias branch, the level shifter and the pd drivers are two-high stacks, and
+       doc/design.md counts the off devices of every path: two or more each. 12.9 nA at ff_hot.
      - pd_current at ff_hot and 3.6 V (CI); the per-path count in doc/design.md.
    * - DR-12
      - The noise stretch target competes with the headroom and damping fixes.
@@ -106,7 +112,7 @@ the benches say less than they should.
      - With both PMOS tops biased from vbp, only half of gm1 reaches y (GBW ~ 2.4 MHz).
      - high
      - A PMOS low-voltage cascode mirror, input on the inn side.
-     - ugf against gm1/(2 pi Cc) within 10 % (sim loop at tt, doc/design.md).
+     - ugf 4.77 MHz at tt against gm1/(2 pi Cc) = 5.05 MHz, within 10 % (doc/design.md).
    * - Leakage
      - No row fails when the powered-down output is not high-impedance.
      - high
@@ -117,20 +123,29 @@ the benches say less than they should.
      - Keepers of 0.15 um and 0.3 um width and 60 to 120 um length, start-up pull-ups of 30 um length and unit
        devices of 16.7 um fingers lie outside the kit's hv range.
      - high
-     - @@H2-R1
+     - The long devices became two-high stacks of 0.3u/10u, the multiplier's unit device 8 fingers of
+       8.35 um, and the keeper of the low side an NMOS gated by the latch output, which keeps the rest state
+       (DR-5) and two off devices a path (DR-11).
      - tests/test_device_range.py reads the limits from the kit's tech file and fails any sg13_hv instance of
        spice/ outside them.
    * - R-2
      - The whole macro's operating point needed ngspice's transient fallback in some benches, and failed in
        some at the low end of the input range.
      - medium
-     - @@H2-R2
-     - @@H2-R2RUN
+     - Cause in the circuit: the level shifter's keeper fought the latch while running, so a weakly held line
+       sagged under gmin stepping and took the bias into its zero-current state. Keepers that fight nothing
+       while running, and every pd line driven from the hard-held latch side. No option was loosened.
+     - Every run.log of the characterisation (248 runs at the locked corners) shows Newton or gmin stepping,
+       none the transient fallback; hand decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at
+       the five corners and at sf and fs at 3.6 V, -40 C converge by gmin stepping.
    * - R-3
      - At wake-up out overshoots its final value by about 0.5 V (ss_cold, input 1.2 V).
      - medium
-     - @@H2-R3
-     - @@H2-R3RUN
+     - A 200 kOhm rppd between the vbp diode and its line slows the load current's rise, and vbnc is fed from
+       the multiplier so the cascodes are up first. What is left (about Cy Vgs/Cc) is the core's and is
+       stated in doc/design.md for the datasheet.
+     - wakeup prints wake_glitch_mv; project row wake_glitch (at most 250 mV, input at VDDA/2, 2 pF, both
+       supplies, every corner): 224 mV at worst (ss_cold, 2.5 V), from 892 to 1014 mV before.
    * - R-4
      - Files leaned on documents outside the project, named a person and the steps of the work.
      - low
@@ -146,15 +161,20 @@ the benches say less than they should.
      - 60.2 deg and 9.55 dB at ff_cold, 20 pF on the schematic, before extraction adds capacitance on xa, y
        and mi.
      - medium
-     - NMOS cascodes at half density and a 200 uA second stage: 64.4 deg and 11.19 dB on the extracted core,
+     - NMOS cascodes at half density and a 200 uA second stage: 64.1 deg and 11.18 dB on the extracted core,
        the least over every corner and load.
-     - sim loop at every corner on the extracted core; row core_pm of signoff/core.toml (CI).
+     - loop at every corner on the extracted core (CI); row core_pm of signoff/core.toml (CI).
    * - R-7
      - At power-down entry (ss_hot, 2 pF) the y clamp acts before the PMOS load is off, and out jumps 0.76 V
        beyond both its running and its parked level.
      - medium
-     - @@H2-R7
-     - @@H2-R7RUN
+     - Entry order in power_down: a weak clamp fades the load first, pd clamps y, xa and the NMOS lines 0.5 to
+       2.6 us later through a slow pull-up, pd_b follows pd. What is left is xa's step reaching out through
+       Cc.
+     - powerdown prints entry_glitch_mv with the load connected at entry; project row entry_glitch (at most
+       200 mV, input at VDDA/2, 2 pF, both supplies, every corner): 175 mV at worst (tt, 3.6 V), from 210 to
+       792 mV before; the review's case (ss_hot, 1.2 V, 2 pF) went from 759 to 69 mV (hand deck, with the
+       core before its resize).
    * - R-8
      - No largest load is stated; at ff_cold the phase margin falls about 0.7 deg a pF above 20 pF.
      - medium

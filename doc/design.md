@@ -4,8 +4,9 @@ These notes explain the buffer as it is built, block by block, with the hand est
 figures. Each figure names its run: "sim BENCH at C" is `signoff sim signoff/liege_buffer.toml BENCH
 --corner C`, which simulates the drawn core from its extraction and the other blocks from their schematics
 with estimated wire loads; "CI" is `signoff run` as `make test` runs it; "hand deck" is a plain ngspice
-deck in a designer's run folder, not committed. Unless a line says otherwise, a figure comes from the
-circuit as committed with these notes.
+deck in a designer's run folder, not committed; "the characterisation" is `signoff sim
+signoff/liege_buffer.toml` of every bench at each row's own corners and samples, at commit f6c2fd5, whose
+circuit these notes describe.
 
 ## How it works
 
@@ -48,7 +49,7 @@ Current budget at tt, 3.3 V, 27 C:
 | stage 1: tail 30, two mirror branches of 45 (the sinks carry 60 each) | 120 |
 | stage 2: driver and load | 200 |
 | level-shifter keepers and pd drivers | about 1 |
-| total | 372.8 (sim quiescent at tt; limit 420) |
+| total | 372.5 (the characterisation; limit 420) |
 
 ## Sizing: the gm/ID tables
 
@@ -69,7 +70,28 @@ Points the circuit uses (`python3 tools/gmid.py size`, tt 27 C):
 | nmos l=1u (NMOS cascodes), VDS = 0.5 V | 1 uA/um | 0.745 | 11.6 | 560 | 78 |
 | pmos l=4u (unit source, mirror, loads), \|VDS\| = 0.5 V | 0.25 uA/um | 0.917 | 6.9 | 21 | 798 |
 
-@@H2-BIAS
+## bias: constant-gm beta multiplier
+
+The multiplier has K = 4, and its unit device is a PMOS (w=66.8u l=2u in 8 fingers at 10 uA, 0.15 uA/um)
+at the input pair's density, so gm1 follows 1/R (DR-10). By hand gm R = 2 (1 - 1/sqrt K) = 1 in strong
+inversion and ln 4 = 1.39 in weak; from the unit's Vsg(10 uA) - Vsg(2.5 uA) = 98.6 mV, R = 9.86 kOhm.
+R = 10.15 kOhm (rppd w=2u, 4 x 17.8 um) gives Iref = 10.07 uA at tt, and over the corners 6.91 uA at
+ss_cold to 15.46 uA at ff_hot (startup in the characterisation), against a strong-inversion
+hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (the characterisation, 40 seeds at tt).
+
+vbp reaches its line through a 200 kOhm rppd that carries no DC. With about 15 pF of gates on the line,
+mostly the cs_stage load, the line falls over a few microseconds on wake-up, so the load current comes up
+slowly enough for the follower to follow most of it (R-3). The vbnc replica is fed from a copy of the unit
+device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc came up
+0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
+
+Start-up from the clamped state (DR-7): a weak pull-up (two 0.3u/10u PMOS in series, 1.5 uA at tt) lifts
+the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the
+detector then holds st under 25 mV. startup_time is 0.52 us at worst (ss_hot, power-down released at a
+steady supply) and 0.31 us at tt (the characterisation). Note that at ff_hot the multiplier also starts without the
+kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so that
+fault is caught at four of the five corners.
+
 
 ## The amplifier: fc_stage, cs_stage and core
 
@@ -84,29 +106,32 @@ Operating point at tt (hand deck of the loop at tt, schematic): gm1 = 171.7 uS a
 extracted wiring, 2.43 pF. v(y) = 0.847 V, v(xa) = 0.340 V.
 
 Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside the rational fit of the loop sweep
-on the extracted core (`make pz`, tools/pz_fit.py, 6 zeros and 7 poles up to 100 MHz, fit error 0.08 to
-0.56 %). ngspice's pz can't serve on these devices (doc/failures.md).
+on the extracted core (tools/pz_fit.py on the characterisation's loop sweeps at tt, which `make pz`
+repeats; 6 zeros and 7 poles up to 100 MHz, fit error 0.24 to 1.4 %). ngspice's pz can't serve on these devices (doc/failures.md).
 
 | quantity | hand | fit (make pz, tt) |
 |---|---|---|
-| GBW = gm1/(2 pi Cc) | 5.05 MHz | ugf 4.74 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
-| DC gain | | 100.6 dB (sim loop at tt) |
-| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 22.4 MHz, 0.43 |
-| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 40.5 MHz, 0.35 |
-| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 58.7 MHz, 0.40 |
-| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | zero pairs near 15 to 17 MHz, with pole pairs at 11.8 to 15.4 MHz (the mirror doublet) |
-| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | complex right-half-plane pair at 45.5 MHz |
+| GBW = gm1/(2 pi Cc) | 5.05 MHz | ugf 4.77 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
+| DC gain | | 100.4 dB |
+| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 22.6 MHz, 0.45 |
+| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 40.5 MHz, 0.36 |
+| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 59.0 MHz, 0.41 |
+| mirror pole and its zero | about 10 and 20 MHz | real pole at 10.2 to 10.5 MHz, real zero at 17.0 to 17.9 MHz |
+| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | real zeros at 31 to 44 MHz |
+| vbp filter (200 kOhm with the line's gates) | about 50 kHz | pole-zero doublet at 64.2 kHz, 0.1 % apart |
+| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | complex right-half-plane pair at 45.4 to 45.6 MHz |
 | Miller zero gm2/Cc | absent with indirect compensation | absent |
 
 The fitted zeta is under the 0.5 budget at every load (pending dr1_zeta, three recorded attempts in
 doc/failures.md), while wn stays at least 4.7 times the unity-gain frequency. The margins are what the
-rows judge. On the extracted core (sim loop at every corner) the least phase margin is 64.4 deg and the
-least gain margin 11.19 dB, both at ff_cold with 20 pF; at tt they are 77.3, 75.8, 68.1 deg and 15.05,
-13.93, 12.14 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).
+rows judge. On the extracted core (the characterisation) the least phase margin is 64.1 deg and the least
+gain margin 11.18 dB, both at ff_cold with 20 pF; at tt they are 77.2, 75.6, 67.8 deg and 15.17, 14.05,
+12.15 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).
 
-Settling (sim step at tt, 1 V both edges, 20 pF || 20 kOhm): 0.33 us to 1 mV. By hand the slew rate is
+Settling (the characterisation, tt, 1 V both edges, 20 pF || 20 kOhm): 0.29 us to 1 mV. By hand the slew rate is
 I_tail/Cc = 30 uA/5.41 pF = 5.5 V/us (simulated 5.0 V/us), so 0.8 V of slew takes 0.16 us, then about
-seven time constants of 1/(2 pi ugf) = 34 ns. Offset (offset at tt, 40 fixed seeds): sigma 1.61 mV against
+four time constants of 1/(2 pi ugf) = 33 ns. Offset (the characterisation, 40 fixed seeds at tt): sigma
+1.59 mV against
 a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the pair's as gm_s/gm1 = 2.9.
 
 ## The drawn core
@@ -142,35 +167,106 @@ by less than 0.1 dB against the schematic with the old estimated wire loads.
 
 ## Corners, mismatch and crossings
 
-DR-10: the unity-gain frequency at 20 pF over the corners (sim loop, extracted core), with R of the bias
+DR-10: the unity-gain frequency at 20 pF over the corners (the characterisation), with R of the bias
 from the kit's rppd corners (x1.1 wcs, x0.9 bcs) and temperature coefficients (170 ppm/K, 0.4 ppm/K2) and
 Cc x1.1 at wcs and x0.9 at bcs:
 
 | corner | ugf (MHz) | R (kOhm) | Cc | ugf R Cc against tt |
 |---|---|---|---|---|
-| tt | 4.74 | 10.15 | 1.0 | 0 |
-| ss_cold | 3.93 | 11.05 | 1.1 | -0.7 % |
-| ss_hot | 3.76 | 11.38 | 1.1 | -2.1 % |
-| ff_cold | 5.91 | 9.05 | 0.9 | +0.1 % |
-| ff_hot | 5.58 | 9.32 | 0.9 | -2.6 % |
+| tt | 4.77 | 10.15 | 1.0 | 0 |
+| ss_cold | 3.96 | 11.05 | 1.1 | -0.7 % |
+| ss_hot | 3.79 | 11.38 | 1.1 | -2.0 % |
+| ff_cold | 5.95 | 9.05 | 0.9 | +0.1 % |
+| ff_hot | 5.62 | 9.32 | 0.9 | -2.6 % |
 
 So ugf R Cc stays within +/-5 % and ugf is at least 3.5 MHz at both slow corners.
 
-Mismatch past typical (40 fixed seeds each): offset sigma 1.73 mV at ss_hot and 1.50 mV at ff_cold
-(`signoff sim signoff/liege_buffer.toml offset --corner ss_hot --samples 40`, and ff_cold), and the
-reference current's sigma/mean 0.97 % at tt (iref bench, 40 seeds), each held by a project row.
+Mismatch past typical (the characterisation, 40 fixed seeds each): offset sigma 1.65 mV at ss_hot and
+1.50 mV at ff_cold, and the reference current's sigma/mean 0.97 % at tt (iref bench), each held by a
+project row.
 
 The crossings of the specification's ranges that the locked corners leave out (slow and cold at 3.6 V,
 fast and hot at 2.5 V, sf and fs at both supply ends, passives against transistors) are in
 doc/crossings.md, and the largest capacitive load that keeps 55 deg at every corner is in doc/loads.md.
 
-@@H2-PD
+## Power-down and wake-up
+
+The level shifter turns run (VDDL) into pdl and pdl_b on VDDA. Its latch is long weak PMOS in two-high
+stacks against two-high HV NMOS pull-downs, which sink 29 uA at ss, -40 C and VDDL 1.08 V, 3.4 times the
+pull-ups (DR-6, hand deck). Without VDDL both pull-downs are off, so an always-on pull-up on pdl (two
+0.3u/10u PMOS, 1.5 uA at tt, only while pdl is low) leaves pdl = VDDA as the one state, and an NMOS gated
+by pdl pulls pdl_b low once pdl is high. Neither fights the latch while running, which is what let the
+operating point converge (R-2): the first keepers pulled pdl_b 0.1 V under VDDA, the simulator's gmin steps
+pulled it further, and the bias fell into its zero-current state.
+
+Every line is driven from pdl, which the pull-down stack holds hard while running. On entry the order is
+the load first, then the clamps (R-7):
+
+| step | what moves | when (after run falls) |
+|---|---|---|
+| 1 | eb follows pdl | 20 to 60 ns |
+| 2 | a weak clamp (15 to 46 uA) lifts vbp to within 0.3 V of VDDA, so the cs_stage load fades while the follower still drives out | 0.15 to 0.5 us |
+| 3 | pd rises through a weak two-high pull-up into 1.5 pF and clamps y, xa, vbn and vbnc | 0.5 to 2.6 us |
+| 4 | pd_b follows pd and clamps vbp and vbpc hard and opens the bias switches | just after pd |
+
+On wake-up eb, pd and pd_b all move within 40 ns of run (hand deck of the five corners). What is left of
+each excursion comes from the core. At wake-up y starts from vss, and out pays through Cc the charge that
+Cy needs to reach the driver's threshold, roughly Cy Vgs/Cc = 0.3 V before the loop takes over. At entry
+xa's step of about 0.3 V to vss reaches out as Delta V Cc/(Cc + CL), up to 0.22 V at 2 pF. The rows
+wake_glitch and entry_glitch hold what the order reached, at the input level and load where each is worst
+(VDDA/2, 2 pF, found over 0.3 V to VDDA - 1.3 V and 2 to 20 pF):
+
+| corner | wake_glitch_mv at 2.5 / 3.6 V | entry_glitch_mv at 2.5 / 3.6 V | before the reorder, wake / entry |
+|---|---|---|---|
+| tt | 190 / 176 | 112 / 175 | 973 / 346 |
+| ss_cold | 224 / 206 | 124 / 169 | 892 / 268 |
+| ss_hot | 181 / 177 | 84 / 159 | 927 / 792 |
+| ff_cold | 187 / 161 | 126 / 170 | 992 / 210 |
+| ff_hot | 125 / 111 | 101 / 162 | 1014 / 692 |
+
+The first columns are from the characterisation. The last is
+the first landing's circuit at the corner's own VDDA with the same input and load, on the schematic, from
+the same benches in a hand copy. READY comes 8.49 us
+after EN at every corner, and out is then within 0.11 mV of its final value at worst (ss_hot, 2.5 V).
+
+With VDDA ramped in 1 us or 100 us and VDDL at 0, pd_b stays at or below 84 mV and every ramp ends in
+power-down, and dropping VDDL while running reaches power-down too (DR-5, hand decks at the five corners).
+pd lags the supply behind its weak pull-up on such a ramp, so the pull-up of pd_b is also cut by pdl, and
+54 fF holds pd_b down against the clamps' gate coupling.
+
+Leakage in power-down (DR-11). pd = VDDA, pd_b = 0, vbp = vbpc = VDDA, vbn = vbnc = 0 and na = VDDA, so
+every VDDA-VSS path of bias and power_down holds two off devices or more:
+
+| path | off devices |
+|---|---|
+| mp1, xsw1, mn4 | three |
+| mp2, xsw2 | two |
+| xmsu, xsw6 (kick) | two |
+| xmpb, xsw3, xmnb (vbp branch) | three |
+| xsw4, xmnc (vbpc branch) | two |
+| xsw5, xmps (vbnc branch) | two |
+| xms1, xms2 (start-up pull-up) | two |
+| xep1, xep2 (eb inverter) | two |
+| xdn1, xdn2 (pd inverter) | two |
+| xbp1, xbp2 (pd_b pull-up, gates pdl and pd) | two |
+| level shifter pull-downs and pull-ups | two each |
+
+The keeper and the clamps carry no voltage in this state, and the core's paths each hold the off tail or
+load behind off cascodes and clamped sinks. The whole VDDA current is 12.9 nA at ff_hot (VDDL on; 12.5 nA
+absent) and 5.9 nA at ss_hot, against 200 nA (the characterisation). The output leaks 14.3 nA at
+worst (ff_hot, VDDL absent) against the 1 uA of the datasheet.
+
+Every bench at every locked corner now finds its operating point by Newton or gmin stepping, without
+ngspice's transient fallback (248 runs of the characterisation below, each run.log read), and so do hand
+decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at
+3.6 V and -40 C.
+
 
 ## Noise (DR-12)
 
 The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage 2
 adds almost nothing to the input noise, and the total now is 54.9 nV/rtHz at 10 kHz on the extracted core
-(sim noise at tt). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's share was found by
+(the characterisation). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's share was found by
 reproducing it alone at its operating point (its drain-current noise S_id from .noise) and referring it to
 the input through its own transfer to out (a unit AC current across it in the whole circuit), S_id |Z_i|^2
 / |A|^2; the shares add up to the circuit's total within 0.01 nV/rtHz from 10 Hz to 1 MHz (hand decks; the
@@ -217,7 +313,19 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
 - quiescent and powerdown take their currents from transient averages after the state is set by the
   inputs, since a failed operating point would leave the latch anywhere.
 - iref reads the drain current of the multiplier's NMOS diode (xmn3) 8 us after power-down is released.
-@@H2-BENCHES
+- wakeup cosimulates wake_seq through d_cosim (Icarus); its run passes a dac_bridge with 1 ns edges into
+  the kit's sg13g2_buf_1 on VDDL. EN rises 10 ns after a clock edge, the synchroniser's longest wait short
+  of a setup miss. The input sits at 0.5 V, away from the VDDA/2 where the load parks out (DR-4), and
+  final is out 20 us after READY with EN held. out still creeps by tens of uV after READY while the
+  filtered vbp settles, which is why err_mv is listed in as_printed. For wake_glitch the input sits at
+  VDDA/2 with 2 pF.
+- powerdown runs the follower until 20 us, enters power-down with the load connected (entry_glitch), lets
+  the load go at 30 us, takes the supply current with out floating from 50 to 60 us, holds out at 0,
+  VDDA/2 and VDDA through a bench resistor from 60 to 90 us (leak_na), and drives out 0 to VDDA and back
+  with 1 ns and 100 ns edges to the end (DR-9). idd_na carries 1e6 nA more for a leakage above 1 uA or
+  xa outside -0.2 V to VDDA + 0.2 V, so pd_current fails on either. run rises at 2 us, once VDDA is up.
+- startup ramps VDDA from 0 V in 1 us or 100 us with run high, or (tramp = 0) ramps VDDA in 1 us with run
+  low and releases power-down at 30 us. Iref is read from a bench copy of the unit sink on a copy of vbn.
 
 ## Tools
 

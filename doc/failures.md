@@ -27,8 +27,8 @@ scratch copy with `signoff sim ... loop` at tt and ff_cold and `tools/pz_fit.py`
    entry), but quiescent 340.9 uA (sim quiescent; target 340) and noise 59.3 nV/rtHz (sim noise; 55.0 now).
 None reaches 0.5 at 5 pF. Kept as drawn (Cy 2.2 pF, driver w=50u, 45 uA branches); listed in
 signoff/pending (dr1_zeta) with the margins that do pass at every load. The later resize for the gain
-margin (next entry) left zeta where it was: 0.40, 0.35 and 0.43 at 2, 5 and 20 pF on the extracted core at
-tt (`make pz`, which reports the least damped pair).
+margin (next entry) left zeta where it was: 0.41, 0.36 and 0.45 at 2, 5 and 20 pF on the extracted core at
+tt (tools/pz_fit.py, which now reports the least damped pair, on the characterisation's loop sweeps).
 
 **Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB on the schematic (CI, commit
 935ab5e; 10.5 dB at tt) and 9.54 dB on the first drawn core (signoff sim loop --corner ff_cold, layout at
@@ -39,7 +39,8 @@ first on the schematic at ff_cold, 20 pF (hand script over signoff sim loop): th
 10.90 dB and 59.9 deg, the 200 uA stage alone 9.76 dB and 64.7 deg, both 11.21 dB and 64.2 deg, where 55 uA
 branches (attempt 3 above) gave 10.87 dB and 59.8 deg for 20 uA more. On the extracted core:
 11.19 dB and 64.4 deg at ff_cold, 20 pF, the least over the corners and loads (signoff sim loop, every
-corner). Quiescent current rises by 51 uA to 372.8 uA (sim quiescent, schematic).
+corner, before the bias and power-down repairs), and 11.18 dB and 64.1 deg after them (the characterisation
+of doc/design.md). Quiescent current rises by 51 uA to 372.5 uA.
 
 **xa under -0.2 V when out is driven in power-down.** Seen: with the first xa clamp (W/L 220) xa reached
 -0.27 V at ff_hot for a 0 to VDDA edge of 1 ns on out (hand deck pdxa). Cause: 5.4 pF of Cc pushes about
@@ -119,6 +120,48 @@ five corners, ss_hot included, pd_b reaches VDDA, and power-down current rises b
 tramp = 0 stopped with "Transient op failed" when the deck began at a steady VDDA with run low. Cause: in
 power-down most internal nodes hang on leakage alone. Fix at the bench: VDDA rises in 1 us with run low and
 power-down is released at 30 us, still at a steady supply (start_us 1.02 us at tt, sim startup).
+
+**Devices outside the kit's range.** Seen: tests/test_device_range.py failed on bias.spice (fingers of
+16.7 um, L 30 um) and level_shift.spice (L 60 um, W 0.15 um, L 120 um). Fix: the multiplier's unit device in
+8 fingers (w=66.8u, still 0.15 uA/um), long devices as two-high stacks of 0.3u/10u, the keeper of out_b an
+NMOS gated by out.
+
+**The transient fallback at tt with the input at 0.3 V and at sf and fs.** Seen: follow at tt, and hand
+decks of the running follower. Cause: the out_b keeper fought the latch pull-up while running, so pdl_b sat
+0.1 V under VDDA; gmin stepping pulled that weakly held node further, pd rose and the bias dropped into its
+zero-current state, which the stepping could not leave. Removing the keepers converged; a stronger keeper
+converged with the latch in the wrong state. Fix: keepers that fight nothing while running.
+
+**The fallback came back at every corner after the first entry ordering.** Cause: that version drove every
+line from pdl_b, the same weakly held node. Fix: every line from pdl, which the pull-down stack holds hard;
+hand decks at seven corners converge by gmin stepping.
+
+**vbnc late at wake-up.** Seen: vbnc stayed at 0 V until 0.8 us after run at ss_cold, so stage 1 had no
+cascodes while the load current rose. Cause: its replica was fed from vbp. Fix: a copy of the unit device
+on na feeds it; the wake-up excursion fell from 492 to about 300 mV (ss_cold, 1.2 V, 20 pF, hand deck).
+
+**A faster vbp made the wake-up excursion larger.** Seen: hand decks with the vbp line driven faster and
+slower. Fix: 200 kOhm of rppd between the vbp diode and the line, which carries no DC.
+
+**The first entry order made a dip instead of a spike.** Seen: a strong early vbp clamp with an early vbpc
+clamp left the driver on with the load off (-280 mV) and stopped the mirror. Fix: only a weak early vbp
+clamp; pd rises slowly into 1.5 pF and pd_b follows pd.
+
+**pd_b rose to VDDA on a 1 us VDDA ramp with VDDL absent** (3.2 V at tt) once pd had a weak pull-up. Fix:
+pd_b's pull-up is also cut by pdl, 54 fF holds pd_b down, and the pd capacitor goes to vdda: pd_b stays at
+or under 84 mV on 1 us and 100 us ramps at every corner (hand deck).
+
+**"Timestep too small ... trouble with node run" in powerdown, 1 to 3 runs in 30.** Cause: stacks of four
+to eight weak devices left internal nodes hanging on leakage, which jumped 0.6 V in one step during the
+VDDA ramp (raw dump of the failing step); slow run edges added a second trigger. Fix: two-high stacks, a
+20 fF wire load of run inside power_down, and run rising at 2 us with a 1 ns edge in the bench: no failure
+in a battery of 30 runs. The numerical root was not pinned down further.
+
+**The schematic fault y_clamp_to_out no longer reached the simulation.** Seen: with the core drawn, the
+patch to spice/core.spice alone made the extraction's match fail, and every powerdown run stopped on
+"no such vector v(xdut.xcore.xa)" instead of failing pd_current. Cause: every bench simulates the core from
+its layout. Fix: the patch carries the same slip into the layout script's connection table, so DRC and LVS
+stay clean and pd_current fails (output leakage 11.8 mA at tt, hand copy).
 
 ## Benches and tools
 
