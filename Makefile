@@ -66,7 +66,7 @@ loads: build
 # One signoff sim a crossing, so that signoff judges each row at each crossing; then the table in doc/crossings.md.
 crossings: build
 	@mkdir -p build/crossings; status=0; set -o pipefail; for c in $(CROSSINGS); do echo "== $$c"; \
-	  signoff sim -j 2 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
+	  signoff sim -j 4 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
 	  | tee build/crossings/$$c.txt || status=1; done; \
 	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
 

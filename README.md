@@ -6,8 +6,10 @@ and a defined wake-up from the 1.2 V logic. Headline: 3 MHz unity-gain frequency
 55 degrees of phase margin at every corner. Every analog device is sg13_hv (3.3 V thick oxide); resistors
 and capacitors are the kit's rppd and cap_cmim.
 
-This is the first step: the whole buffer at transistor level, every row of the specification with its
-bench, run at every corner on the schematic with estimated wire loads. The core is not drawn yet.
+The whole buffer is built at transistor level and runs every row of the specification at the five locked
+corners. The core (both amplifier stages, Cc, Cy and the core's clamps) is drawn by a gdstk script, clean in
+the kit's KLayout DRC and matched in netgen LVS, and every bench simulates its extracted capacitance; bias
+and power_down are simulated from their schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -33,82 +35,112 @@ bench, run at every corner on the schematic with estimated wire loads. The core 
 ```
 
 The follower is closed outside the macro (out to inn). Files: `spice/` one block a file (`bias`, `fc_stage`,
-`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `benches/` plain ngspice decks,
-`rtl/` the sequencer, `tools/` the gm/ID tables and the loop measurements, `signoff/` the sign-off
-configuration and the pending list, `tests/` (`faults/` planted bugs, `cases/`, `fixtures/`), `docs/`
-design notes with hand estimates (`design.md`), the review table (`review.md`) and the failures
-(`failures.md`).
+`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `layout/` the script that draws
+the core, `benches/` plain ngspice decks, `rtl/` the sequencer, `tools/` the gm/ID tables, the loop
+measurements and the load table, `signoff/` the two sign-off configurations and the pending list,
+`crossings/` the configuration of the crossings run outside CI, `tests/` (`faults/` planted bugs, `cases/`),
+and `doc/` the design notes with hand estimates (`design.md`), the review table (`design_review.rst`), the
+failures (`failures.md`), the crossings (`crossings.md`), the load sweep (`loads.md`) and the layout
+picture.
+
+![core layout, 220.6 x 176.6 um](doc/core_layout.png)
+
+The core is 220.6 x 176.6 um (38965 um2, signoff's core.area_um2): the input pair's eight quarters in a
+common-centroid pattern with dummies in the middle of the first stage, the folding sinks and the mirror
+sources interdigitated, Cy and Cc as MIM blocks beside them, and the output stage on the right.
 
 ## Results
 
-All figures are from the CI run (`make test`) of commit 935ab5e on 2026-12-25, on the schematic (no
-figure here is extracted or from a model yet), from `build/signoff/liege_buffer/spec/values.csv`. Worst
-is the worst over the listed corners and loads; "every corner" is tt, ss_cold, ss_hot, ff_cold, ff_hot.
+Figures are from the characterisation of commit f6c2fd5 on 2026-12-25 (`signoff sim
+signoff/liege_buffer.toml` of every bench at each row's own corners and samples, the runs that `signoff
+run` repeats in CI), from its spec/values.csv, and core_pm from `signoff run signoff/core.toml`. "Extracted"
+means the core from its layout and bias and power_down from their schematics; no figure here is from a
+model. Worst is the worst over the listed corners and conditions; every corner is tt, ss_cold, ss_hot,
+ff_cold and ff_hot.
 
 | row | limit | worst | where | at tt | source |
 |---|---|---|---|---|---|
-| dc_gain | >= 70 dB | 92.7 dB | ff_hot | 95.4 dB | schematic, every corner |
-| ugf (20 pF) | >= 3 MHz | 3.80 MHz | ss_hot | 4.80 MHz | schematic, every corner |
-| phase_margin (2, 5, 20 pF) | >= 55 deg | 60.2 deg | ff_cold 20 pF | 76.8 / 74.8 / 64.5 deg | schematic, every corner |
-| ready_time (VDDA 2.5, 3.6 V) | <= 10 us | 8.49 us | every corner | 8.49 us | schematic with the sequencer cosimulated |
-| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0 mV (resolution 0.05 mV) | every corner | 0 mV | schematic with the sequencer cosimulated |
-| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 21.4 nA | ff_hot, VDDL absent | 0.25 nA | schematic, every corner |
-| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.61 mV | tt | 1.61 mV | schematic, mismatch models |
-| quiescent (3.3 V, 27 C) | <= 420 uA | 321.4 uA | tt | 321.4 uA | schematic |
-| settling (1 V, both edges, 20 pF) | <= 1.5 us | 0.34 us | tt | 0.34 us | schematic |
-| follow_range (0.3 V to VDDA - 1.3 V) | <= 3 mV | 0.63 mV | ff_cold | 0.40 mV | schematic, every corner |
-| startup_time (tramp 0, 1 us, 100 us) | <= 5 us | 1.40 us | ss_cold, tramp 0 | 1.02 us | schematic, every corner |
-| startup_current | >= 1 uA | 6.94 uA | ss_cold | 10.11 uA | schematic, every corner |
+| dc_gain | >= 70 dB | 97.9 dB | ff_hot | 100.4 dB | extracted, every corner |
+| ugf (20 pF) | >= 3 MHz | 3.79 MHz | ss_hot | 4.77 MHz | extracted, every corner |
+| phase_margin (2, 5, 20 pF) | >= 55 deg | 64.1 deg | ff_cold, 20 pF | 77.2 / 75.6 / 67.8 deg | extracted, every corner |
+| ready_time (VDDA 2.5, 3.6 V) | <= 10 us | 8.49 us | every corner | 8.49 us | extracted, sequencer cosimulated |
+| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0.109 mV | ss_hot, 2.5 V | 0.044 mV | extracted, sequencer cosimulated |
+| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 12.9 nA | ff_hot, VDDL on | 0.08 nA | extracted, every corner |
+| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.59 mV | tt | 1.59 mV | extracted, mismatch models |
+| quiescent (3.3 V, 27 C) | <= 420 uA | 372.5 uA | tt | 372.5 uA | extracted |
+| settling (1 V, both edges, 20 pF) | <= 1.5 us | 0.29 us | tt | 0.29 us | extracted |
+| follow_range (0.3 V to VDDA - 1.3 V) | <= 3 mV | 0.53 mV | ff_cold | 0.31 mV | extracted, every corner |
+| startup_time (tramp 0, 1 us, 100 us) | <= 5 us | 0.52 us | ss_hot, tramp 0 | 0.31 us | extracted, every corner |
+| startup_current | >= 1 uA | 6.91 uA | ss_cold | 10.07 uA | extracted, every corner |
 | gmid_tables | <= 2 % | 0.389 % | tt | 0.389 % | ngspice against the tables |
-| noise at 10 kHz (stretch) | <= 25 nV/rtHz | 55.0 nV/rtHz, unmet | tt | 55.0 | schematic, .noise |
-| psrr at 100 kHz (stretch) | >= 40 dB | 59.1 dB | ff_cold | 66.4 dB | schematic, every corner |
-| pd_out_leakage (project row) | <= 1000 nA | 18.6 nA | ff_hot | 4.1 nA | schematic, every corner |
-| small_step_overshoot (project row, 2 pF) | <= 10 % | 0.48 % | ff_hot | 0.17 % | schematic, every corner |
+| noise at 10 kHz (stretch) | <= 25 nV/rtHz | 54.9 nV/rtHz, unmet | tt | 54.9 nV/rtHz | extracted, .noise |
+| psrr at 100 kHz (stretch) | >= 40 dB | 59.6 dB | ff_cold | 67.1 dB | extracted, every corner |
+| core_pm (core alone, 2 and 20 pF) | >= 55 deg | 64.1 deg | ff_cold, 20 pF | 77.2 / 67.8 deg | extracted core, schematic bias |
+| pd_out_leakage (project) | <= 1000 nA | 14.3 nA | ff_hot, VDDL absent | 4.0 nA | extracted, every corner |
+| small_step_overshoot (project, 2 pF) | <= 10 % | 0.58 % | ff_hot | 0.09 % | extracted, every corner |
+| offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.65 mV | ss_hot | | extracted, ss_hot and ff_cold |
+| iref_spread (project, 40 seeds) | <= 3 % | 0.97 % | tt | 0.97 % | extracted, mismatch models |
+| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 224 mV | ss_cold, 2.5 V | 190 / 176 mV | extracted, every corner |
+| entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 175 mV | tt, 3.6 V | 112 / 175 mV | extracted, every corner |
 | model_pm | <= 5 deg | not built | | | pending |
 | logic_bench, logic_reset, logic_slack, logic_route | | not built | | | pending |
 
-The gm/ID tables' known-answer test (`python3 tools/gmid.py check`, the row gmid_tables) compares the
-tables with ngspice's operating point of one sg13_hv_nmos at W = 7.3 um, L = 1.3 um, VGS = 0.93 V,
-VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.389 %, Cgg 0.099 %, Cgd 0.124 %. Cgd is
-PSP's printed `[cgd]`, the intrinsic -dQg/dVd, kept with its sign (docs/design.md).
+The least gain margin is 11.18 dB (ff_cold, 20 pF), and the largest load that keeps 55 deg at every corner
+is 35 pF (`make loads`, doc/loads.md). Outside the locked corners, the crossings of the specification's
+ranges are in doc/crossings.md. The gm/ID tables' known-answer test (`python3 tools/gmid.py check`)
+compares the tables with ngspice's operating point of one sg13_hv_nmos at W = 7.3 um, L = 1.3 um,
+VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.389 %, Cgg 0.099 %, Cgd
+0.124 %, with Cgd as PSP prints it (doc/design.md).
 
 ## Commands
 
-- `make` builds from source (the sequencer's Icarus image for d_cosim) and characterises every bench at
-  tt with `signoff sim` (figures in build/tt/).
+- `make` builds from source (the sequencer's Icarus image for d_cosim and the core's GDS) and characterises
+  every bench at tt with `signoff sim` (figures in build/tt/).
 - `make test` is what CI runs: build, `pytest`, `signoff run` on each configuration in `signoff/`, and
   `signoff/pending` printed. A FAIL or ERROR of signoff fails it.
+- `make layout` draws the core into build/gds/core.gds from layout/core.py, which reads every device's size
+  from the core's schematics; `make layout-png` renders doc/core_layout.png.
 - `make bench B=loop C=ss_cold` runs one bench at one corner; `make pz` fits poles and zeros to the loop
   sweeps at tt (tools/pz_fit.py; ngspice's pz can't serve on these devices).
+- `make loads` records the loop over 20 to 50 pF at every corner in doc/loads.md, and `make crossings` runs
+  each block's short benches at the crossings outside the locked corners into doc/crossings.md. Neither is
+  part of CI.
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
-`make test`. The last CI run, in a fresh clone with an empty HOME, took 91 s of `make test` on 8 cores.
+`make test`. @@CITIME
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`), installed on the machine: it runs the benches at
-the five locked corners of `signoff/liege_buffer.limits.toml` (an equal copy of the locked file), with a
-fixed-seed mismatch run for the offset, holds each figure to the specification, and plants the faults of
-`tests/faults/` in a copy. Only its last line SIGNOFF PASS is signed off; today it prints SIGNOFF OPEN,
-because the rows and parts in `signoff/pending` are not built yet. The project writes none of the checks
-signoff makes.
+The project needs the `signoff` command (`signoff help`), installed on the machine. CI runs it whole on two
+configurations. `signoff/liege_buffer.toml` (kind models) includes `signoff/liege_buffer.limits.toml`, an
+equal copy of the locked file, runs every bench at its five corners with fixed-seed mismatch where a row
+asks for it, simulates the core from its extraction, holds each figure to the specification and plants the
+circuit faults of `tests/faults/` in a copy. `signoff/core.toml` (kind analog) includes
+`signoff/core.limits.toml` and judges the drawn core alone: DRC in the kit's KLayout decks, LVS with Magic
+and netgen, extraction, the row core_pm, and the planted layout fault. Only the last line SIGNOFF PASS is
+signed off. Today core.toml prints SIGNOFF PASS and liege_buffer.toml SIGNOFF OPEN, because the rows and
+parts in `signoff/pending` are not built yet. The project writes none of the checks signoff makes.
+
+Four faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
+multiplier starts without the kick, so it is caught at the other four corners), ls_pulldown_open (a
+level-shifter pull-down open, DR-4), y_clamp_to_out (a powered-down output that is not high-impedance,
+carried into the layout so that LVS stays clean) and, in core.toml, pair_drain_to_xb (one inp quarter's
+drain drawn on the inn side, caught by LVS).
 
 ## Not built yet, and why
 
 Every item is a row of `signoff/pending`, which CI prints:
-- The drawn core (gdstk, common-centroid pair), its DRC, LVS and extraction back into every bench, and
-  `signoff/core.toml`: second step. Until then every figure is from the schematic with estimated wire loads.
-- The crossings of the specification's ranges run once outside CI before the corners count as closed:
-  second step.
 - The Python model of errors and noise (row model_pm), the sequencer's self-checking bench and reset test
-  (logic_bench, logic_reset), its OpenROAD flow (logic_slack, logic_route), the datasheet: third step.
-- The planted faults still to come: one in the model's reach, one in the layout, one in the logic. Three
-  circuit faults stand today: startup_kick_cut (DR-7), y_clamp_to_out (a powered-down output that leaks),
-  ls_pulldown_open (DR-4).
+  (logic_bench, logic_reset), its OpenROAD flow (logic_slack, logic_route), the datasheet, and the planted
+  faults that come with the model and the logic.
 - The two kit rules that the specification asks the project to measure (LU.b, and the wide-metal spacing
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
-  signoff's drc runs on every drawn block, and the layout script will meet them by construction.
-- Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
-  docs/design.md), the damping budget of design review DR-1 (zeta 0.34 to 0.47 against 0.5, after three
-  recorded attempts), the 10 dB gain-margin budget (9.55 dB at ff_cold, 20 pF; the phase-margin row passes),
-  and ngspice's pz, which can't serve on the kit's OSDI devices.
+  signoff's drc runs on the drawn core, whose script meets them by construction (substrate-tie rings round
+  every NMOS group, 2 um supply trunks).
+- Unmet and listed: the stretch row noise (54.9 nV/rtHz against 25; the folding sinks make 70 % of it,
+  doc/design.md), the damping budget of design review DR-1 (zeta 0.36 to 0.45 against 0.5 after three
+  recorded attempts, while every margin passes), and ngspice's pz, which can't serve on the kit's OSDI
+  devices.
+
+The kit's Magic extraction counts every transistor's gate area as poly to substrate on top of the model's
+gate capacitance, so gate nets read a little high in the extracted figures (doc/design.md).
