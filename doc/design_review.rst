@@ -2,7 +2,7 @@ Design review
 =============
 
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
-open. DR-1 to DR-13 come from the review of the plan before any circuit, the output-leakage case from its
+open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
 second round, and R-1 to R-8 from the review of the whole buffer at typical. "CI" is ``make test``, which
 runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted

@@ -9,7 +9,7 @@ committed); "signoff sim" runs are reproducible from the repository with the com
 **Gain margin 8.6 dB at 20 pF with the planned 35 uA output branches.** Seen: loop hand deck at tt, for
 every Cy from 1.9 to 3.75 pF and every Cc from 5.6 to 7.8 pF. Cause: the sum of the second pair's poles is
 gmc (1/Cc + 1/CL), so at 20 pF the gain margin is set by gmc/gm1 alone (2.35 with 35 uA); Cc and Cy do not
-move it. Fix: 45 uA branches at the contract densities (gmc 0.52 mS, 3.05 gm1): 10.7 dB at tt in the hand
+move it. Fix: 45 uA branches at the lines' unit densities (gmc 0.52 mS, 3.05 gm1): 10.7 dB at tt in the hand
 deck, 10.5 dB under `signoff sim ... loop --corner tt` (20 pF). Stage 1 draws about 120 uA instead of 100.
 
 **DR-1's damping budget not reached (three attempts).** Seen: the second pole pair's fitted zeta is 0.39
@@ -17,7 +17,7 @@ at 2 pF and 0.34 at 5 pF at tt (`make pz`: tools/pz_fit.py on the loop sweeps of
 `signoff sim signoff/liege_buffer.toml loop --corner tt`). Cause: zeta grows only as the square root of
 gmc Cy/gm2, and every knob that raises it also moves the 20 pF margins or the current. Attempts, each in a
 scratch copy with `signoff sim ... loop` at tt and ff_cold and `tools/pz_fit.py`:
-1. Cy from 2.2 to 3.0 pF (the plan's value), with the loop's first break (1 GH / 1 F, which read zeta 0.36
+1. Cy from 2.2 to 3.0 pF (the first budget's value), with the loop's first break (1 GH / 1 F, which read zeta 0.36
    and 0.34 for Cy = 2.2 pF): zeta 0.42 and 0.41 at 2 and 5 pF, but the 20 pF phase margin at ff_cold fell
    to 53.8 deg, under the 55 deg limit.
 2. Driver w=50u to 25u (gm2 down): zeta 0.44, 0.40, 0.56 at 2, 5, 20 pF at tt; phase margin at ff_cold
@@ -174,6 +174,11 @@ switch, at a maximum step of 50, 40 and 25 ns. Cause: not found; the same sample
 **A crossings configuration named liege_buffer took the project's pending list.** Seen: signoff failed the
 pending rows of signoff/pending on crossings/liege_buffer.toml with "nothing fails under the pending row".
 Cause: signoff applies signoff/pending by the configuration's file name. Fix: crossings/crossings.toml.
+
+**ready_error read "not measured" at two crossings.** Seen: the first `make crossings` on the final circuit,
+at ss_cold_3v6 and sf_cold_3v6: "err_mv is 0.0017 against at most 1 mV, so it seems not to be printed in
+mV". Cause: the crossings configuration lacked the as_printed note that signoff/liege_buffer.toml gives the
+wakeup bench. Fix: the same note there; the run was made again whole.
 
 **Layout tests tied to the schematic's sizes.** Seen: two tests of tests/test_layout.py failed once the core
 was resized, on an edit that looked for the old size. Fix: the tests resize an instance by name, whatever
