@@ -39,16 +39,17 @@ line's unit density, so the replicas that make the cascode lines hold for every 
 
 The replicas set the unit sink and source at Vdsat + 0.1 V under their cascodes. The NMOS cascodes of the
 core run at half the replica's density (w=90u at 45 uA) for their gm, so their Vgs is lower and xa sits
-above the replica's point, which gives the sinks more Vds and the cascodes less (follow prints both).
+above the replica's point by about 53 mV (0.692 V against 0.745 V of Vgs, from the tables below), which
+gives the sinks more Vds and the cascodes less (follow prints both).
 
 Current budget at tt, 3.3 V, 27 C:
 
 | part | current (uA) |
 |---|---|
-| bias: multiplier 2 x 10, vbp, vbpc, vbnc branches 10 each, start-up 0.5 | about 50 |
+| bias: multiplier 2 x 10, vbp, vbpc, vbnc branches 10 each, start-up pull-up 1.5 | about 51.5 |
 | stage 1: tail 30, two mirror branches of 45 (the sinks carry 60 each) | 120 |
 | stage 2: driver and load | 200 |
-| level-shifter keepers and pd drivers | about 1 |
+| level-shifter keeper (while running) | 1.5 |
 | total | 372.5 (the characterisation; limit 420) |
 
 ## Sizing: the gm/ID tables
@@ -67,7 +68,8 @@ Points the circuit uses (`python3 tools/gmid.py size`, tt 27 C):
 |---|---|---|---|---|---|
 | pmos l=2u (input pair, multiplier unit), \|VDS\| = 1 V | 0.15 uA/um | 0.771 | 11.3 | 45 | 1900 |
 | nmos l=4u (unit sink, folding sinks), VDS = 0.5 V | 0.5 uA/um | 0.783 | 8.4 | 56 | 199 |
-| nmos l=1u (NMOS cascodes), VDS = 0.5 V | 1 uA/um | 0.745 | 11.6 | 560 | 78 |
+| nmos l=1u (vbnc replica's cascode), VDS = 0.5 V | 1 uA/um | 0.745 | 11.6 | 560 | 78 |
+| nmos l=1u (core's NMOS cascodes), VDS = 0.5 V | 0.5 uA/um | 0.692 | 14.7 | 379 | 90 |
 | pmos l=4u (unit source, mirror, loads), \|VDS\| = 0.5 V | 0.25 uA/um | 0.917 | 6.9 | 21 | 798 |
 
 ## bias: constant-gm beta multiplier
@@ -86,12 +88,11 @@ device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fe
 0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
 
 Start-up from the clamped state (DR-7): a weak pull-up (two 0.3u/10u PMOS in series, 1.5 uA at tt) lifts
-the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the
-detector then holds st under 25 mV. startup_time is 0.52 us at worst (ss_hot, power-down released at a
-steady supply) and 0.31 us at tt (the characterisation). Note that at ff_hot the multiplier also starts without the
-kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so that
-fault is caught at four of the five corners.
-
+the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the detector
+then holds st under 25 mV. startup_time is 0.52 us at worst (ss_hot, power-down released at a steady
+supply) and 0.31 us at tt (the characterisation). Note that at ff_hot the multiplier also starts without
+the kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so
+that fault is caught at four of the five corners.
 
 ## The amplifier: fc_stage, cs_stage and core
 
@@ -100,16 +101,18 @@ multiplier's unit density. The folding sinks carry 60 uA (15 from the pair and 4
 PMOS cascode mirror, with its input on the inn side, carries 45 uA a branch, so both halves of gm1 reach y.
 The driver is w=70u l=1u at 200 uA (2.9 uA/sq), which puts y at 0.85 V, and its load is 20 unit sources.
 
-Operating point at tt (hand deck of the loop at tt, schematic): gm1 = 171.7 uS a side (four quarters of
+Operating point at tt (a hand deck made from the loop at tt, schematic of commit 6fc6ec4, before the bias
+repairs, which moved Iref by 0.7 %): gm1 = 171.7 uS a side (four quarters of
 42.9 uS at 3.80 uA); gmc = 0.656 mS plus gmb 0.167 mS (xm5 at 43.4 uA, 3.8 gm1); gm2 = 1.594 mS (xm11 at
 204 uA, Cgg 0.19 pF); Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM plus the driver's 0.19 pF and 66 fF of
 extracted wiring, 2.43 pF. v(y) = 0.847 V, v(xa) = 0.340 V.
 
 Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside the rational fit of the loop sweep
 on the extracted core (tools/pz_fit.py on the characterisation's loop sweeps at tt, which `make pz`
-repeats; 6 zeros and 7 poles up to 100 MHz, fit error 0.24 to 1.4 %). ngspice's pz can't serve on these devices (doc/failures.md).
+repeats; 6 zeros and 7 poles up to 100 MHz, fit error 0.24 to 1.4 %). ngspice's pz can't serve on these
+devices (doc/failures.md).
 
-| quantity | hand | fit (make pz, tt) |
+| quantity | hand | fit at tt |
 |---|---|---|
 | GBW = gm1/(2 pi Cc) | 5.05 MHz | ugf 4.77 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
 | DC gain | | 100.4 dB |
@@ -128,11 +131,11 @@ rows judge. On the extracted core (the characterisation) the least phase margin 
 gain margin 11.18 dB, both at ff_cold with 20 pF; at tt they are 77.2, 75.6, 67.8 deg and 15.17, 14.05,
 12.15 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).
 
-Settling (the characterisation, tt, 1 V both edges, 20 pF || 20 kOhm): 0.29 us to 1 mV. By hand the slew rate is
-I_tail/Cc = 30 uA/5.41 pF = 5.5 V/us (simulated 5.0 V/us), so 0.8 V of slew takes 0.16 us, then about
-four time constants of 1/(2 pi ugf) = 33 ns. Offset (the characterisation, 40 fixed seeds at tt): sigma
-1.59 mV against
-a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the pair's as gm_s/gm1 = 2.9.
+Settling (the characterisation, tt, 1 V both edges, 20 pF || 20 kOhm): 0.29 us to 1 mV. By hand the slew
+rate is I_tail/Cc = 30 uA/5.41 pF = 5.5 V/us (simulated 5.0 V/us), so 0.8 V of slew takes 0.16 us, then
+about four time constants of 1/(2 pi ugf) = 33 ns. Offset (the characterisation, 40 fixed seeds at tt):
+sigma 1.59 mV against a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the
+pair's as gm_s/gm1 = 2.9.
 
 ## The drawn core
 
@@ -161,7 +164,8 @@ The kit's Magic extraction rules count the gate area of every transistor as poly
 87 aF/um2 and 44.5 aF/um of perimeter, on top of the model's own gate capacitance. Gate nets therefore read
 high (most of mi's 233 fF, and vbp's 538 fF), so the extracted figures are a little pessimistic. On xa and
 y the effect is small: the extracted core moves the phase margin by less than 0.2 deg and the gain margin
-by less than 0.1 dB against the schematic with the old estimated wire loads.
+by less than 0.1 dB against the schematic with its estimated wire loads (sim loop with and without
+--schematic at tt and ff_cold, before the bias repairs).
 
 ![core layout](core_layout.png)
 
@@ -224,10 +228,10 @@ wake_glitch and entry_glitch hold what the order reached, at the input level and
 | ff_cold | 187 / 161 | 126 / 170 | 992 / 210 |
 | ff_hot | 125 / 111 | 101 / 162 | 1014 / 692 |
 
-The first columns are from the characterisation. The last is
-the first landing's circuit at the corner's own VDDA with the same input and load, on the schematic, from
-the same benches in a hand copy. READY comes 8.49 us
-after EN at every corner, and out is then within 0.11 mV of its final value at worst (ss_hot, 2.5 V).
+The first columns are from the characterisation. The last is the first landing's circuit at the corner's
+own VDDA with the same input and load, on the schematic, from the same benches in a hand copy. READY comes
+8.49 us after EN at every corner, and out is then within 0.11 mV of its final value at worst (ss_hot, 2.5
+V).
 
 With VDDA ramped in 1 us or 100 us and VDDL at 0, pd_b stays at or below 84 mV and every ramp ends in
 power-down, and dropping VDDL while running reaches power-down too (DR-5, hand decks at the five corners).
@@ -257,20 +261,19 @@ absent) and 5.9 nA at ss_hot, against 200 nA (the characterisation). The output 
 worst (ff_hot, VDDL absent) against the 1 uA of the datasheet.
 
 Every bench at every locked corner now finds its operating point by Newton or gmin stepping, without
-ngspice's transient fallback (248 runs of the characterisation below, each run.log read), and so do hand
-decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at
-3.6 V and -40 C.
-
+ngspice's transient fallback (248 runs of the characterisation, each run.log read), and so do hand decks
+of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at 3.6 V
+and -40 C.
 
 ## Noise (DR-12)
 
-The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage 2
-adds almost nothing to the input noise, and the total now is 54.9 nV/rtHz at 10 kHz on the extracted core
-(the characterisation). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's share was found by
-reproducing it alone at its operating point (its drain-current noise S_id from .noise) and referring it to
-the input through its own transfer to out (a unit AC current across it in the whole circuit), S_id |Z_i|^2
-/ |A|^2; the shares add up to the circuit's total within 0.01 nV/rtHz from 10 Hz to 1 MHz (hand decks; the
-50 Ohm source resistor comes out at its 4kTR, 0.91 nV/rtHz). At 10 kHz, tt:
+The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage
+2 adds almost nothing to the input noise, and the total now is 54.9 nV/rtHz at 10 kHz on the extracted
+core (the characterisation). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's
+share was found by reproducing it alone at its operating point (its drain-current noise S_id from .noise)
+and referring it to the input through its own transfer to out (a unit AC current across it in the whole
+circuit), S_id |Z_i|^2 / |A|^2; the shares add up to the circuit's total within 0.01 nV/rtHz from 10 Hz to
+1 MHz (hand decks; the 50 Ohm source resistor comes out at its 4kTR, 0.91 nV/rtHz). At 10 kHz, tt:
 
 | device | role | ID (uA) | gm (uS) | share (nV/rtHz) | % of power |
 |---|---|---|---|---|---|
@@ -282,14 +285,13 @@ the input through its own transfer to out (a unit AC current across it in the wh
 | bias devices through vbn and vbp, rppd | | 10 | 28 to 115 | 0.3 at most | 0.00 |
 | total | | | | 55.1 | 100 |
 
-Hand estimate: the pair's thermal noise 12 nV/rtHz (13.4 here); sinks and mirror 20 to 24
-thermal (28.6 here, with their currents raised for DR-1), and no flicker term: flicker is 67 % of the power
-at 10 kHz (flicker corner 13 to 20 kHz; floor 35.9 nV/rtHz at 1 MHz). Three trials toward 25 nV/rtHz (hand
-decks on copies): sinks and mirror W, L x2: 41.1 nV/rtHz but phase margin 54.6 deg at 20 pF (fails 55);
-sinks alone x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.8 nV/rtHz at 358 uA
-quiescent, not yet run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so
-area alone can't reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending
-noise_stretch).
+Hand estimate: the pair's thermal noise 12 nV/rtHz (13.4 here); sinks and mirror 20 to 24 thermal (28.6
+here, with their currents raised for DR-1), and no flicker term: flicker is 67 % of the power at 10 kHz
+(flicker corner 13 to 20 kHz; floor 35.9 nV/rtHz at 1 MHz). Three trials toward 25 nV/rtHz (hand decks on
+copies): sinks and mirror W, L x2: 41.1 nV/rtHz but phase margin 54.6 deg at 20 pF (fails 55); sinks alone
+x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.8 nV/rtHz at 358 uA quiescent, not yet
+run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so area alone can't
+reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending noise_stretch).
 
 ## Benches
 
