@@ -107,7 +107,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
   part of CI.
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
-`make test`. @@CITIME
+`make test`. The last CI run, of commit 9d46dea in a fresh clone with an empty HOME, took 736 s of `make test`
+on 8 cores and printed the same 138 figures as the characterisation above; SIGNOFF PASS for core.toml and
+SIGNOFF OPEN for liege_buffer.toml.
 
 ## Sign-off
 
