@@ -1,9 +1,8 @@
-* core_loop: loop gain of the core alone in a follower, broken at inn by a series AC source, biased by the
-* bias block with power-down released; input at VDDA/2, load {cload} || 20 kOhm to VDDA/2, as in loop.
-* The sweep goes to loop_gain.txt and out - VDDA/2 to loop_dc.txt, which tools/loop_margin.py reads.
+* core_loop: loop gain of the core alone in a follower, broken at inn by voltage injection
 .include ../spice/bias.spice
 .param cload=20p
 
+* supplies and input
 vdda vdda 0 {vdd}
 vss vss 0 0
 vmid mid 0 {vdd/2}

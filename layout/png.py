@@ -1,4 +1,4 @@
-# Renders a GDS in the kit's layer colours: klayout -zz -rd gds=IN -rd png=OUT [-rd width=PIXELS] -r layout/png.py
+# PNG of a GDS in the kit's layer colours, run as klayout -zz -rd gds=IN -rd png=OUT -r layout/png.py
 import os
 
 import pya
