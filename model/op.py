@@ -1,0 +1,232 @@
+"""The transistors' runs of the model bench: the follower's operating point, its loop and its noise.
+
+The decks are the project's own loop and noise benches, with the cells and models that signoff gives
+the run, so the model and the transistors see one circuit.
+"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .netlist import subckt_lines
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = "xdut.xcore"
+LOADS = {"2p": 2e-12, "20p": 20e-12}
+NOISE_SWEEP = "dec 10 1 10meg"
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# PSP's operating-point values, each with its meaning in the model
+OP_VALUES = (
+    "sdint",                                   # 1, or -1 where the device runs with drain and source swapped
+    "ids", "gm", "gmb", "gds",
+    "cdd", "cdg", "cds", "cdb", "cgd", "cgg", "cgs", "cgb",
+    "csd", "csg", "css", "csb", "cbd", "cbg", "cbs", "cbb",   # intrinsic, -dQx/dVy off the diagonal
+    "cgsol", "cgdol", "cjs", "cjd",            # overlap and junction, outside the intrinsic matrix
+    "sid", "sfl", "lp_ef",                     # white and 1 Hz flicker drain-current noise, flicker slope
+)
+OP_COLUMNS = ("device", "kind", "d", "g", "s", "b", "w", "l") + OP_VALUES
+MIM_COLUMNS = ("device", "plus", "minus", "c")
+
+
+class OpError(Exception):
+    """A transistor run failed, or its operating point can't be read."""
+
+
+def spiceinit_text():
+    """ngspice start-up for a run outside signoff's decks: one thread and the kit's OSDI models."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {root}/osdi/{name}" for name in OSDI]
+    lines.append(f"setcs sourcepath = ( $sourcepath {root}/models )")
+    return "\n".join(lines) + "\n"
+
+
+def top_subckt():
+    """The macro's top level from spice/liege_buffer.spice, without its includes."""
+    lines = subckt_lines((ROOT / "spice/liege_buffer.spice").read_text(), "liege_buffer")
+    ports = re.search(r"^\.subckt\s+liege_buffer\s+(.*)$", (ROOT / "spice/liege_buffer.spice").read_text(), re.M)
+    return "\n".join([f".subckt liege_buffer {ports.group(1).strip()}", *lines, ".ends liege_buffer"])
+
+
+def bench_body(deck):
+    """A bench deck's circuit lines: no title, include, control block or .end."""
+    body, control = [], False
+    for line in (ROOT / deck).read_text().splitlines()[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif not control and not word.startswith((".include", ".end")):
+            body.append(line)
+    return body
+
+
+def probe(device, kind, value):
+    return f"@n.{TOP}.{device.lower()}.n{kind}[{value}]"
+
+
+def loop_deck(header, netlist, transistors, mims):
+    """Operating point of the follower, every device's values, then its loop at each load."""
+    lines = ["* model: the extracted core's operating point and loop in its follower",
+             f".include {header}", f".include {netlist}", top_subckt(), *bench_body("benches/loop.sp"),
+             ".control", "op", "let out_dc_mv = (v(out) - v(mid)) * 1000", "print out_dc_mv > loop_dc.txt"]
+    redirect = ">"
+    for mos in transistors:
+        lines.append("print " + " ".join(probe(mos.name, mos.kind, v) for v in OP_VALUES) + f" {redirect} op_raw.txt")
+        redirect = ">>"
+    for mim in mims:
+        lines.append(f"print @c.{TOP}.{mim.name.lower()}.c1[capacitance] >> op_raw.txt")
+    for name in LOADS:
+        lines += [f"alterparam cload={name}", "reset", "ac dec 50 1 1g",
+                  "let t = -v(out) / v(inn)", "let tr = real(t)", "let ti = imag(t)",
+                  "set wr_singlescale", "set wr_vecnames", f"wrdata loop_gain_{name}.txt tr ti", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def noise_deck(header, netlist):
+    """The noise bench's follower, swept from 1 Hz to 10 MHz."""
+    lines = ["* model: input-referred noise of the follower from .noise",
+             f".include {header}", f".include {netlist}", top_subckt(), *bench_body("benches/noise.sp"),
+             ".control", "op", f"noise v(out) vin {NOISE_SWEEP}", "setplot noise1",
+             "set wr_singlescale", "set wr_vecnames", "wrdata noise_tran.txt inoise_spectrum", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(text, path):
+    """ngspice -b on a deck in its folder, its log beside it. OpError if ngspice fails."""
+    path = Path(path)
+    path.write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    if not env.get("SPICE_USERINIT_DIR"):
+        (path.parent / ".spiceinit").write_text(spiceinit_text())
+        env["SPICE_USERINIT_DIR"] = str(path.parent)
+    log = path.with_suffix(".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
+                              stdout=out, stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text(errors="replace")
+    bad = re.search(r"^.*(error|aborted|no convergence|timestep too small|transient op started).*$", text, re.I | re.M)
+    if done.returncode != 0 or bad:
+        line = bad.group(0).strip() if bad else f"exit status {done.returncode}"
+        raise OpError(f"ngspice failed on {path}: {line} (see {log})")
+    return text
+
+
+def parse_printed(path):
+    """{vector: value} from ngspice print lines `@name = value` (or `name = value`)."""
+    path = Path(path)
+    if not path.is_file():
+        raise OpError(f"{path}: ngspice wrote no operating point")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise OpError(f"{path}, line {number}: not `name = value`: {line!r}")
+        try:
+            found[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise OpError(f"{path}, line {number}: not a number: {line!r}") from None
+    return found
+
+
+def op_rows(printed, transistors, mims):
+    """The operating-point table rows (transistors, MIM capacitors) from the printed vectors."""
+    rows = []
+    for mos in transistors:
+        row = {"device": mos.name, "kind": mos.kind, "d": mos.d, "g": mos.g, "s": mos.s, "b": mos.b,
+               "w": mos.w, "l": mos.l}
+        for value in OP_VALUES:
+            key = probe(mos.name, mos.kind, value).lower()
+            if key not in printed:
+                raise OpError(f"the operating point has no {key}")
+            row[value] = printed[key]
+        rows.append(row)
+    caps = []
+    for mim in mims:
+        key = f"@c.{TOP}.{mim.name.lower()}.c1[capacitance]"
+        if key not in printed:
+            raise OpError(f"the operating point has no {key}")
+        caps.append({"device": mim.name, "plus": mim.a, "minus": mim.b, "c": printed[key]})
+    return rows, caps
+
+
+def write_table(path, columns, rows):
+    """A whitespace table with a header line; numbers in %.6e."""
+    def cell(value):
+        return f"{value:.6e}" if isinstance(value, float) else str(value)
+    lines = [" ".join(columns)] + [" ".join(cell(row[c]) for c in columns) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_table(path, columns, text_columns):
+    """Rows of a table written by write_table; OpError on a missing file, column, device or number."""
+    path = Path(path)
+    if not path.is_file():
+        raise OpError(f"{path}: no such operating-point file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or tuple(lines[0]) != tuple(columns):
+        raise OpError(f"{path}: the header must be `{' '.join(columns)}`")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(columns):
+            raise OpError(f"{path}, line {number}: {len(words)} fields, the header has {len(columns)}")
+        row = {}
+        for column, word in zip(columns, words):
+            if column in text_columns:
+                row[column] = word
+                continue
+            try:
+                row[column] = float(word)
+            except ValueError:
+                raise OpError(f"{path}, line {number}: {column} is not a number: {word!r}") from None
+            if not math.isfinite(row[column]):
+                raise OpError(f"{path}, line {number}: {column} is {word}")
+        rows.append(row)
+    if not rows:
+        raise OpError(f"{path}: no device")
+    return rows
+
+
+def read_op(path, transistors):
+    """The transistor table, checked against the netlist: every live device once, and no other."""
+    rows = read_table(path, OP_COLUMNS, ("device", "kind", "d", "g", "s", "b"))
+    by_name = {}
+    for row in rows:
+        if row["device"] in by_name:
+            raise OpError(f"{path}: {row['device']} appears twice")
+        by_name[row["device"]] = row
+    wanted = [mos.name for mos in transistors]
+    missing = [name for name in wanted if name not in by_name]
+    if missing:
+        raise OpError(f"{path}: no operating point for {', '.join(missing[:5])}"
+                      + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    extra = sorted(set(by_name) - set(wanted))
+    if extra:
+        raise OpError(f"{path}: {', '.join(extra[:5])} is not a transistor of the netlist")
+    return [by_name[name] for name in wanted]
+
+
+def read_mims(path):
+    return read_table(path, MIM_COLUMNS, ("device", "plus", "minus"))
+
+
+def read_noise(path):
+    """(f in Hz, input-referred noise in V/rtHz) from the noise deck's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise OpError(f"{path}: ngspice wrote no noise spectrum")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise OpError(f"{path}: {error}") from None
+    if data.shape[1] != 2 or len(data) < 10 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
+        raise OpError(f"{path}: expected two columns of positive finite numbers")
+    return data[:, 0], data[:, 1]
