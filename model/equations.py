@@ -94,10 +94,10 @@ def roles(rows):
         role.fingers.append(row)
         for key in SUMMED:
             role.values[key] = role.values.get(key, 0.0) + row[key]
-    missing = sorted(set(ROLES) - set(found))
+    missing = [name for name in ROLES if name not in found]
     if missing:
         raise ModelError(f"the core has no {', '.join(missing)}")
-    return found
+    return {name: found[name] for name in ROLES}
 
 
 # ---- the folded cascode -------------------------------------------------------------------------------
@@ -322,26 +322,27 @@ def offset_sigma(circuit, r, coefficients):
 # ---- settling ------------------------------------------------------------------------------------------
 
 def linear_step(circuit, horizon, points=4001):
-    """(t, v(out)) of the follower's linear response to a 1 V step at ins."""
+    """(t, v(out), final) of the follower's linear response to a 1 V step at ins; final is its DC gain."""
     t = np.linspace(0.0, horizon, points)
     response = control.step_response(circuit.state_space(CLOSED, "out"), T=t)
-    return response.time, np.asarray(response.outputs).reshape(-1)
+    final = closed_loop(circuit, [0.0])[0].real
+    return response.time, np.asarray(response.outputs).reshape(-1), final
 
 
-def settling_time(t, v, amplitude, tolerance):
-    """The last time the step response, scaled to amplitude, lies outside tolerance of its final value."""
-    error = np.abs(v - v[-1]) * amplitude / abs(v[-1])
+def settling_time(t, v, final, amplitude, tolerance):
+    """The time after which the step response, scaled to amplitude, stays within tolerance of final."""
+    error = np.abs(v - final) * amplitude / abs(final)
     outside = np.nonzero(error > tolerance)[0]
     if len(outside) and outside[-1] == len(t) - 1:
-        raise ModelError("the step has not settled within the horizon")
+        raise ModelError(f"the step has not settled to {tolerance:g} V within {t[-1]:g} s")
     return float(t[outside[-1] + 1]) if len(outside) else 0.0
 
 
 def settle(circuit, r, mims, load, step, tolerance=1e-3, horizon=4e-6):
     """Settling of a step to tolerance: slewing at the slew rate until the error falls to the pair's
     linear range, then the linear follower's settling from there."""
-    t, v = linear_step(circuit, horizon)
+    t, v, final = linear_step(circuit, horizon)
     rate, linear = slew_rate(r, mims, load), linear_range(r)
     if step <= linear:
-        return settling_time(t, v, step, tolerance)
-    return (step - linear) / rate + settling_time(t, v, linear, tolerance)
+        return settling_time(t, v, final, step, tolerance)
+    return (step - linear) / rate + settling_time(t, v, final, linear, tolerance)
