@@ -1,16 +1,12 @@
 `timescale 1ns / 1ps
-// wake_seq: wake-up sequencer of liege-buffer, on the 1.2 V logic supply (VDDL).
+// wake_seq: wake-up sequencer of liege-buffer, on the 1.2 V logic supply (VDDL)
 //
-// EN passes a two-flop synchroniser; run is the synchronised EN and releases the power-down
-// clamps (run = 1: buffer on). N cycles of the 4 MHz clock after run rises, ready rises.
-// EN low, once synchronised, clears run, ready and the count on the same clock edge.
-// rst_n (asynchronous, active low) clears every flop.
-//
-// Latency from EN rising: the first flop takes EN at the first clock edge after it (or at the
-// second one if the first edge falls inside the flop's setup window), run rises one edge later,
-// ready N edges after run: at most 3 + N cycles, 35 cycles = 8.75 us at 4 MHz for N = 32.
+// EN from the MCU passes a two-flop synchroniser, and run, the synchronised EN, releases the
+// power-down clamps. Ready follows run by N cycles of the 4 MHz clock, and EN by at most N + 3
+// (8.75 us for N = 32), the third being a setup miss at the first flop. A synchronised EN low clears
+// run, ready and the count on one edge, and rst_n clears every flop without waiting for the clock.
 module wake_seq #(
-    parameter int unsigned N = 32            // cycles from run to ready (specification: at most 39)
+    parameter int unsigned N = 32            // cycles from run to ready
 ) (
     input  logic clk,                        // 4 MHz bench clock
     input  logic rst_n,                      // asynchronous reset, active low
