@@ -74,7 +74,7 @@ module wake_seq_reset_tb;
   task automatic wander(input real stop, input bit known);
     logic [3:0] levels;
     levels = 4'b01xz;
-    while ($realtime + 250.0 < stop) begin
+    while ($realtime + PERIOD < stop) begin
       wait_ps(uniform(10, 250_000));
       off_edge();
       en = known ? logic'(uniform(0, 1)) : levels[uniform(0, 3)];
