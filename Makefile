@@ -7,6 +7,7 @@
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 #   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
 #   make layout-png   doc/core_layout.png from that GDS
+#   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -19,8 +20,11 @@ LOADS := 20p,25p,30p,35p,40p,45p,50p
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := startup loop follow wakeup powerdown
+CURVES := build/curves
+LOOP_CORNERS := tt ff_cold
+WAKEUP_VDD := 3.3
 
-.PHONY: all build rtl layout layout-png characterise bench pz loads crossings pytest signoff test clean
+.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves pytest signoff test clean
 
 all: build characterise
 
@@ -69,6 +73,24 @@ crossings: build
 	  signoff sim -j 4 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
 	  | tee build/crossings/$$c.txt || status=1; done; \
 	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
+
+# Each bench runs into a folder of its own, since signoff sim empties its --out folder first. The loop
+# is drawn at tt and at ff_cold, the corner of least phase margin. The wake-up rows run at both supply
+# ends, so the curve takes the corner's own 3.3 V with --at.
+curves: build
+	@set -eo pipefail; mkdir -p $(CURVES); \
+	for c in $(LOOP_CORNERS); do echo "== loop at $$c"; \
+	  signoff sim -j 2 --out $(CURVES)/loop_$$c $(CONFIG) loop --corner $$c | tee $(CURVES)/loop_$$c.txt; done; \
+	echo "== step at tt"; \
+	signoff sim -j 2 --out $(CURVES)/step $(CONFIG) step --corner tt | tee $(CURVES)/step.txt; \
+	echo "== wakeup at tt, $(WAKEUP_VDD) V"; \
+	signoff sim -j 2 --out $(CURVES)/wakeup $(CONFIG) wakeup --corner tt --at vdd=$(WAKEUP_VDD) \
+	  | tee $(CURVES)/wakeup.txt; \
+	run="make curves at commit $$(git rev-parse --short HEAD)"; \
+	for c in $(LOOP_CORNERS); do \
+	  $(PYTHON) doc/curves.py --run "$$run" loop $$c $(foreach l,2p 20p,$(l)=$(CURVES)/loop_$$c/spec/loop/$${c}_cload_$(l)); done; \
+	$(PYTHON) doc/curves.py --run "$$run" step tt 20p=$(CURVES)/step/spec/step/tt 2p=$(CURVES)/step/spec/step/tt_cload_2p; \
+	$(PYTHON) doc/curves.py --run "$$run" wakeup tt 20p=$(CURVES)/wakeup/spec/wakeup/tt_vdd_$(WAKEUP_VDD)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -46,5 +46,10 @@ meas tran vsmall find v(out) at=69.9u
 meas tran vsmax max v(out) from=60u to=69.9u
 let small_overshoot_pct = (vsmax - vsmall) / (vsmall - vlo) * 100
 print settle_us slew_vus overshoot_mv small_overshoot_pct
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata step_wave.txt v(ins) v(out)
 .endc
 .end

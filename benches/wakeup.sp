@@ -65,5 +65,10 @@ let span_lo = min(v_pd, v_final)
 let wake_glitch_mv = max(max(out_max - span_hi, span_lo - out_min), 0) * 1000
 
 print ready_us moved_v final_err_mv err_mv wake_glitch_mv
+
+* waveforms for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_wave.txt v(en_a) v(run) v(ready_a) v(out) v(inp)
 .endc
 .end

@@ -105,6 +105,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 - `make loads` records the loop over 20 to 50 pF at every corner in doc/loads.md, and `make crossings` runs
   each block's short benches at the crossings outside the locked corners into doc/crossings.md. Neither is
   part of CI.
+- `make curves` runs the loop at tt and ff_cold, the step at tt and the wake-up at tt and 3.3 V, each into a
+  folder of its own under build/curves/, and draws the datasheet's curves from them into doc/ with
+  doc/curves.py. It is not part of CI either.
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
 `make test`. The last CI run, of commit 9d46dea in a fresh clone with an empty HOME, took 736 s of `make test`
