@@ -8,11 +8,12 @@
 #   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
 #   make layout-png   doc/core_layout.png from that GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
+#   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr iref gmid
+BENCHES := loop step follow startup powerdown quiescent offset wakeup noise psrr iref gmid model logic
 B ?= loop
 C ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
@@ -24,7 +25,9 @@ CURVES := build/curves
 LOOP_CORNERS := tt ff_cold
 WAKEUP_VDD := 3.3
 
-.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves pytest signoff test clean
+RECORDS := build/records
+
+.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves records pytest signoff test clean
 
 all: build characterise
 
@@ -91,6 +94,14 @@ curves: build
 	  $(PYTHON) doc/curves.py --run "$$run" loop $$c $(foreach l,2p 20p,$(l)=$(CURVES)/loop_$$c/spec/loop/$${c}_cload_$(l)); done; \
 	$(PYTHON) doc/curves.py --run "$$run" step tt 20p=$(CURVES)/step/spec/step/tt 2p=$(CURVES)/step/spec/step/tt_cload_2p; \
 	$(PYTHON) doc/curves.py --run "$$run" wakeup tt 20p=$(CURVES)/wakeup/spec/wakeup/tt_vdd_$(WAKEUP_VDD)
+
+# One model run at tt gives the operating point; the model then sweeps noise and step size from it.
+records: build
+	@set -eo pipefail; mkdir -p $(RECORDS); \
+	signoff sim --out $(RECORDS)/sim $(CONFIG) model --corner tt | tee $(RECORDS)/model.txt; \
+	$(PYTHON) -m model.records $(RECORDS)/sim/spec/model/tt --out $(RECORDS) \
+	  --run "make records at commit $$(git rev-parse --short HEAD)" \
+	  --noise-png doc/noise_tt.png --settling-png doc/settling_tt.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
