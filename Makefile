@@ -9,6 +9,7 @@
 #   make layout-png   doc/core_layout.png from that GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
+#   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -27,7 +28,7 @@ WAKEUP_VDD := 3.3
 
 RECORDS := build/records
 
-.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves records pytest signoff test clean
+.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves records datasheet pytest signoff test clean
 
 all: build characterise
 
@@ -102,6 +103,12 @@ records: build
 	$(PYTHON) -m model.records $(RECORDS)/sim/spec/model/tt --out $(RECORDS) \
 	  --run "make records at commit $$(git rev-parse --short HEAD)" \
 	  --noise-png doc/noise_tt.png --settling-png doc/settling_tt.png
+
+# The table names the run that made build/signoff/*/spec/values.csv, given as RUN.
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet: name the run that made the figures, RUN="..."' >&2; exit 2; }
+	$(PYTHON) doc/datasheet_table.py --run "$(RUN)" \
+	  $(foreach c,$(CONFIGS),$(c)=build/signoff/$(basename $(notdir $(c)))/spec/values.csv)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

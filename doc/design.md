@@ -293,6 +293,71 @@ x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.8 nV/rtHz at
 run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so area alone can't
 reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending noise_stretch).
 
+## The model of errors and noise
+
+The model (`model/`, the command bench `model`) predicts phase margin, settling, offset and noise from the
+extracted core's own operating point at the corner that signoff gives it. One run does three things:
+- It runs the loop bench's follower on the cells signoff gives the run (the extracted core, bias and
+  power_down from their schematics), takes the operating point, and prints PSP's gm, gmb, gds, the 4 x 4
+  intrinsic capacitance matrix, the overlap and junction capacitances and the drain-noise densities of
+  every finger of the core into op.txt (the MIMs' values into mim.txt). The same run sweeps the loop at 2
+  and 20 pF, so the transistors' own margins come from the same circuit. A second deck sweeps the noise
+  bench's follower with .noise from 1 Hz to 10 MHz.
+- It groups the fingers by the schematic device they belong to (pair_a, sink_a, casc_a and so on, read off
+  their gate and channel nets) and builds the follower's nodal equations from those devices, Cc and Cy, the
+  90 extracted wire capacitances and the load. The folded cascode's hand equations stand beside them:
+  gm1, Rout1 as the two cascoded branches in parallel, the capacitances at xa, y and mi, the mirror pole,
+  gm2 R2, and gm1/(2 pi Cc).
+- It solves the equations for the loop gain, the closed-loop step, each device's transfer to out for noise
+  and offset, and prints pm_err_deg, the worse of |PM(model) - PM(transistors)| at 2 and 20 pF.
+
+Two points of PSP were found with a hand deck that drove each terminal of one finger in turn and compared
+the terminal currents with the printed values. Off the diagonal, the printed capacitances are -dQx/dVy, so
+they enter the admittance with a minus sign, and the overlap (cgsol, cgdol) and junction (cjs, cjd)
+capacitances are outside the printed matrix and have to be added. A finger whose drain sits below its
+source (sdint = -1) reports every value with drain and source swapped, so the model swaps them back.
+
+Figures from `signoff sim -j 5 signoff/liege_buffer.toml model` at commit 8cdf2de (the model runs):
+
+| corner | PM 2 pF model / transistors | PM 20 pF model / transistors | pm_err_deg | ugf model (MHz) | noise model / .noise (nV/rtHz) |
+|---|---|---|---|---|---|
+| tt | 76.37 / 77.19 | 66.84 / 67.80 | 0.96 | 4.85 | 54.90 / 54.92 |
+| ss_cold | 78.28 / 79.06 | 69.21 / 70.17 | 0.96 | 4.03 | 47.59 / 47.61 |
+| ss_hot | 78.11 / 78.79 | 69.69 / 70.48 | 0.79 | 3.85 | 70.94 / 70.98 |
+| ff_cold | 74.07 / 75.15 | 62.85 / 64.07 | 1.22 | 6.05 | 43.17 / 43.19 |
+| ff_hot | 74.00 / 74.94 | 63.49 / 64.47 | 0.98 | 5.70 | 65.09 / 65.12 |
+
+The model's phase margin is 0.8 to 1.2 deg under the transistors' at every corner. The model holds the bias
+lines at AC ground. In a hand deck of the tt run with 1 uF from each bias line to its supply, the
+transistors gave 76.368 and 66.833 deg, the model's figures within 0.01 deg, so the whole difference is the
+bias lines' own impedance (the load's gate line vbp carries 9.8 pF of gate and the filter of the power-down
+block).
+
+Predictions beside the transistors (tt unless named):
+
+| figure | model (the model runs) | transistors | transistors' run |
+|---|---|---|---|
+| settling of the 1 V step to 1 mV, 20 pF | 0.26 us | 0.29 us | the characterisation |
+| offset sigma, tt | 1.45 mV | 1.59 mV (40 seeds) | the characterisation |
+| offset sigma, ss_hot / ff_cold | 1.52 / 1.37 mV | 1.65 / 1.50 mV (40 seeds) | the characterisation |
+| noise at 10 kHz | 54.90 nV/rtHz | 54.92 nV/rtHz | .noise in the same run |
+| DC gain | 100.4 dB (hand 100.43) | 100.4 dB | the characterisation |
+
+- Settling is slewing at the lesser of I_tail/Cc and I_load/CL (5.6 V/us at tt) until the input error has
+  fallen to I_tail/gm1 (0.18 V), where the pair's linear current would reach the whole tail, then the
+  linear follower's settling from there. The 0.03 us it misses is the slew's soft end in the transistors.
+  Against step size (`make records`, doc/settling_tt.png) the kink at 0.18 V is where slewing begins.
+- Offset adds each finger's current mismatch, gm sigma(Vt) and ID times the relative sigmas of the mobility
+  factor, width and length from the kit's mismatch file, through its device's DC transfer to out. The
+  folding sinks make 82 % of the variance, the pair 10 % and the mirror 9 %. The 40-seed figures carry a
+  standard error of about 11 %, so the model's 8 to 9 % lower figures are within one.
+- Noise sums each finger's white and flicker drain noise (PSP's sid and sfl/f^ef) through its device's
+  transfer to out, over the follower's gain. It agrees with .noise within 0.1 % up to about 300 kHz. Above
+  that the transistors' noise rises over the model's (38 against 31 nV/rtHz at 1 MHz, 90 against 34 at 10
+  MHz, doc/noise_tt.png): in a hand deck of the tt run with 1 uF on each bias line, .noise gave 31.4 and 33.8
+  nV/rtHz there, so the difference is noise that reaches out through the bias lines, which the model holds
+  quiet.
+
 ## Benches
 
 Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for noise), loads out with
@@ -345,3 +410,7 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
 - tools/load_table.py tabulates the recorded load sweep of `make loads` and refuses a corner that lacks a
   load, which is how a failed run shows.
 - doc/crossings_table.py writes the table of doc/crossings.md from the runs of `make crossings`.
+- doc/curves.py draws the datasheet's curves from the loop, step and wakeup runs of `make curves`, and the
+  noise spectrum of `make records`.
+- `python3 -m model.records` writes the model's noise spectrum from 1 Hz to 10 MHz, each device's share of it
+  and settling against step size from 1 mV to 2 V, from one model run.
