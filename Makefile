@@ -108,7 +108,7 @@ records: build
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet: name the run that made the figures, RUN="..."' >&2; exit 2; }
 	$(PYTHON) doc/datasheet_table.py --run "$(RUN)" \
-	  $(foreach c,$(CONFIGS),$(c)=build/signoff/$(basename $(notdir $(c)))/spec/values.csv)
+	  $(CONFIG)=build/signoff/liege_buffer/spec/values.csv signoff/core.toml=build/signoff/core/spec/values.csv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
