@@ -38,8 +38,8 @@ def transistor_runs(header, netlist, folder):
     transistors, capacitors = read_core(netlist)
     live = [mos for mos in transistors if not mos.dummy]
     mims = [c for c in capacitors if c.c == 0.0]
-    op.run_ngspice(op.loop_deck(header, netlist, live, mims), folder / "model_loop.sp")
-    op.run_ngspice(op.noise_deck(header, netlist), folder / "model_noise.sp")
+    op.run_ngspice(op.loop_deck(header, netlist, live, mims), folder / "model_loop.sp", header)
+    op.run_ngspice(op.noise_deck(header, netlist), folder / "model_noise.sp", header)
     rows, caps = op.op_rows(op.parse_printed(folder / "op_raw.txt"), live, mims)
     op.write_table(folder / "op.txt", op.OP_COLUMNS, rows)
     op.write_table(folder / "mim.txt", op.MIM_COLUMNS, caps)

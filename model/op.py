@@ -5,9 +5,8 @@ the run, so the model and the transistors see one circuit.
 """
 
 import math
-import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -15,10 +14,12 @@ import numpy as np
 from .netlist import subckt_lines
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+import gmid  # noqa: E402
+
 TOP = "xdut.xcore"
 LOADS = {"2p": 2e-12, "20p": 20e-12}
 NOISE_SWEEP = "dec 10 1 10meg"
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # PSP's operating-point values, each with its meaning in the model
 OP_VALUES = (
@@ -35,15 +36,6 @@ MIM_COLUMNS = ("device", "plus", "minus", "c")
 
 class OpError(Exception):
     """A transistor run failed, or its operating point can't be read."""
-
-
-def spiceinit_text():
-    """ngspice start-up for a run outside signoff's decks: one thread and the kit's OSDI models."""
-    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
-    lines += [f"osdi {root}/osdi/{name}" for name in OSDI]
-    lines.append(f"setcs sourcepath = ( $sourcepath {root}/models )")
-    return "\n".join(lines) + "\n"
 
 
 def top_subckt():
@@ -98,24 +90,18 @@ def noise_deck(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def run_ngspice(text, path):
-    """ngspice -b on a deck in its folder, its log beside it. OpError if ngspice fails."""
+def run_ngspice(text, path, header):
+    """ngspice -b on a deck in its folder, through tools/gmid.py's runner; a transient fallback of the
+    operating point fails too, since the model would read a state the circuit never settles in."""
     path = Path(path)
-    path.write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    if not env.get("SPICE_USERINIT_DIR"):
-        (path.parent / ".spiceinit").write_text(spiceinit_text())
-        env["SPICE_USERINIT_DIR"] = str(path.parent)
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
-                              stdout=out, stderr=subprocess.STDOUT, timeout=1800)
-    text = log.read_text(errors="replace")
-    bad = re.search(r"^.*(error|aborted|no convergence|timestep too small|transient op started).*$", text, re.I | re.M)
-    if done.returncode != 0 or bad:
-        line = bad.group(0).strip() if bad else f"exit status {done.returncode}"
-        raise OpError(f"ngspice failed on {path}: {line} (see {log})")
-    return text
+    try:
+        folder, _, env = gmid.prepare(path.parent, header)
+        log = gmid.run_ngspice(text, path, env)
+    except gmid.GmidError as error:
+        raise OpError(str(error)) from None
+    if re.search(r"transient op started", log, re.I):
+        raise OpError(f"{path}: the operating point fell back to a transient one (see {path.with_suffix('.log')})")
+    return log
 
 
 def parse_printed(path):

@@ -127,3 +127,12 @@ def test_mismatch_file_missing_a_coefficient_fails(tmp_path):
     path.write_text(".param sg13g2_hv_nmos_delvto_mm = 0.007\n")
     with pytest.raises(eq.ModelError, match="no sg13g2_hv_nmos_factuo_mm"):
         eq.mismatch_coefficients(path)
+
+
+def test_bench_outside_signoff_fails_without_figures():
+    import os
+    import subprocess
+    env = {k: v for k, v in os.environ.items() if not k.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=env, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "SIGNOFF_HEADER" in done.stderr and " = " not in done.stdout
