@@ -229,3 +229,17 @@ point (hand decks for the ss_hot convergence). Cause: `optran 1 1 1 100n 0 0` is
 are kept. Fix: the loop bench refuses any run whose out is more than 50 mV from VDDA/2, and the op now
 converges without the fallback in loop and psrr; follow at tt still needed it once in CI (signoff notes
 it), and its figure there, 0.399 mV, agrees with the core's hand deck (0.41 mV).
+
+## The model
+
+**The model's phase margin sat 0.8 to 1.2 deg under the transistors'.** Seen: pm_model against pm_tran in
+`signoff sim -j 5 signoff/liege_buffer.toml model` at commit 8cdf2de, at every corner and both loads.
+Cause: the model holds the bias lines at AC ground, while in the circuit vbp carries the load's 9.8 pF of
+gate and the power-down block's filter. In a hand deck of the tt run with 1 uF from each bias line to its
+supply, the transistors gave 76.368 and 66.833 deg against the model's 76.366 and 66.838. Fix: none
+needed within the 5 deg of model_pm; the cause is written in doc/design.md.
+
+**The settling estimate passed a step that had not settled.** Seen: tests/test_model.py, a step cut off
+after 1 ns, gave a settling time instead of an error. Cause: the error was taken against the response's
+last sample, which is always within tolerance of itself. Fix: the error is taken against the follower's
+DC gain from the nodal equations at 0 Hz.
