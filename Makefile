@@ -7,6 +7,7 @@
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 #   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
 #   make layout-png   doc/core_layout.png from that GDS
+#   make flow     the sequencer through the stock OpenROAD flow, routed and timed at the slow and fast corners
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -20,7 +21,7 @@ CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := startup loop follow wakeup powerdown
 
-.PHONY: all build rtl layout layout-png characterise bench pz loads crossings pytest signoff test clean
+.PHONY: all build rtl layout layout-png flow characterise bench pz loads crossings pytest signoff test clean
 
 all: build characterise
 
@@ -38,6 +39,10 @@ layout:
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
+
+# The folder flow/ holds the configuration, so the target is phony; the work goes to build/flow.
+flow:
+	flow/run.sh
 
 characterise: build
 	@mkdir -p build/tt
