@@ -10,6 +10,7 @@
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 #   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
+#   make flow     the sequencer through the stock OpenROAD flow, routed and timed at the slow and fast corners
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIG := signoff/liege_buffer.toml
@@ -28,7 +29,7 @@ WAKEUP_VDD := 3.3
 
 RECORDS := build/records
 
-.PHONY: all build rtl layout layout-png characterise bench pz loads crossings curves records datasheet pytest signoff test clean
+.PHONY: all build rtl layout layout-png flow characterise bench pz loads crossings curves records datasheet pytest signoff test clean
 
 all: build characterise
 
@@ -46,6 +47,10 @@ layout:
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
+
+# The folder flow/ holds the configuration, so the target is phony; the work goes to build/flow.
+flow:
+	flow/run.sh
 
 characterise: build
 	@mkdir -p build/tt
