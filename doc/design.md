@@ -293,6 +293,49 @@ x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.8 nV/rtHz at
 run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so area alone can't
 reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending noise_stretch).
 
+## The wake-up sequencer
+
+wake_seq (rtl/wake_seq.sv) is 9 flip-flops: the two-flop synchroniser on EN, whose second flop is run, a
+6-bit count and ready. The whole-circuit benches cosimulate it through d_cosim, and it has two benches of
+its own in Icarus (tb/, run by `python3 tb/run.py`, the command bench logic):
+- wake_seq_tb checks run and ready against a reference model at every falling clock edge. The model keeps
+  the EN values taken at the last N + 2 rising edges: run is EN one edge back, and ready means run was high
+  at each of the last N + 1 edges. It has no counter, so it shares no structure with the RTL. The stimulus
+  holds EN pulses shorter than a clock that miss every edge or straddle one, EN dropped after 1 to 35
+  cycles and while ready, short low glitches, reset in the middle of a count with EN held high through it,
+  releases of reset with EN high on either side of an edge, and 20,000 cycles of random EN with seed 7. It
+  also checks that READY comes within 10 us of EN, and it refuses to print a count if it ran fewer checks
+  than it plans or if one kind of stimulus never happened.
+- wake_seq_reset_tb starts from power-up with an unknown clock, rst_n and EN wandering through 0, 1, x and
+  z, and counts run and ready samples that are x or z after each reset assertion.
+
+Both printed 0 (failures = 0 over 21,462 checks, unknown_outputs = 0 over 2,078 samples, `python3
+tb/run.py` at commit 70036bf). The planted fault ready_early (ready at a count of N - 2) gives 155
+failures. On hand-made copies of the RTL (not committed), the bench also caught ready one cycle late, ready
+not cleared by EN, a single synchroniser flop, a clear by run instead of the synchronised EN and a
+synchronous reset, and the reset test caught each flop left out of the reset but one: the count, which the
+first edge after reset clears anyway, because the first synchroniser flop comes out of reset low. No bench
+can see that slip, and it does no harm.
+
+The flow (flow/config.mk, flow/run.sh, the command bench flow) takes the RTL through the kit's stock ORFS
+flow on ihp-sg13g2 from synthesis to routing and fill, with CORNERS = slow fast (the Liberty corners at
+1.08 V and 125 C, and 1.32 V and -40 C) and a hold margin of 0.1 ns. The script then times the routed
+design at each corner alone, with the extracted parasitics and a 5 % derate, and counts the detailed
+router's DRC and antenna violations. `flow/run.sh` at commit fb4c2f3 gave:
+
+| corner | setup slack (ns) | hold slack (ns) |
+|---|---|---|
+| slow | 49.257 | 0.3805 |
+| fast | 49.694 | 0.1018 |
+
+So slack_ns is 0.1018 ns, set by hold at the fast corner, which the flow repairs to its margin, and
+violations is 0. The block has 54 logic cells (9 flip-flops, 8 buffers from the repairs, 3 clock buffers)
+in a 95.5 x 97.0 um die at 23 % utilisation, and the flow takes about 75 s on two threads. The kit's
+KLayout deck run on the final GDS (ORFS `make drc`, by hand, not in CI) flags 15 rules, all density and
+fill coverage taken over the whole die (AFil, GFil, M1 to M5, M1Fil to M5Fil, TM1, TM2), also with the
+platform's metal fill added. These are chip-level rules that the fill of the chip around the macro meets,
+so violations does not count them.
+
 ## The model of errors and noise
 
 The model (`model/`, the command bench `model`) predicts phase margin, settling, offset and noise from the

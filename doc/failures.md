@@ -243,3 +243,18 @@ needed within the 5 deg of model_pm; the cause is written in doc/design.md.
 after 1 ns, gave a settling time instead of an error. Cause: the error was taken against the response's
 last sample, which is always within tolerance of itself. Fix: the error is taken against the follower's
 DC gain from the nodal equations at 0 Hz.
+
+## The sequencer's flow
+
+**The power grid failed at 30 % utilisation (PDN-0185).** Seen: the flow's floorplan step, first
+configuration. Cause: a core about 48 um wide is too narrow for the stock grid's TopMetal straps. Fix: a
+fixed 60 um core placed on the site, track and row grid (a core corner off the row grid was moved by the
+flow, IFP-0028).
+
+**Detailed routing spent 80 s on one Metal3 spacing error.** Seen: between clk and VDD at the die's left
+edge, in the router's log. Cause: pins on the sides ran into the via stacks that join each row's rail to
+the ring. Fix: pins on the top and bottom edges only; routing then took 5 s with no violation.
+
+**Synthesis ran ABC with a clock period of 0.** Seen: the synthesis log. Cause: the flow reads the period
+from the SDC's text, and the first SDC gave it through a Tcl variable of another name. Fix: the variable
+is named clk_period, as the flow expects.
