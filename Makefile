@@ -2,7 +2,8 @@
 #   make          build from source, then characterise every bench at tt (signoff sim, schematic)
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
-#   make pz       the loop at tt, then poles and zeros fitted to each load's sweep (tools/pz_fit.py)
+#   make pz       the loop at tt, poles and zeros fitted to each load's sweep (tools/pz_fit.py), and
+#                 ngspice pz on the model's equations of the extracted core (python3 -m model.pz)
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 #   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
@@ -64,6 +65,8 @@ pz: build
 	signoff sim $(CONFIG) loop --corner tt | tee build/tt/loop.txt
 	@for f in build/signoff/liege_buffer.sim.loop/spec/loop/tt_cload_*/loop_gain.txt; do \
 	  echo "== $$f"; $(PYTHON) tools/pz_fit.py $$f || exit 1; done | tee build/tt/pz.txt
+	signoff sim --out build/pz $(CONFIG) model --corner tt | tee build/tt/model.txt
+	set -o pipefail; $(PYTHON) -m model.pz build/pz/spec/model/tt | tee build/tt/pz_model.txt
 
 # A missed row makes signoff sim exit 1 here, as it will past the largest load; the table refuses a
 # corner with a load missing, which is how a failed run shows.

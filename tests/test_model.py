@@ -136,3 +136,16 @@ def test_bench_outside_signoff_fails_without_figures():
     done = subprocess.run([sys.executable, "-m", "model"], cwd=ROOT, env=env, capture_output=True, text=True)
     assert done.returncode == 1
     assert "SIGNOFF_HEADER" in done.stderr and " = " not in done.stdout
+
+
+def test_ngspice_pz_on_written_equations_finds_two_poles(tmp_path):
+    from model import pz
+    header = tmp_path / "header.spice"
+    header.write_text("* no models needed\n")
+    c = two_pole(1e4, 300.0, 5e6)
+    ties = {"inn": (None, 1.0), "ins": (None, 0.0)}
+    text = pz.linear_netlist(c, ties, "out", "two poles", 1.0)
+    poles, zeros = pz.run_pz(text, tmp_path / "two.sp", header, 1.0)
+    found = [abs(p) / (2 * math.pi) for p in pz.within_span(poles)]
+    assert found == pytest.approx([300.0, 5e6], rel=1e-4)
+    assert pz.distance(pz.within_span(poles), pz.within_span(pz.eigen(c, ties, "out")[0])) < 1e-6
