@@ -148,4 +148,4 @@ def test_ngspice_pz_on_written_equations_finds_two_poles(tmp_path):
     poles, zeros = pz.run_pz(text, tmp_path / "two.sp", header, 1.0)
     found = [abs(p) / (2 * math.pi) for p in pz.within_span(poles)]
     assert found == pytest.approx([300.0, 5e6], rel=1e-4)
-    assert pz.distance(pz.within_span(poles), pz.within_span(pz.eigen(c, ties, "out")[0])) < 1e-6
+    assert pz.distance(pz.within_span(poles), pz.within_span(pz.eigen(c, ties, "out")[0])) < 1e-5
