@@ -107,26 +107,33 @@ repairs, which moved Iref by 0.7 %): gm1 = 171.7 uS a side (four quarters of
 204 uA, Cgg 0.19 pF); Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM plus the driver's 0.19 pF and 66 fF of
 extracted wiring, 2.43 pF. v(y) = 0.847 V, v(xa) = 0.340 V.
 
-Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside the rational fit of the loop sweep
-on the extracted core (tools/pz_fit.py on the characterisation's loop sweeps at tt, which `make pz`
-repeats; 6 zeros and 7 poles up to 100 MHz, fit error 0.24 to 1.4 %). ngspice's pz can't serve on these
-devices (doc/failures.md).
+Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside ngspice pz on the model's equations
+of the extracted core at tt and beside the rational fit of the loop sweep. ngspice pz gives up on the
+transistors themselves (doc/failures.md), so `make pz` writes the model's small-signal equations (every
+capacitance and conductance of the extracted core at its operating point, the bias lines held at AC ground)
+as a linear netlist of controlled sources and runs pz on the open loop, inn driven and a copy of inn's
+capacitance on out. Its roots match the eigenvalues of the same equations within 0.0003 %, and the
+equations reproduce the transistors' phase margin within 1.2 deg (the model's section). The fit is
+tools/pz_fit.py on the characterisation's loop sweeps (6 zeros and 7 poles up to 100 MHz, fit error 0.24
+to 1.4 %), which places the pair less well than pz does.
 
-| quantity | hand | fit at tt |
-|---|---|---|
-| GBW = gm1/(2 pi Cc) | 5.05 MHz | ugf 4.77 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
-| DC gain | | 100.4 dB |
-| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 22.6 MHz, 0.45 |
-| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 40.5 MHz, 0.36 |
-| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 59.0 MHz, 0.41 |
-| mirror pole and its zero | about 10 and 20 MHz | real pole at 10.2 to 10.5 MHz, real zero at 17.0 to 17.9 MHz |
-| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | real zeros at 31 to 44 MHz |
-| vbp filter (200 kOhm with the line's gates) | about 50 kHz | pole-zero doublet at 64.2 kHz, 0.1 % apart |
-| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | complex right-half-plane pair at 45.4 to 45.6 MHz |
-| Miller zero gm2/Cc | absent with indirect compensation | absent |
+| quantity | hand | ngspice pz on the model's equations (make pz at commit 65335f5) | fit at tt |
+|---|---|---|---|
+| GBW = gm1/(2 pi Cc) | 5.05 MHz | | ugf 4.77 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
+| DC gain, and the dominant pole GBW/A0 | 48 Hz | 47.1 Hz | 100.4 dB |
+| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 24.53 MHz, 0.590 | 22.6 MHz, 0.45 |
+| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 45.28 MHz, 0.467 | 40.5 MHz, 0.36 |
+| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 62.85 MHz, 0.474 | 59.0 MHz, 0.41 |
+| mirror pole and its zero | about 10 and 20 MHz | real pole at 12.50 MHz, real zero at 17.29 MHz | real pole at 10.2 to 10.5 MHz, real zero at 17.0 to 17.9 MHz |
+| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | none between 17.3 and 50.7 MHz | real zeros at 31 to 44 MHz |
+| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | real zeros at 50.77 MHz (right half-plane) and 54.22 MHz | complex right-half-plane pair at 45.4 to 45.6 MHz |
+| a real pole at every load | | 58.8 to 59.0 MHz | |
+| vbp filter (200 kOhm with the line's gates) | about 50 kHz | not in the model (bias lines at AC ground) | pole-zero doublet at 64.2 kHz, 0.1 % apart |
+| Miller zero gm2/Cc | absent with indirect compensation | absent | absent |
 
-The fitted zeta is under the 0.5 budget at every load (pending dr1_zeta, three recorded attempts in
-doc/failures.md), while wn stays at least 4.7 times the unity-gain frequency. The margins are what the
+The pair's zeta from pz is 0.474 and 0.467 at 2 and 5 pF, under the 0.5 budget (pending dr1_zeta, three
+recorded attempts in doc/failures.md), and 0.590 at 20 pF, while wn stays at least 5 times the unity-gain
+frequency. The margins are what the
 rows judge. On the extracted core (the characterisation) the least phase margin is 64.1 deg and the least
 gain margin 11.18 dB, both at ff_cold with 20 pF; at tt they are 77.2, 75.6, 67.8 deg and 15.17, 14.05,
 12.15 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).

@@ -28,7 +28,9 @@ scratch copy with `signoff sim ... loop` at tt and ff_cold and `tools/pz_fit.py`
 None reaches 0.5 at 5 pF. Kept as drawn (Cy 2.2 pF, driver w=50u, 45 uA branches); listed in
 signoff/pending (dr1_zeta) with the margins that do pass at every load. The later resize for the gain
 margin (next entry) left zeta where it was: 0.41, 0.36 and 0.45 at 2, 5 and 20 pF on the extracted core at
-tt (tools/pz_fit.py, which now reports the least damped pair, on the characterisation's loop sweeps).
+tt (tools/pz_fit.py, which now reports the least damped pair, on the characterisation's loop sweeps). ngspice
+pz on the model's equations of the extracted core places the pair more exactly than the fit: zeta 0.474,
+0.467 and 0.590 at 2, 5 and 20 pF at tt (`make pz` at commit 65335f5), still under 0.5 at 2 and 5 pF.
 
 **Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB on the schematic (CI, commit
 935ab5e; 10.5 dB at tt) and 9.54 dB on the first drawn core (signoff sim loop --corner ff_cold, layout at
@@ -49,8 +51,17 @@ of doc/design.md). Quiescent current rises by 51 uA to 372.5 uA.
 **ngspice pz gives up on the circuit.** Seen: `pz inj 0 out 0 vol pz` in the loop bench at tt: "Pole-zero
 iteration limit reached; giving up after 20191 trials", then the loop break's pole and one pair at
 exactly +-j1e8 rad/s repeated, the same at 2 and 20 pF. Cause: ngspice's pole-zero search on the kit's
-OSDI PSP devices. Fix: poles and zeros from a rational fit of the loop sweep, tools/pz_fit.py (tested on
-networks with stated poles and zeros), within 0.6 to 1.5 % of the sweep up to 100 MHz.
+OSDI PSP devices. Fix, first: poles and zeros from a rational fit of the loop sweep, tools/pz_fit.py
+(tested on networks with stated poles and zeros), within 0.6 to 1.5 % of the sweep up to 100 MHz. Tried
+again twice. (2) pz of one sg13_hv_nmos common-source stage with an RC load (hand deck, tt): it works and
+returns the dominant pole beside four poles near 1e11 rad/s from the device's internal nodes, so the
+search itself runs on the OSDI devices and gives up only among the hundreds of such internal roots of the
+whole buffer. (3) pz on the model's small-signal equations of the extracted core, written as a linear
+netlist of controlled sources (python3 -m model.pz): at 20 pF it matched the equations' eigenvalues
+within 0.0003 %, while at 2 and 5 pF it returned a cloud of roots near the origin; with every capacitance
+scaled up 1000 times and the roots scaled back, it matched there too. Fix: `make pz` runs pz that way and
+keeps the first time scale whose roots match the eigenvalues, and doc/design.md sets them beside the hand
+estimates.
 
 **A deck in a sub-folder found no devices.** Seen: "incomplete or empty netlist". Cause: no .spiceinit
 beside the deck, so the OSDI models were not loaded. Fix: signoff writes its own; hand decks copy one.
