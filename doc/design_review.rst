@@ -27,11 +27,11 @@ the benches say less than they should.
        loop gain rises back above 0 dB near wn at 2 and 20 pF.
      - high
      - 45 uA branches, NMOS cascodes at half density (gmc 0.66 mS, 3.8 gm1), a deliberate Cy of 2.2 pF,
-       closed forms beside the fitted poles in doc/design.md. The zeta >= 0.5 budget is still missed
-       (0.41, 0.36, 0.45 at 2, 5, 20 pF) after three recorded attempts (doc/failures.md); it stays in
+       closed forms beside ngspice pz in doc/design.md. The zeta >= 0.5 budget is still missed at 2 and
+       5 pF (0.474, 0.467; 0.590 at 20 pF) after three recorded attempts (doc/failures.md); it stays in
        signoff/pending as dr1_zeta. Every margin and the 10 mV step pass.
-     - tools/pz_fit.py on the loop sweeps at tt (``make pz``); row small_step_overshoot at 2 pF, every corner
-       (CI).
+     - ngspice pz on the model's equations of the extracted core at tt, and tools/pz_fit.py on the loop
+       sweeps (``make pz``); row small_step_overshoot at 2 pF, every corner (CI).
    * - DR-2
      - zeta is least at CL = Cc ~ 5 pF, between the rows' loads: a follower stable at 2 and 20 pF could ring
        on a 5 pF ADC input.

@@ -104,8 +104,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
   `signoff/pending` printed. A FAIL or ERROR of signoff fails it.
 - `make layout` draws the core into build/gds/core.gds from layout/core.py, which reads every device's size
   from the core's schematics; `make layout-png` renders doc/core_layout.png.
-- `make bench B=loop C=ss_cold` runs one bench at one corner; `make pz` fits poles and zeros to the loop
-  sweeps at tt (tools/pz_fit.py; ngspice's pz can't serve on these devices).
+- `make bench B=loop C=ss_cold` runs one bench at one corner. `make pz` runs ngspice pz at tt on the
+  model's equations of the extracted core (ngspice pz gives up on the transistors themselves) and fits
+  poles and zeros to the loop sweeps (tools/pz_fit.py).
 - `make loads` records the loop over 20 to 50 pF at every corner in doc/loads.md, and `make crossings` runs
   each block's short benches at the crossings outside the locked corners into doc/crossings.md. Neither is
   part of CI.
