@@ -112,7 +112,14 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
   part of CI.
 - `make curves` runs the loop at tt and ff_cold, the step at tt and the wake-up at tt and 3.3 V, each into a
   folder of its own under build/curves/, and draws the datasheet's curves from them into doc/ with
-  doc/curves.py. It is not part of CI either.
+  doc/curves.py. `make records` runs the model at tt and draws its noise spectrum from 1 Hz to 10 MHz
+  against .noise and its settling against step size (python3 -m model.records). `make datasheet RUN="..."`
+  writes the datasheet's table from the last signoff run's spec/values.csv. None of these is part of CI.
+- `make flow` takes the sequencer through the kit's stock OpenROAD flow (flow/run.sh, about 75 s), and
+  `python3 tb/run.py` runs its Icarus bench and reset test. Both are command benches of
+  `signoff/liege_buffer.toml`, as is `python3 -m model`, the model.
+
+The model uses numpy, scipy and control, all from PyPI (requirements.txt).
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
 `make test`. The last CI run, of commit 9d46dea in a fresh clone with an empty HOME, took 736 s of `make test`
@@ -131,26 +138,30 @@ and netgen, extraction, the row core_pm, and the planted layout fault. Only the 
 signed off. Today core.toml prints SIGNOFF PASS and liege_buffer.toml SIGNOFF OPEN, because the rows and
 parts in `signoff/pending` are not built yet. The project writes none of the checks signoff makes.
 
-Four faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
+Six faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
 multiplier starts without the kick, so it is caught at the other four corners), ls_pulldown_open (a
 level-shifter pull-down open, DR-4), y_clamp_to_out (a powered-down output that is not high-impedance,
-carried into the layout so that LVS stays clean) and, in core.toml, pair_drain_to_xb (one inp quarter's
+carried into the layout so that LVS stays clean), cc_half_area (Cc entered at half its width, which moves
+the model's phase margin with the transistors', caught by phase_margin), ready_early (the sequencer's
+terminal count one short, caught by logic_bench) and, in core.toml, pair_drain_to_xb (one inp quarter's
 drain drawn on the inn side, caught by LVS).
 
 ## Not built yet, and why
 
 Every item is a row of `signoff/pending`, which CI prints:
-- The Python model of errors and noise (row model_pm), the sequencer's self-checking bench and reset test
-  (logic_bench, logic_reset), its OpenROAD flow (logic_slack, logic_route), the datasheet, and the planted
-  faults that come with the model and the logic.
 - The two kit rules that the specification asks the project to measure (LU.b, and the wide-metal spacing
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
   signoff's drc runs on the drawn core, whose script meets them by construction (substrate-tie rings round
   every NMOS group, 2 um supply trunks).
 - Unmet and listed: the stretch row noise (54.9 nV/rtHz against 25; the folding sinks make 70 % of it,
-  doc/design.md), the damping budget of design review DR-1 (zeta 0.36 to 0.45 against 0.5 after three
-  recorded attempts, while every margin passes), and ngspice's pz, which can't serve on the kit's OSDI
-  devices.
+  doc/design.md), and the damping budget of design review DR-1 (zeta 0.474 and 0.467 at 2 and 5 pF against
+  0.5 after three recorded attempts, while every margin passes).
+
+Written down, not counted: ngspice pz gives up on the transistor netlist, so the poles and zeros come from
+ngspice pz on the model's equations of the extracted core (`make pz`). The kit's KLayout deck, run by hand
+on the sequencer's routed GDS, flags 15 density and fill-coverage rules taken over the whole block; they
+are chip-level rules that the chip's fill meets, and the row logic_route counts the router's DRC and
+antenna violations (doc/design.md).
 
 The kit's Magic extraction counts every transistor's gate area as poly to substrate on top of the model's
 gate capacitance, so gate nets read a little high in the extracted figures (doc/design.md).
