@@ -16,7 +16,7 @@ K_BOLTZMANN = 1.380649e-23
 
 # Magic names a child's nets by its instance: xfc_tail is net tail of the folded cascode.
 PREFIXES = ("xfc_", "xcs_")
-AC_GROUNDS = ("vdda", "vss", "vbp", "vbpc", "vbnc", "vbn", "pd", "mid", "0")
+# every other net is an AC ground: the supplies, the bias lines, pd and the load's mid-supply
 SIGNAL_NETS = ("ins", "inp", "inn", "tail", "xa", "xb", "mi", "sa", "sb", "y", "out")
 
 # role: (gate, the two channel nets) in the schematic's names
