@@ -16,7 +16,7 @@ K_BOLTZMANN = 1.380649e-23
 
 # Magic names a child's nets by its instance: xfc_tail is net tail of the folded cascode.
 PREFIXES = ("xfc_", "xcs_")
-# every other net is an AC ground: the supplies, the bias lines, pd and the load's mid-supply
+# nets that carry signal; the others (supplies, bias lines, pd, the load's mid-supply) are AC grounds
 SIGNAL_NETS = ("ins", "inp", "inn", "tail", "xa", "xb", "mi", "sa", "sb", "y", "out")
 
 # role: (gate, the two channel nets) in the schematic's names
