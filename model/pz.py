@@ -25,7 +25,7 @@ UNIT_C = 1e-12  # the capacitor that turns a node's voltage into its derivative
 # ngspice pz can lose its way among the roots near the origin and return a cloud of them there. With every
 # capacitance scaled up (time slowed) it may find them; each root is scaled back by the same factor, and
 # the first scale whose roots match the equations' own is kept.
-TIME_SCALES = (1.0, 1e3, 1e6)
+TIME_SCALES = (1.0, 1e2, 1e3, 1e4, 1e6)
 AGREE = 1e-3
 SPAN_HZ = 2e8  # forty times the unity-gain frequency
 
