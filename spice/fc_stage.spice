@@ -21,8 +21,8 @@ xm3    xa   vbn  vss  vss  sg13_hv_nmos w=120u l=4u ng=12   ; 6 unit sinks, 60 u
 xm4    xb   vbn  vss  vss  sg13_hv_nmos w=120u l=4u ng=12   ; twin of xm3
 
 * NMOS cascodes
-xm5    y    vbnc xa   vss  sg13_hv_nmos w=90u l=1u ng=9    ; 45 uA, half the cascode density: gmc 0.66 mS
-xm6    mi   vbnc xb   vss  sg13_hv_nmos w=90u l=1u ng=9    ; twin of xm5
+xm5    y    vbnc xa   vss  sg13_hv_nmos w=120u l=0.6u ng=12 ; 45 uA, short and wide for gm/ID 20: gmc 0.88 mS damps the second pair
+xm6    mi   vbnc xb   vss  sg13_hv_nmos w=120u l=0.6u ng=12 ; twin of xm5
 
 * PMOS cascode mirror, input on the inn side
 xm7    sb   mi   vdda vdda sg13_hv_pmos w=180u l=4u ng=18   ; 45 uA at the unit source density, area for offset
