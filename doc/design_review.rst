@@ -26,10 +26,10 @@ the benches say less than they should.
      - With 15 uA output branches, gmc ~ gm1 and Cy ~ 0.2 pF, the second pole pair has zeta ~ 0.08, so the
        loop gain rises back above 0 dB near wn at 2 and 20 pF.
      - high
-     - 45 uA branches, NMOS cascodes at half density (gmc 0.66 mS, 3.8 gm1), a deliberate Cy of 2.2 pF,
-       closed forms beside ngspice pz in doc/design.md. The zeta >= 0.5 budget is still missed at 2 and
-       5 pF (0.474, 0.467; 0.590 at 20 pF) after three recorded attempts (doc/failures.md); it stays in
-       signoff/pending as dr1_zeta. Every margin and the 10 mV step pass.
+     - 45 uA branches, a deliberate Cy of 2.2 pF,
+       closed forms beside ngspice pz in doc/design.md. After three attempts that missed it, the zeta
+       >= 0.5 budget is met by shorter, wider NMOS cascodes (w=120u l=0.6u, gmc 0.875 mS, 5.1 gm1): zeta
+       0.553, 0.543 and 0.686 at 2, 5 and 20 pF at tt (doc/failures.md).
      - ngspice pz on the model's equations of the extracted core at tt, and tools/pz_fit.py on the loop
        sweeps (``make pz``); row small_step_overshoot at 2 pF, every corner (CI).
    * - DR-2

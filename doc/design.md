@@ -33,14 +33,14 @@ line's unit density, so the replicas that make the cascode lines hold for every 
 |---|---|---|---|---|
 | vbn | NMOS diode of the multiplier | sg13_hv_nmos w=20u l=4u at 10 uA | 0.5 uA/um | folding sinks (6 units each), bias sinks |
 | vbp | PMOS diode fed by a unit sink | sg13_hv_pmos w=40u l=4u at 10 uA | 0.25 uA/um | tail (3 units), cs_stage load (20 units) |
-| vbnc | self-cascode replica of the unit sink | cascode w=10u l=1u per 10 uA | 1 uA/um | NMOS cascodes (at half that density) |
+| vbnc | self-cascode replica of the unit sink | cascode w=10u l=1u per 10 uA | 1 uA/um | NMOS cascodes (shorter and wider, below) |
 | vbpc | self-cascode replica of the unit source | cascode w=20u l=1u per 10 uA | 0.5 uA/um | PMOS cascodes |
 | (multiplier) | beta multiplier, K = 4 | sg13_hv_pmos l=2u at 0.15 uA/um | 0.15 uA/um | the input pair runs at the same density |
 
 The replicas set the unit sink and source at Vdsat + 0.1 V under their cascodes. The NMOS cascodes of the
-core run at half the replica's density (w=90u at 45 uA) for their gm, so their Vgs is lower and xa sits
-above the replica's point by about 53 mV (0.692 V against 0.745 V of Vgs, from the tables below), which
-gives the sinks more Vds and the cascodes less (follow prints both).
+core are shorter and wider than the replica's device (w=120u l=0.6u at 45 uA, gm/ID 20) for their gm, which
+damps the second pole pair (DR-1). Their Vgs is lower than the replica's, so xa sits above the replica's
+point, which gives the sinks more Vds and the cascodes less (follow prints both).
 
 Current budget at tt, 3.3 V, 27 C:
 
@@ -101,11 +101,11 @@ multiplier's unit density. The folding sinks carry 60 uA (15 from the pair and 4
 PMOS cascode mirror, with its input on the inn side, carries 45 uA a branch, so both halves of gm1 reach y.
 The driver is w=70u l=1u at 200 uA (2.9 uA/sq), which puts y at 0.85 V, and its load is 20 unit sources.
 
-Operating point at tt (a hand deck made from the loop at tt, schematic of commit 6fc6ec4, before the bias
-repairs, which moved Iref by 0.7 %): gm1 = 171.7 uS a side (four quarters of
-42.9 uS at 3.80 uA); gmc = 0.656 mS plus gmb 0.167 mS (xm5 at 43.4 uA, 3.8 gm1); gm2 = 1.594 mS (xm11 at
-204 uA, Cgg 0.19 pF); Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM plus the driver's 0.19 pF and 66 fF of
-extracted wiring, 2.43 pF. v(y) = 0.847 V, v(xa) = 0.340 V.
+Operating point of the extracted core at tt (the model bench's role table, `signoff sim
+signoff/liege_buffer.toml model --corner tt` at commit 68fb13b): gm1 = 171.2 uS a side (16 fingers at 15.2
+uA); gmc = 0.875 mS plus gmb 0.198 mS (xm5 at 43.3 uA, 5.1 gm1); gm2 = 1.590 mS (xm11 at 203 uA, Cgg 0.22
+pF); Cc = 5.41 pF (60 x 60 um MIM); Cy = 2.17 pF MIM plus 0.35 pF of devices and extracted wiring at y,
+2.52 pF; xa carries 0.33 pF besides Cc.
 
 Poles and zeros: the closed forms (with gmc, and with gmc + gmb), beside ngspice pz on the model's equations
 of the extracted core at tt and beside the rational fit of the loop sweep. ngspice pz gives up on the
@@ -117,23 +117,23 @@ equations reproduce the transistors' phase margin within 1.2 deg (the model's se
 tools/pz_fit.py on the characterisation's loop sweeps (6 zeros and 7 poles up to 100 MHz, fit error 0.24
 to 1.4 %), which places the pair less well than pz does.
 
-| quantity | hand | ngspice pz on the model's equations (make pz at commit 65335f5) | fit at tt |
+| quantity | hand | ngspice pz on the model's equations (make pz at commit 68fb13b) | fit at tt (the same make pz) |
 |---|---|---|---|
-| GBW = gm1/(2 pi Cc) | 5.05 MHz | | ugf 4.77 MHz at 20 pF (-6 %; DR-13 asks for 10 %) |
-| DC gain, and the dominant pole GBW/A0 | 48 Hz | 47.1 Hz | 100.4 dB |
-| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 23.7 to 26.5 MHz, 0.52 to 0.58 | 24.53 MHz, 0.590 | 22.6 MHz, 0.45 |
-| second pair at 5 pF | 47.4 to 53.1 MHz, 0.42 to 0.47 | 45.28 MHz, 0.467 | 40.5 MHz, 0.36 |
-| second pair at 2 pF | 74.9 to 83.9 MHz, 0.48 to 0.53 | 62.85 MHz, 0.474 | 59.0 MHz, 0.41 |
-| mirror pole and its zero | about 10 and 20 MHz | real pole at 12.50 MHz, real zero at 17.29 MHz | real pole at 10.2 to 10.5 MHz, real zero at 17.0 to 17.9 MHz |
-| left-half-plane zero gmc/Cc | 19.3 to 24.2 MHz | none between 17.3 and 50.7 MHz | real zeros at 31 to 44 MHz |
-| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 47.5 to 53.2 MHz, one root in the right half-plane | real zeros at 50.77 MHz (right half-plane) and 54.22 MHz | complex right-half-plane pair at 45.4 to 45.6 MHz |
-| a real pole at every load | | 58.8 to 59.0 MHz | |
-| vbp filter (200 kOhm with the line's gates) | about 50 kHz | not in the model (bias lines at AC ground) | pole-zero doublet at 64.2 kHz, 0.1 % apart |
+| GBW = gm1/(2 pi Cc) | 5.04 MHz | | |
+| dominant pole GBW/A0 | 62 Hz at 98.2 dB | 61.0 Hz | |
+| second pair at 20 pF: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 26.4 to 29.3 MHz, 0.62 to 0.69 | 28.18 MHz, 0.686 | 25.8 MHz, 0.578 |
+| second pair at 5 pF | 52.8 to 58.5 MHz, 0.51 to 0.56 | 52.10 MHz, 0.543 | 47.6 MHz, 0.462 |
+| second pair at 2 pF | 83.6 to 92.6 MHz, 0.57 to 0.63 | 72.47 MHz, 0.553 | 69.6 MHz, 0.516 |
+| mirror pole and its zero | about 10 and 20 MHz | real pole at 12.49 MHz, real zero at 19.49 MHz | real pole at 11.3 to 11.8 MHz, real zero at 19.9 to 22.3 MHz |
+| left-half-plane zero gmc/Cc | 25.7 to 31.6 MHz | none between 19.5 and 56.0 MHz | real zeros at 40 to 45 MHz |
+| zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 50.8 to 56.3 MHz, one root in the right half-plane | real zeros at 56.87 MHz (right half-plane) and 55.99 MHz | complex right-half-plane pair at 47.0 MHz |
+| a real pole at every load | | 58.8 to 58.9 MHz | |
+| vbp filter (200 kOhm with the line's gates) | about 50 kHz | not in the model (bias lines at AC ground) | pole-zero doublet at 62 to 70 kHz |
 | Miller zero gm2/Cc | absent with indirect compensation | absent | absent |
 
-The pair's zeta from pz is 0.474 and 0.467 at 2 and 5 pF, under the 0.5 budget (pending dr1_zeta, three
-recorded attempts in doc/failures.md), and 0.590 at 20 pF, while wn stays at least 5 times the unity-gain
-frequency. The margins are what the
+The pair's zeta from pz is 0.553, 0.543 and 0.686 at 2, 5 and 20 pF, over the 0.5 budget of DR-1 since the
+cascodes were made shorter and wider (doc/failures.md), and wn stays at least 5.9 times the unity-gain
+frequency. The fit reads 0.462 at 5 pF: it places the pair less well, and the budget is judged on pz. The margins are what the
 rows judge. On the extracted core (the characterisation) the least phase margin is 64.1 deg and the least
 gain margin 11.18 dB, both at ff_cold with 20 pF; at tt they are 77.2, 75.6, 67.8 deg and 15.17, 14.05,
 12.15 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).

@@ -12,7 +12,7 @@ gmc (1/Cc + 1/CL), so at 20 pF the gain margin is set by gmc/gm1 alone (2.35 wit
 move it. Fix: 45 uA branches at the lines' unit densities (gmc 0.52 mS, 3.05 gm1): 10.7 dB at tt in the hand
 deck, 10.5 dB under `signoff sim ... loop --corner tt` (20 pF). Stage 1 draws about 120 uA instead of 100.
 
-**DR-1's damping budget not reached (three attempts).** Seen: the second pole pair's fitted zeta is 0.39
+**DR-1's damping budget, reached at the fourth attempt.** Seen: the second pole pair's fitted zeta is 0.39
 at 2 pF and 0.34 at 5 pF at tt (`make pz`: tools/pz_fit.py on the loop sweeps of
 `signoff sim signoff/liege_buffer.toml loop --corner tt`). Cause: zeta grows only as the square root of
 gmc Cy/gm2, and every knob that raises it also moves the 20 pF margins or the current. Attempts, each in a
@@ -31,6 +31,18 @@ margin (next entry) left zeta where it was: 0.41, 0.36 and 0.45 at 2, 5 and 20 p
 tt (tools/pz_fit.py, which now reports the least damped pair, on the characterisation's loop sweeps). ngspice
 pz on the model's equations of the extracted core places the pair more exactly than the fit: zeta 0.474,
 0.467 and 0.590 at 2, 5 and 20 pF at tt (`make pz` at commit 65335f5), still under 0.5 at 2 and 5 pF.
+4. NMOS cascodes xm5 and xm6 shorter and wider, w=120u l=0.6u ng=12 instead of w=90u l=1u, at the same
+   45 uA: gm/ID 15.1 to 20.2, gmc 0.654 to 0.875 mS, their gate capacitance 239 to 176 fF. Sized with the
+   model's equations (six variants of cascode W/L and driver W, each redrawn and run through the model at
+   tt and ff_cold), then run over every bench at every corner (`signoff sim -j 2
+   signoff/liege_buffer.toml BENCH`, and `signoff run signoff/core.toml`, at commit 99083ce). Outcome: the
+   budget is met. zeta 0.553, 0.543 and 0.686 at 2, 5 and 20 pF at tt (`make pz` at commit 68fb13b), and
+   at least 0.542 at every other corner (eigenvalues of the model's equations). The least phase margin
+   went from 64.1 to 62.5 deg and the least gain margin from 11.18 to 13.41 dB (ff_cold, 20 pF), the DC
+   gain from 97.9 to 96.2 dB at least, entry_glitch from 175.1 to 193.2 mV (xa sits higher, so its step
+   to vss on entry is larger) and wake_glitch from 223.5 to 233.4 mV; every row holds. A first sizing,
+   w=90u l=0.5u, also passed every bench, but left entry_glitch 2.5 mV under its limit at ff_cold and the
+   DC gain at 94.1 dB.
 
 **Gain margin under the 10 dB budget at ff_cold, 20 pF.** Seen: 9.55 dB on the schematic (CI, commit
 935ab5e; 10.5 dB at tt) and 9.54 dB on the first drawn core (signoff sim loop --corner ff_cold, layout at
