@@ -90,7 +90,7 @@ ff_cold and ff_hot.
 | logic_bench, logic_reset, logic_slack, logic_route | | not built | | | pending |
 
 The least gain margin is 11.18 dB (ff_cold, 20 pF), and the largest load that keeps 55 deg at every corner
-is 35 pF (`make loads`, doc/loads.md). Outside the locked corners, the crossings of the specification's
+is 30 pF (`make loads`, doc/loads.md). Outside the locked corners, the crossings of the specification's
 ranges are in doc/crossings.md. The gm/ID tables' known-answer test (`python3 tools/gmid.py check`)
 compares the tables with ngspice's operating point of one sg13_hv_nmos at W = 7.3 um, L = 1.3 um,
 VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.389 %, Cgg 0.099 %, Cgd

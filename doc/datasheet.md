@@ -9,7 +9,7 @@ once the output has settled. Every analog device is sg13_hv (3.3 V thick oxide);
 capacitors are the kit's rppd and cap_cmim.
 
 - 4.8 MHz unity-gain frequency into 20 pF || 20 kOhm at typical, at least 3.8 MHz at every corner
-- at least 64 deg of phase margin from 2 to 20 pF at every corner, 55 deg up to 35 pF
+- at least 64 deg of phase margin from 2 to 20 pF at every corner, 55 deg up to 30 pF
 - 100 dB open-loop gain, 1 V step settled to 1 mV in 0.29 us
 - 373 uA quiescent at 3.3 V, 13 nA at most in power-down
 - READY 8.5 us after EN, with the output within 0.11 mV of its final value
@@ -51,7 +51,7 @@ Sequencer `wake_seq` (rtl/wake_seq.sv, synthesisable SystemVerilog, on VDDL):
 | load capacitance, in parallel with 20 kOhm to VDDA/2 | 2 | 20 | 20 | pF |
 | clock of wake_seq | | 4 | | MHz |
 
-Up to 35 pF the follower keeps 55 deg of phase margin at every corner (Loop gain, below). The corners are
+Up to 30 pF the follower keeps 55 deg of phase margin at every corner (Loop gain, below). The corners are
 typical (tt, 3.3 V, 27 C), and slow at 2.5 V and fast at 3.6 V, each at -40 and 125 C, with
 the worst-case passives at the slow corners and the best-case at the fast ones (VDDL 1.08 and 1.32 V).
 
@@ -75,7 +75,7 @@ Unmet: the stretch row noise (55 nV/rtHz at 10 kHz against 25). The folding sink
 ![loop gain at ff_cold](loop_ff_cold.png)
 
 The loop is broken at inn with the DC kept closed. ff_cold (3.6 V, -40 C) is the corner of least phase
-margin. The largest capacitive load at which the extracted follower keeps 55 deg at every corner is 35 pF
+margin. The largest capacitive load at which the extracted follower keeps 55 deg at every corner is 30 pF
 (`make loads`, doc/loads.md).
 
 ## Step response
