@@ -105,8 +105,9 @@ the benches say less than they should.
    * - DR-12
      - The noise stretch target competes with the headroom and damping fixes.
      - medium
-     - The binding rows win. The stretch row prints unmet with the per-device shares in doc/design.md; it stays
-       in signoff/pending as noise_stretch.
+     - The binding rows win. The stretch row prints unmet with the per-device shares in doc/design.md; three
+       recorded attempts reached 22.4 to 22.8 nV/rtHz but each broke another row or budget
+       (doc/failures.md), so it stays in signoff/pending as noise_stretch.
      - Row noise at tt (CI).
    * - DR-13
      - With both PMOS tops biased from vbp, only half of gm1 reaches y (GBW ~ 2.4 MHz).

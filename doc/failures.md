@@ -111,6 +111,30 @@ stage's rows so that xb's track, which runs out to its trunk, lay at that height
 height in the gap farthest from every track that the crossing passes, and stops if none clears: lvs match,
 core_loop -0.3 mV at tt.
 
+**The noise stretch row out of reach while every other row holds (three attempts).** Seen: 54.9
+nV/rtHz at 10 kHz at tt against 25 (row noise), the folding sinks 70 % of the power, mostly flicker, and a
+thermal floor of 31.6 nV/rtHz (doc/design.md). Cause: at a fixed current the sinks' flicker current noise
+falls about as 1/L^2, and the thermal floor falls only with gm1. Attempts, each a commit on a branch of its
+own with the extracted core redrawn, and runs of `signoff sim -j 2 signoff/liege_buffer.toml BENCH`:
+1. Sinks 130u/10u at 65 uA, pair quarters 80u/2u ng=8 on a 40 uA tail (gm1 302 uS), NMOS cascodes
+   180u/1u, mirror 60u/6u, Cc 60 x 93.75 um (8.4 pF, the kit's largest single MIM), the bias unit sinks and
+   replicas following. Noise 22.36 nV/rtHz (model 22.34), quiescent 372.1 uA, phase margin 66.1 deg and
+   ugf 4.21 MHz at worst, but the gain margin fell to 8.30 dB at ff_cold, 20 pF, under the 10 dB budget
+   that R-6 closed, and the benches run later gave pd_current failing (xa at -0.236 V at ss_hot), 225.5 mV
+   of entry_glitch and 282.1 mV of wake_glitch.
+2. On 1, NMOS cascodes 200u/0.5u (gmc 1.03 mS), mirror 45u/5.5u (its pole from 9.2 to 12 MHz), Cy 2.6 pF.
+   Noise 22.76 nV/rtHz, gain margin 10.73 dB and phase margin 63.03 deg at worst, zeta 0.545, 0.525 and
+   0.601, and step, follow, startup, psrr, offset (0.467 mV), iref and core.toml all met; but pd_current
+   failed (xa at -0.235 V at ss_hot when out is driven with 1 ns edges through the larger Cc), entry_glitch
+   was 252.8 mV and wake_glitch 299.3 mV.
+3. On 2, the xa clamp at w=240u (W/L 533). pd_current met (13.55 nA, xa within -0.161 V), but entry_glitch
+   252.5 mV (tt, 3.6 V) and wake_glitch 300.0 mV (ss_hot, 2.5 V) miss their 200 and 250 mV. The longer sinks
+   lift xa's running level from about 0.30 to 0.44 V, and its step to vss on entry reaches out through Cc;
+   on wake-up the larger Cy and Cc raise the charge out pays before the loop takes over.
+Outcome: no attempt holds every row, so the buffer keeps its core and the stretch row stays unmet at 55.0
+nV/rtHz (pending noise_stretch). A core like attempt 3 would need a new release and entry order in
+power_down and bias to keep the glitch rows.
+
 ## Bias and power-down
 
 **vbnc replica left 38 mV of margin on the sink.** Seen: replica hand deck at tt. Cause: the triode
