@@ -298,7 +298,10 @@ here, with their currents raised for DR-1), and no flicker term: flicker is 67 %
 copies): sinks and mirror W, L x2: 41.1 nV/rtHz but phase margin 54.6 deg at 20 pF (fails 55); sinks alone
 x2: 43.2; sinks x2 plus pair and tail current x2 and Cc 10.8 pF: 24.8 nV/rtHz at 358 uA quiescent, not yet
 run over the rest of the rows. The thermal part alone (31.6 nV/rtHz) is above 25, so area alone can't
-reach it: gm1 has to rise or the sinks' gm fall. The stretch row stays unmet (pending noise_stretch).
+reach it: gm1 has to rise or the sinks' gm fall. Three recorded attempts since then did both (sinks
+130u/10u, a 302 uS pair on a 40 uA tail, Cc 8.4 pF) and reached 22.4 to 22.8 nV/rtHz, but each broke another
+row or budget: the gain margin, pd_current through xa, or the entry and wake-up excursions (doc/failures.md).
+The stretch row stays unmet (pending noise_stretch).
 
 ## The wake-up sequencer
 
