@@ -47,7 +47,7 @@ def run_bench(top, sources, root=ROOT, build=BUILD):
     """Compile the sources with top as the top module, run the result, and return what it printed."""
     (root / build).mkdir(parents=True, exist_ok=True)
     program = build / f"{top}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program), *sources],
+    compiled = subprocess.run(["iverilog", "-g2012", "-Wall", "-Itb", "-s", top, "-o", str(program), *sources],
                               cwd=root, capture_output=True, text=True)
     if compiled.stderr.strip():
         print(compiled.stderr.strip(), file=sys.stderr)

@@ -53,22 +53,7 @@ module wake_seq_reset_tb;
   end
 
   // stimulus helpers
-  // An input never changes within GUARD of a clock edge, so that each edge takes a settled value.
-  task automatic off_edge();
-    real offset;
-    offset = $realtime - (PERIOD / 2) * $floor($realtime / (PERIOD / 2));
-    if (offset < GUARD || offset > PERIOD / 2 - GUARD) #(2 * GUARD);
-  endtask
-
-  integer seed = SEED;
-
-  function automatic int uniform(input int low, input int high);
-    return $dist_uniform(seed, low, high);
-  endfunction
-
-  task automatic wait_ps(input int delay);
-    #(delay / 1000.0);
-  endtask
+`include "stimulus.svh"
 
   // EN wanders through 0, 1, x and z (a pin not yet driven), or only 0 and 1, until stop.
   task automatic wander(input real stop, input bit known);
@@ -81,10 +66,6 @@ module wake_seq_reset_tb;
     end
   endtask
 
-  task automatic cycles(input int unsigned count);
-    repeat (count) @(posedge clk);
-  endtask
-
   // verdict
   task automatic finish();
     if (samples < EXPECTED_SAMPLES)
@@ -93,11 +74,6 @@ module wake_seq_reset_tb;
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
   endtask
-
-  initial begin
-    #(TIME_OUT);
-    $fatal(1, "time-out at %0.0f ns in %s", $realtime, phase);
-  end
 
   // stimulus
   // EN is unknown for the two edges before rst_n falls, so that a flop which reset misses holds x.

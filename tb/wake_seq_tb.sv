@@ -131,14 +131,10 @@ module wake_seq_tb;
   end
 
   // stimulus helpers
+`include "stimulus.svh"
+
   // An input never changes within GUARD of a clock edge, where the sequencer and the model would
   // race for it.
-  task automatic off_edge();
-    real offset;
-    offset = $realtime - (PERIOD / 2) * $floor($realtime / (PERIOD / 2));
-    if (offset < GUARD || offset > PERIOD / 2 - GUARD) #(2 * GUARD);
-  endtask
-
   task automatic set_en(input logic value);
     off_edge();
     en = value;
@@ -154,10 +150,6 @@ module wake_seq_tb;
     #(delay);
   endtask
 
-  task automatic cycles(input int unsigned count);
-    repeat (count) @(posedge clk);
-  endtask
-
   task automatic pulse_between(input real width);
     after_edge(20.9);
     set_en(1'b1);
@@ -170,16 +162,6 @@ module wake_seq_tb;
     set_en(1'b1);
     #(lead + lag) set_en(1'b0);
     cycles(4);
-  endtask
-
-  integer seed = SEED;
-
-  function automatic int uniform(input int low, input int high);
-    return $dist_uniform(seed, low, high);
-  endfunction
-
-  task automatic wait_ps(input int delay);
-    #(delay / 1000.0);
   endtask
 
   // verdict
@@ -204,11 +186,6 @@ module wake_seq_tb;
     $display("failures = %0d", failures);
     $finish;
   endtask
-
-  initial begin
-    #(TIME_OUT);
-    $fatal(1, "time-out at %0.0f ns in %s", $realtime, phase);
-  end
 
   // stimulus
   initial begin : stimulus
