@@ -7,7 +7,7 @@ second round, and R-1 to R-8 from the review of the whole buffer at typical. "CI
 runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
 core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
-without a run named are from the characterisation of doc/design.md, every bench at each row's corners.
+without a run named are from CI of commit 2291b4c (doc/design.md), every bench at each row's corners.
 
 Severity: *high* where a row of the specification or the function fails, or a device can't be built;
 *medium* where a design budget is missed or a case no row sees could fail; *low* where the documents or
@@ -82,7 +82,7 @@ the benches say less than they should.
      - high
      - 90 dB and more at tt, vbnc from a replica of the sink, y at the driver's Vgs of 0.85 V.
      - follow prints the least Vds of the output-side sink and cascode over the input range at every corner
-       (CI); dc_gain at ff_hot, 97.9 dB.
+       (CI); dc_gain at ss_hot, 96.2 dB.
    * - DR-9
      - An output driven 0 to VDDA in power-down pushes xa to about -3 V through Cc.
      - high
@@ -94,8 +94,8 @@ the benches say less than they should.
        ss_cold.
      - high
      - A PMOS unit device at the pair's density.
-     - ugf >= 3.5 MHz at both slow corners (3.79 MHz at least) and ugf R Cc within +/-5 % over the corners
-       (-2.6 to +0.1 %; table in doc/design.md).
+     - ugf >= 3.5 MHz at both slow corners (3.76 MHz at least) and ugf R Cc within +/-5 % over the corners
+       (-2.6 to 0 %; table in doc/design.md).
    * - DR-11
      - Gate clamps alone leave single off devices across VDDA, whose leakage grows 300 to 700 times to 125 C.
      - high
@@ -113,7 +113,7 @@ the benches say less than they should.
      - With both PMOS tops biased from vbp, only half of gm1 reaches y (GBW ~ 2.4 MHz).
      - high
      - A PMOS low-voltage cascode mirror, input on the inn side.
-     - ugf 4.77 MHz at tt against gm1/(2 pi Cc) = 5.05 MHz, within 10 % (doc/design.md).
+     - ugf 4.73 MHz at tt against gm1/(2 pi Cc) = 5.04 MHz, within 10 % (doc/design.md).
    * - Leakage
      - No row fails when the powered-down output is not high-impedance.
      - high
@@ -136,8 +136,8 @@ the benches say less than they should.
      - Cause in the circuit: the level shifter's keeper fought the latch while running, so a weakly held line
        sagged under gmin stepping and took the bias into its zero-current state. Keepers that fight nothing
        while running, and every pd line driven from the hard-held latch side. No option was loosened.
-     - Every run.log of the characterisation (248 runs at the locked corners) shows Newton or gmin stepping,
-       none the transient fallback; hand decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at
+     - No run.log of CI (248 runs at the locked corners) holds ngspice's "transient op started", the
+       transient fallback; hand decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at
        the five corners and at sf and fs at 3.6 V, -40 C converge by gmin stepping.
    * - R-3
      - At wake-up out overshoots its final value by about 0.5 V (ss_cold, input 1.2 V).
@@ -146,7 +146,7 @@ the benches say less than they should.
        the multiplier so the cascodes are up first. What is left (about Cy Vgs/Cc) is the core's and is
        stated in doc/design.md for the datasheet.
      - wakeup prints wake_glitch_mv; project row wake_glitch (at most 250 mV, input at VDDA/2, 2 pF, both
-       supplies, every corner): 224 mV at worst (ss_cold, 2.5 V), from 892 to 1014 mV before.
+       supplies, every corner): 233 mV at worst (ss_cold, 2.5 V), from 892 to 1014 mV before.
    * - R-4
      - Files leaned on documents outside the project, named a person and the steps of the work.
      - low
@@ -162,8 +162,9 @@ the benches say less than they should.
      - 60.2 deg and 9.55 dB at ff_cold, 20 pF on the schematic, before extraction adds capacitance on xa, y
        and mi.
      - medium
-     - NMOS cascodes at half density and a 200 uA second stage: 64.1 deg and 11.18 dB on the extracted core,
-       the least over every corner and load.
+     - NMOS cascodes at a lower density and a 200 uA second stage: 64.1 deg and 11.18 dB on the extracted core,
+       the least over every corner and load; with the shorter, wider cascodes of DR-1, 62.5 deg and 13.41 dB
+       (CI).
      - loop at every corner on the extracted core (CI); row core_pm of signoff/core.toml (CI).
    * - R-7
      - At power-down entry (ss_hot, 2 pF) the y clamp acts before the PMOS load is off, and out jumps 0.76 V
@@ -173,7 +174,7 @@ the benches say less than they should.
        2.6 us later through a slow pull-up, pd_b follows pd. What is left is xa's step reaching out through
        Cc.
      - powerdown prints entry_glitch_mv with the load connected at entry; project row entry_glitch (at most
-       200 mV, input at VDDA/2, 2 pF, both supplies, every corner): 175 mV at worst (tt, 3.6 V), from 210 to
+       200 mV, input at VDDA/2, 2 pF, both supplies, every corner): 193 mV at worst (tt, 3.6 V), from 210 to
        792 mV before; the review's case (ss_hot, 1.2 V, 2 pF) went from 759 to 69 mV (hand deck, with the
        core before its resize).
    * - R-8

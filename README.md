@@ -55,41 +55,43 @@ sources interdigitated, Cy and Cc as MIM blocks beside them, and the output stag
 
 ## Results
 
-Figures are from the characterisation of commit f6c2fd5 on 2026-12-25 (`signoff sim
-signoff/liege_buffer.toml` of every bench at each row's own corners and samples, the runs that `signoff
-run` repeats in CI), from its spec/values.csv, and core_pm from `signoff run signoff/core.toml`. "Extracted"
-means the core from its layout and bias and power_down from their schematics; no figure here is from a
-model. Worst is the worst over the listed corners and conditions; every corner is tt, ss_cold, ss_hot,
-ff_cold and ff_hot.
+Figures are from CI of commit 2291b4c on 2026-12-25 (`make test` in a fresh clone with an empty HOME),
+from the spec/values.csv of its two `signoff run`s. "Extracted" means the core from its layout and bias
+and power_down from their schematics. Worst is the worst over the listed corners and conditions; every
+corner is tt, ss_cold, ss_hot, ff_cold and ff_hot. The datasheet (doc/datasheet.md) holds the same run's
+least, typical and greatest figure of every row.
 
 | row | limit | worst | where | at tt | source |
 |---|---|---|---|---|---|
-| dc_gain | >= 70 dB | 97.9 dB | ff_hot | 100.4 dB | extracted, every corner |
-| ugf (20 pF) | >= 3 MHz | 3.79 MHz | ss_hot | 4.77 MHz | extracted, every corner |
-| phase_margin (2, 5, 20 pF) | >= 55 deg | 64.1 deg | ff_cold, 20 pF | 77.2 / 75.6 / 67.8 deg | extracted, every corner |
+| dc_gain | >= 70 dB | 96.2 dB | ss_hot | 98.1 dB | extracted, every corner |
+| ugf (20 pF) | >= 3 MHz | 3.76 MHz | ss_hot | 4.73 MHz | extracted, every corner |
+| phase_margin (2, 5, 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 74.2 / 66.4 deg | extracted, every corner |
 | ready_time (VDDA 2.5, 3.6 V) | <= 10 us | 8.49 us | every corner | 8.49 us | extracted, sequencer cosimulated |
-| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0.109 mV | ss_hot, 2.5 V | 0.044 mV | extracted, sequencer cosimulated |
-| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 12.9 nA | ff_hot, VDDL on | 0.08 nA | extracted, every corner |
-| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.59 mV | tt | 1.59 mV | extracted, mismatch models |
-| quiescent (3.3 V, 27 C) | <= 420 uA | 372.5 uA | tt | 372.5 uA | extracted |
+| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0.091 mV | ss_hot, 2.5 V | 0.031 / 0.022 mV | extracted, sequencer cosimulated |
+| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 12.9 nA | ff_hot, VDDL on | 0.07 nA | extracted, every corner |
+| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.21 mV | tt | 1.21 mV | extracted, mismatch models |
+| quiescent (3.3 V, 27 C) | <= 420 uA | 372.7 uA | tt | 372.7 uA | extracted |
 | settling (1 V, both edges, 20 pF) | <= 1.5 us | 0.29 us | tt | 0.29 us | extracted |
-| follow_range (0.3 V to VDDA - 1.3 V) | <= 3 mV | 0.53 mV | ff_cold | 0.31 mV | extracted, every corner |
+| follow_range (0.3 V to VDDA - 1.3 V) | <= 3 mV | 0.69 mV | ff_cold | 0.45 mV | extracted, every corner |
 | startup_time (tramp 0, 1 us, 100 us) | <= 5 us | 0.52 us | ss_hot, tramp 0 | 0.31 us | extracted, every corner |
 | startup_current | >= 1 uA | 6.91 uA | ss_cold | 10.07 uA | extracted, every corner |
 | gmid_tables | <= 2 % | 0.389 % | tt | 0.389 % | ngspice against the tables |
-| noise at 10 kHz (stretch) | <= 25 nV/rtHz | 54.9 nV/rtHz, unmet | tt | 54.9 nV/rtHz | extracted, .noise |
-| psrr at 100 kHz (stretch) | >= 40 dB | 59.6 dB | ff_cold | 67.1 dB | extracted, every corner |
-| core_pm (core alone, 2 and 20 pF) | >= 55 deg | 64.1 deg | ff_cold, 20 pF | 77.2 / 67.8 deg | extracted core, schematic bias |
+| noise at 10 kHz (stretch) | <= 25 nV/rtHz | 55.0 nV/rtHz, unmet | tt | 55.0 nV/rtHz | extracted, .noise |
+| psrr at 100 kHz (stretch) | >= 40 dB | 59.3 dB | ff_cold | 65.6 dB | extracted, every corner |
+| model_pm (2 and 20 pF) | <= 5 deg | 0.56 deg | ff_cold | 0.45 deg | model against the extracted core, every corner |
+| logic_bench | 0 | 0 failures | | | RTL in Icarus |
+| logic_reset | 0 | 0 unknown outputs | | | RTL in Icarus |
+| logic_slack (slow and fast, 5 % derate) | >= 0 ns | 0.102 ns | hold, fast corner | | routed, OpenROAD |
+| logic_route | 0 | 0 violations | | | routed, OpenROAD |
+| core_pm (core alone, 2 and 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 66.4 deg | extracted core, schematic bias |
 | pd_out_leakage (project) | <= 1000 nA | 14.3 nA | ff_hot, VDDL absent | 4.0 nA | extracted, every corner |
-| small_step_overshoot (project, 2 pF) | <= 10 % | 0.58 % | ff_hot | 0.09 % | extracted, every corner |
-| offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.65 mV | ss_hot | | extracted, ss_hot and ff_cold |
+| small_step_overshoot (project, 2 pF) | <= 10 % | 0.79 % | ff_hot | 0.15 % | extracted, every corner |
+| offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.25 mV | ss_hot | | extracted, ss_hot and ff_cold |
 | iref_spread (project, 40 seeds) | <= 3 % | 0.97 % | tt | 0.97 % | extracted, mismatch models |
-| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 224 mV | ss_cold, 2.5 V | 190 / 176 mV | extracted, every corner |
-| entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 175 mV | tt, 3.6 V | 112 / 175 mV | extracted, every corner |
-| model_pm | <= 5 deg | not built | | | pending |
-| logic_bench, logic_reset, logic_slack, logic_route | | not built | | | pending |
+| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 233 mV | ss_cold, 2.5 V | 208 / 190 mV | extracted, every corner |
+| entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 193 mV | tt, 3.6 V | 126 / 193 mV | extracted, every corner |
 
-The least gain margin is 11.18 dB (ff_cold, 20 pF), and the largest load that keeps 55 deg at every corner
+The least gain margin is 13.41 dB (ff_cold, 20 pF), and the largest load that keeps 55 deg at every corner
 is 30 pF (`make loads`, doc/loads.md). Outside the locked corners, the crossings of the specification's
 ranges are in doc/crossings.md. The gm/ID tables' known-answer test (`python3 tools/gmid.py check`)
 compares the tables with ngspice's operating point of one sg13_hv_nmos at W = 7.3 um, L = 1.3 um,
@@ -122,9 +124,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 The model uses numpy, scipy and control, all from PyPI (requirements.txt).
 
 CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
-`make test`. The last CI run, of commit 9d46dea in a fresh clone with an empty HOME, took 736 s of `make test`
-on 8 cores and printed the same 138 figures as the characterisation above; SIGNOFF PASS for core.toml and
-SIGNOFF OPEN for liege_buffer.toml.
+`make test`. The last CI run, of commit 2291b4c in a fresh clone with an empty HOME, took 784 s of `make test`
+on 8 cores: 153 tests passed, SIGNOFF PASS for core.toml and SIGNOFF PASS for liege_buffer.toml, with every
+planted fault caught.
 
 ## Sign-off
 
@@ -135,8 +137,9 @@ asks for it, simulates the core from its extraction, holds each figure to the sp
 circuit faults of `tests/faults/` in a copy. `signoff/core.toml` (kind analog) includes
 `signoff/core.limits.toml` and judges the drawn core alone: DRC in the kit's KLayout decks, LVS with Magic
 and netgen, extraction, the row core_pm, and the planted layout fault. Only the last line SIGNOFF PASS is
-signed off. Today core.toml prints SIGNOFF PASS and liege_buffer.toml SIGNOFF OPEN, because the rows and
-parts in `signoff/pending` are not built yet. The project writes none of the checks signoff makes.
+signed off. The project writes none of the checks signoff makes. Both configurations printed SIGNOFF PASS
+in the last CI run; the stretch row noise, which gates nothing, is printed unmet, and `signoff/pending`
+lists it with the items that signoff does not judge.
 
 Six faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
 multiplier starts without the kick, so it is caught at the other four corners), ls_pulldown_open (a

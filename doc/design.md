@@ -3,10 +3,11 @@
 These notes explain the buffer as it is built, block by block, with the hand estimates beside the simulated
 figures. Each figure names its run: "sim BENCH at C" is `signoff sim signoff/liege_buffer.toml BENCH
 --corner C`, which simulates the drawn core from its extraction and the other blocks from their schematics
-with estimated wire loads; "CI" is `signoff run` as `make test` runs it; "hand deck" is a plain ngspice
-deck in a designer's run folder, not committed; "the characterisation" is `signoff sim
-signoff/liege_buffer.toml` of every bench at each row's own corners and samples, at commit f6c2fd5, whose
-circuit these notes describe.
+with estimated wire loads; "CI" is `signoff run` as `make test` ran it in a fresh clone of commit
+2291b4c, whose circuit these notes describe, with every row's figure at each of its corners in its
+spec/values.csv; "hand deck" is a plain ngspice deck in a designer's run folder, not committed; "the
+characterisation" was `signoff sim signoff/liege_buffer.toml` of every bench at commit f6c2fd5, before the
+NMOS cascodes were made shorter and wider (DR-1), and a figure that names it is of that circuit.
 
 ## How it works
 
@@ -50,7 +51,7 @@ Current budget at tt, 3.3 V, 27 C:
 | stage 1: tail 30, two mirror branches of 45 (the sinks carry 60 each) | 120 |
 | stage 2: driver and load | 200 |
 | level-shifter keeper (while running) | 1.5 |
-| total | 372.5 (the characterisation; limit 420) |
+| total | 372.7 (CI; limit 420) |
 
 ## Sizing: the gm/ID tables
 
@@ -78,8 +79,8 @@ The multiplier has K = 4, and its unit device is a PMOS (w=66.8u l=2u in 8 finge
 at the input pair's density, so gm1 follows 1/R (DR-10). By hand gm R = 2 (1 - 1/sqrt K) = 1 in strong
 inversion and ln 4 = 1.39 in weak; from the unit's Vsg(10 uA) - Vsg(2.5 uA) = 98.6 mV, R = 9.86 kOhm.
 R = 10.15 kOhm (rppd w=2u, 4 x 17.8 um) gives Iref = 10.07 uA at tt, and over the corners 6.91 uA at
-ss_cold to 15.46 uA at ff_hot (startup in the characterisation), against a strong-inversion
-hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (the characterisation, 40 seeds at tt).
+ss_cold to 15.46 uA at ff_hot (startup in CI), against a strong-inversion
+hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (CI, 40 seeds at tt).
 
 vbp reaches its line through a 200 kOhm rppd that carries no DC. With about 15 pF of gates on the line,
 mostly the cs_stage load, the line falls over a few microseconds on wake-up, so the load current comes up
@@ -90,7 +91,7 @@ device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fe
 Start-up from the clamped state (DR-7): a weak pull-up (two 0.3u/10u PMOS in series, 1.5 uA at tt) lifts
 the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the detector
 then holds st under 25 mV. startup_time is 0.52 us at worst (ss_hot, power-down released at a steady
-supply) and 0.31 us at tt (the characterisation). Note that at ff_hot the multiplier also starts without
+supply) and 0.31 us at tt (CI). Note that at ff_hot the multiplier also starts without
 the kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so
 that fault is caught at four of the five corners.
 
@@ -113,9 +114,9 @@ transistors themselves (doc/failures.md), so `make pz` writes the model's small-
 capacitance and conductance of the extracted core at its operating point, the bias lines held at AC ground)
 as a linear netlist of controlled sources and runs pz on the open loop, inn driven and a copy of inn's
 capacitance on out. Its roots match the eigenvalues of the same equations within 0.0003 %, and the
-equations reproduce the transistors' phase margin within 1.2 deg (the model's section). The fit is
-tools/pz_fit.py on the characterisation's loop sweeps (6 zeros and 7 poles up to 100 MHz, fit error 0.24
-to 1.4 %), which places the pair less well than pz does.
+equations reproduce the transistors' phase margin within 0.6 deg (the model's section). The fit is
+tools/pz_fit.py on the loop sweeps of the same `make pz` (fit error 0.22 to 1.3 % up to 100 MHz), which
+places the pair less well than pz does.
 
 | quantity | hand | ngspice pz on the model's equations (make pz at commit 68fb13b) | fit at tt (the same make pz) |
 |---|---|---|---|
@@ -133,16 +134,16 @@ to 1.4 %), which places the pair less well than pz does.
 
 The pair's zeta from pz is 0.553, 0.543 and 0.686 at 2, 5 and 20 pF, over the 0.5 budget of DR-1 since the
 cascodes were made shorter and wider (doc/failures.md), and wn stays at least 5.9 times the unity-gain
-frequency. The fit reads 0.462 at 5 pF: it places the pair less well, and the budget is judged on pz. The margins are what the
-rows judge. On the extracted core (the characterisation) the least phase margin is 64.1 deg and the least
-gain margin 11.18 dB, both at ff_cold with 20 pF; at tt they are 77.2, 75.6, 67.8 deg and 15.17, 14.05,
-12.15 dB at 2, 5 and 20 pF, each with one 0 dB crossing. The DC gain is 97.9 dB at least (ff_hot).
+frequency. The fit reads 0.462 at 5 pF: it places the pair less well, and the budget is judged on pz. The
+margins are what the rows judge. On the extracted core (CI) the least phase margin is 62.5 deg and the least
+gain margin 13.41 dB, both at ff_cold with 20 pF; at tt they are 75.7, 74.2, 66.4 deg and 18.04, 17.02,
+14.35 dB at 2, 5 and 20 pF. The DC gain is 96.2 dB at least (ss_hot).
 
-Settling (the characterisation, tt, 1 V both edges, 20 pF || 20 kOhm): 0.29 us to 1 mV. By hand the slew
+Settling (CI, tt, 1 V both edges, 20 pF || 20 kOhm): 0.29 us to 1 mV. By hand the slew
 rate is I_tail/Cc = 30 uA/5.41 pF = 5.5 V/us (simulated 5.0 V/us), so 0.8 V of slew takes 0.16 us, then
-about four time constants of 1/(2 pi ugf) = 33 ns. Offset (the characterisation, 40 fixed seeds at tt):
-sigma 1.59 mV against a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the
-pair's as gm_s/gm1 = 2.9.
+about four time constants of 1/(2 pi ugf) = 34 ns. Offset (CI, 40 fixed seeds at tt): sigma 1.21 mV
+against a hand estimate of about 1.45 mV, mostly the folding sinks, whose gm adds to the pair's as
+gm_s/gm1 = 2.9.
 
 ## The drawn core
 
@@ -158,18 +159,18 @@ tie (LU.b), and the supplies run as 2 um Metal4 trunks into Metal5 straps.
 
 The core is 220.6 x 176.6 um (core.area_um2 = 38965 um2, inside the 250 x 200 um budget), clean in the
 kit's KLayout DRC and matched by netgen (CI, signoff/core.toml). Extracted capacitance per net
-(build/signoff/core/netlists/core.spice, every capacitor on the net summed):
+(build/signoff/core/netlists/core.spice of CI, every capacitor on the net summed):
 
 | net | extracted | largest parts |
 |---|---|---|
-| xa | 75.8 fF | vss 25.1, vbn 10.4, inp 8.2, y 8.0 |
-| y | 66.1 fF | vss 29.5, xa 8.0, out 5.3, pd 5.0 |
-| mi | 232.6 fF | vdda 177.5 |
+| xa | 79.7 fF | vss 25.3, y 11.3, vbn 10.4, inp 8.2 |
+| y | 68.9 fF | vss 29.3, xa 11.3, out 5.3, pd 4.9 |
+| mi | 235.8 fF | vdda 177.5 |
 | out | 140.0 fF | vbp 61.1, vss 43.2, vdda 25.0 |
 
 The kit's Magic extraction rules count the gate area of every transistor as poly to substrate, about
 87 aF/um2 and 44.5 aF/um of perimeter, on top of the model's own gate capacitance. Gate nets therefore read
-high (most of mi's 233 fF, and vbp's 538 fF), so the extracted figures are a little pessimistic. On xa and
+high (most of mi's 236 fF, and vbp's 538 fF), so the extracted figures are a little pessimistic. On xa and
 y the effect is small: the extracted core moves the phase margin by less than 0.2 deg and the gain margin
 by less than 0.1 dB against the schematic with its estimated wire loads (sim loop with and without
 --schematic at tt and ff_cold, before the bias repairs).
@@ -178,22 +179,22 @@ by less than 0.1 dB against the schematic with its estimated wire loads (sim loo
 
 ## Corners, mismatch and crossings
 
-DR-10: the unity-gain frequency at 20 pF over the corners (the characterisation), with R of the bias
+DR-10: the unity-gain frequency at 20 pF over the corners (CI), with R of the bias
 from the kit's rppd corners (x1.1 wcs, x0.9 bcs) and temperature coefficients (170 ppm/K, 0.4 ppm/K2) and
 Cc x1.1 at wcs and x0.9 at bcs:
 
 | corner | ugf (MHz) | R (kOhm) | Cc | ugf R Cc against tt |
 |---|---|---|---|---|
-| tt | 4.77 | 10.15 | 1.0 | 0 |
-| ss_cold | 3.96 | 11.05 | 1.1 | -0.7 % |
-| ss_hot | 3.79 | 11.38 | 1.1 | -2.0 % |
-| ff_cold | 5.95 | 9.05 | 0.9 | +0.1 % |
-| ff_hot | 5.62 | 9.32 | 0.9 | -2.6 % |
+| tt | 4.73 | 10.15 | 1.0 | 0 |
+| ss_cold | 3.92 | 11.05 | 1.1 | -0.7 % |
+| ss_hot | 3.76 | 11.38 | 1.1 | -1.9 % |
+| ff_cold | 5.88 | 9.05 | 0.9 | -0.2 % |
+| ff_hot | 5.57 | 9.32 | 0.9 | -2.6 % |
 
 So ugf R Cc stays within +/-5 % and ugf is at least 3.5 MHz at both slow corners.
 
-Mismatch past typical (the characterisation, 40 fixed seeds each): offset sigma 1.65 mV at ss_hot and
-1.50 mV at ff_cold, and the reference current's sigma/mean 0.97 % at tt (iref bench), each held by a
+Mismatch past typical (CI, 40 fixed seeds each): offset sigma 1.25 mV at ss_hot and
+1.15 mV at ff_cold, and the reference current's sigma/mean 0.97 % at tt (iref bench), each held by a
 project row.
 
 The crossings of the specification's ranges that the locked corners leave out (slow and cold at 3.6 V,
@@ -229,15 +230,16 @@ wake_glitch and entry_glitch hold what the order reached, at the input level and
 
 | corner | wake_glitch_mv at 2.5 / 3.6 V | entry_glitch_mv at 2.5 / 3.6 V | before the reorder, wake / entry |
 |---|---|---|---|
-| tt | 190 / 176 | 112 / 175 | 973 / 346 |
-| ss_cold | 224 / 206 | 124 / 169 | 892 / 268 |
-| ss_hot | 181 / 177 | 84 / 159 | 927 / 792 |
-| ff_cold | 187 / 161 | 126 / 170 | 992 / 210 |
-| ff_hot | 125 / 111 | 101 / 162 | 1014 / 692 |
+| tt | 208 / 190 | 126 / 193 | 973 / 346 |
+| ss_cold | 233 / 210 | 136 / 185 | 892 / 268 |
+| ss_hot | 204 / 197 | 93 / 173 | 927 / 792 |
+| ff_cold | 202 / 170 | 144 / 191 | 992 / 210 |
+| ff_hot | 152 / 134 | 109 / 180 | 1014 / 692 |
 
-The first columns are from the characterisation. The last is the first landing's circuit at the corner's
+The first columns are from CI; the shorter NMOS cascodes (DR-1) lift xa, which added up to 18 mV on entry
+and 10 mV on wake-up over the longer ones. The last is the first landing's circuit at the corner's
 own VDDA with the same input and load, on the schematic, from the same benches in a hand copy. READY comes
-8.49 us after EN at every corner, and out is then within 0.11 mV of its final value at worst (ss_hot, 2.5
+8.49 us after EN at every corner, and out is then within 0.09 mV of its final value at worst (ss_hot, 2.5
 V).
 
 With VDDA ramped in 1 us or 100 us and VDDL at 0, pd_b stays at or below 84 mV and every ramp ends in
@@ -264,19 +266,19 @@ every VDDA-VSS path of bias and power_down holds two off devices or more:
 
 The keeper and the clamps carry no voltage in this state, and the core's paths each hold the off tail or
 load behind off cascodes and clamped sinks. The whole VDDA current is 12.9 nA at ff_hot (VDDL on; 12.5 nA
-absent) and 5.9 nA at ss_hot, against 200 nA (the characterisation). The output leaks 14.3 nA at
+absent) and 5.9 nA at ss_hot, against 200 nA (CI). The output leaks 14.3 nA at
 worst (ff_hot, VDDL absent) against the 1 uA of the datasheet.
 
 Every bench at every locked corner now finds its operating point by Newton or gmin stepping, without
-ngspice's transient fallback (248 runs of the characterisation, each run.log read), and so do hand decks
-of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at 3.6 V
-and -40 C.
+ngspice's transient fallback (none of the 248 run.log files of CI holds "transient op started"), and so do
+hand decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at
+3.6 V and -40 C.
 
 ## Noise (DR-12)
 
 The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage
-2 adds almost nothing to the input noise, and the total now is 54.9 nV/rtHz at 10 kHz on the extracted
-core (the characterisation). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's
+2 adds almost nothing to the input noise, and the total now is 55.0 nV/rtHz at 10 kHz on the extracted
+core (CI). ngspice's .noise on the OSDI PSP devices gives totals only, so each device's
 share was found by reproducing it alone at its operating point (its drain-current noise S_id from .noise)
 and referring it to the input through its own transfer to out (a unit AC current across it in the whole
 circuit), S_id |Z_i|^2 / |A|^2; the shares add up to the circuit's total within 0.01 nV/rtHz from 10 Hz to
@@ -370,46 +372,48 @@ they enter the admittance with a minus sign, and the overlap (cgsol, cgdol) and 
 capacitances are outside the printed matrix and have to be added. A finger whose drain sits below its
 source (sdint = -1) reports every value with drain and source swapped, so the model swaps them back.
 
-Figures from `signoff sim -j 5 signoff/liege_buffer.toml model` at commit 8cdf2de (the model runs):
+Figures from the model bench in CI of commit 2291b4c:
 
 | corner | PM 2 pF model / transistors | PM 20 pF model / transistors | pm_err_deg | ugf model (MHz) | noise model / .noise (nV/rtHz) |
 |---|---|---|---|---|---|
-| tt | 76.37 / 77.19 | 66.84 / 67.80 | 0.96 | 4.85 | 54.90 / 54.92 |
-| ss_cold | 78.28 / 79.06 | 69.21 / 70.17 | 0.96 | 4.03 | 47.59 / 47.61 |
-| ss_hot | 78.11 / 78.79 | 69.69 / 70.48 | 0.79 | 3.85 | 70.94 / 70.98 |
-| ff_cold | 74.07 / 75.15 | 62.85 / 64.07 | 1.22 | 6.05 | 43.17 / 43.19 |
-| ff_hot | 74.00 / 74.94 | 63.49 / 64.47 | 0.98 | 5.70 | 65.09 / 65.12 |
+| tt | 75.28 / 75.73 | 66.04 / 66.38 | 0.45 | 4.76 | 54.99 / 55.02 |
+| ss_cold | 77.07 / 77.51 | 68.29 / 68.67 | 0.43 | 3.95 | 47.66 / 47.69 |
+| ss_hot | 77.07 / 77.46 | 68.84 / 69.15 | 0.38 | 3.79 | 71.03 / 71.06 |
+| ff_cold | 72.91 / 73.47 | 62.16 / 62.52 | 0.56 | 5.92 | 43.27 / 43.29 |
+| ff_hot | 72.99 / 73.49 | 62.80 / 63.08 | 0.49 | 5.60 | 65.19 / 65.22 |
 
-The model's phase margin is 0.8 to 1.2 deg under the transistors' at every corner. The model holds the bias
-lines at AC ground. In a hand deck of the tt run with 1 uF from each bias line to its supply, the
-transistors gave 76.368 and 66.833 deg, the model's figures within 0.01 deg, so the whole difference is the
-bias lines' own impedance (the load's gate line vbp carries 9.8 pF of gate and the filter of the power-down
-block).
+The model's phase margin is 0.3 to 0.6 deg under the transistors' at every corner (0.8 to 1.2 deg with the
+longer cascodes of commit 8cdf2de). The model holds the bias lines at AC ground. In a hand deck of the tt
+run at commit 8cdf2de with 1 uF from each bias line to its supply, the transistors gave 76.368 and 66.833
+deg against the model's 76.366 and 66.838, so the difference is the bias lines' own impedance (the load's
+gate line vbp carries 9.8 pF of gate and the filter of the power-down block).
 
-Predictions beside the transistors (tt unless named):
+Predictions beside the transistors (tt unless named), both from CI of commit 2291b4c:
 
-| figure | model (the model runs) | transistors | transistors' run |
-|---|---|---|---|
-| settling of the 1 V step to 1 mV, 20 pF | 0.26 us | 0.29 us | the characterisation |
-| offset sigma, tt | 1.45 mV | 1.59 mV (40 seeds) | the characterisation |
-| offset sigma, ss_hot / ff_cold | 1.52 / 1.37 mV | 1.65 / 1.50 mV (40 seeds) | the characterisation |
-| noise at 10 kHz | 54.90 nV/rtHz | 54.92 nV/rtHz | .noise in the same run |
-| DC gain | 100.4 dB (hand 100.43) | 100.4 dB | the characterisation |
+| figure | model | transistors |
+|---|---|---|
+| settling of the 1 V step to 1 mV, 20 pF | 0.28 us | 0.29 us (step) |
+| offset sigma, tt | 1.46 mV | 1.21 mV (offset, 40 seeds) |
+| offset sigma, ss_hot / ff_cold | 1.52 / 1.38 mV | 1.25 / 1.15 mV (offset, 40 seeds) |
+| noise at 10 kHz | 54.99 nV/rtHz | 55.02 nV/rtHz (.noise in the model run; the noise bench 55.02) |
+| DC gain at 20 pF | 98.15 dB (hand 98.17) | 98.12 dB (loop) |
 
 - Settling is slewing at the lesser of I_tail/Cc and I_load/CL (5.6 V/us at tt) until the input error has
   fallen to I_tail/gm1 (0.18 V), where the pair's linear current would reach the whole tail, then the
-  linear follower's settling from there. The 0.03 us it misses is the slew's soft end in the transistors.
+  linear follower's settling from there. The 0.01 us it misses is the slew's soft end in the transistors.
   Against step size (`make records`, doc/settling_tt.png) the kink at 0.18 V is where slewing begins.
 - Offset adds each finger's current mismatch, gm sigma(Vt) and ID times the relative sigmas of the mobility
   factor, width and length from the kit's mismatch file, through its device's DC transfer to out. The
-  folding sinks make 82 % of the variance, the pair 10 % and the mirror 9 %. The 40-seed figures carry a
-  standard error of about 11 %, so the model's 8 to 9 % lower figures are within one.
+  folding sinks make 82 % of the variance, the pair 10 % and the mirror 9 % (commit 8cdf2de). A 40-seed
+  sigma carries a standard error of about 11 %. The offset bench gave 1.59 mV at tt before the cascode
+  change and 1.21 mV after it, a change of 24 % where the model's figure moved by 0.2 %, so the two draws
+  scatter as such samples do, and the model lies within two standard errors of both.
 - Noise sums each finger's white and flicker drain noise (PSP's sid and sfl/f^ef) through its device's
-  transfer to out, over the follower's gain. It agrees with .noise within 0.1 % up to about 300 kHz. Above
-  that the transistors' noise rises over the model's (38 against 31 nV/rtHz at 1 MHz, 90 against 34 at 10
-  MHz, doc/noise_tt.png): in a hand deck of the tt run with 1 uF on each bias line, .noise gave 31.4 and 33.8
-  nV/rtHz there, so the difference is noise that reaches out through the bias lines, which the model holds
-  quiet.
+  transfer to out, over the follower's gain. It agrees with .noise within 0.1 % up to 10 kHz and 0.6 % at
+  100 kHz. Above that the transistors' noise rises over the model's (39 against 31 nV/rtHz at 1 MHz and 95
+  against 34 at 10 MHz, `make records` at commit 3415b45, doc/noise_tt.png). In a hand deck of the tt run at
+  commit 8cdf2de with 1 uF on each bias line, .noise gave 31.4 and 33.8 nV/rtHz there, the model's figures,
+  so the difference is noise that reaches out through the bias lines, which the model holds quiet.
 
 ## Benches
 
