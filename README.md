@@ -149,16 +149,16 @@ the model's phase margin with the transistors', caught by phase_margin), ready_e
 terminal count one short, caught by logic_bench) and, in core.toml, pair_drain_to_xb (one inp quarter's
 drain drawn on the inn side, caught by LVS).
 
-## Not built yet, and why
+## Not met, and why
 
 Every item is a row of `signoff/pending`, which CI prints:
 - The two kit rules that the specification asks the project to measure (LU.b, and the wide-metal spacing
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
   signoff's drc runs on the drawn core, whose script meets them by construction (substrate-tie rings round
   every NMOS group, 2 um supply trunks).
-- Unmet and listed: the stretch row noise (54.9 nV/rtHz against 25; the folding sinks make 70 % of it,
-  doc/design.md), and the damping budget of design review DR-1 (zeta 0.474 and 0.467 at 2 and 5 pF against
-  0.5 after three recorded attempts, while every margin passes).
+- Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
+  doc/design.md). Three recorded attempts reached 22.4 to 22.8 nV/rtHz with a longer-sink, higher-gm1 core,
+  but each broke another row or budget (doc/failures.md), so the binding rows win.
 
 Written down, not counted: ngspice pz gives up on the transistor netlist, so the poles and zeros come from
 ngspice pz on the model's equations of the extracted core (`make pz`). The kit's KLayout deck, run by hand
