@@ -23,6 +23,13 @@ xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
 xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
 xrf   vbpd vbp  vss rppd w=0.5u l=24u b=15              ; 200 kOhm, 16 segments of 24 um
 
+* filter bypass, timed by a ramp
+xmbb  vbpd tr  vbp  vdda sg13_hv_pmos w=2u l=1u         ; bypass, on gradually as tr falls
+xmbr  tr   pd_b vdda vdda sg13_hv_pmos w=1u l=1u        ; holds tr at vdda in power-down
+xmbs  tr   pd_b ts  vss  sg13_hv_nmos w=1u l=1u         ; series switch
+xmbt  ts   vbn  vss vss  sg13_hv_nmos w=2u l=4u         ; 1 uA, a tenth of the unit sink
+xcb   tr   vss  cap_cmim w=26u l=26u                    ; 1 pF: tr falls 1 V/us
+
 * vbpc: self-cascode replica of the unit source under its cascode
 xmpr  pt  vbpc vdda vdda sg13_hv_pmos w=9u l=4u         ; triode part, l=4u like the unit source: Vsd = |Vdsat| + 0.1 V
 xmpc  vbpc vbpc pt  vdda sg13_hv_pmos w=20u l=1u ng=2   ; cascode density 20u/1u per 10 uA, bulk vdda as in the core
