@@ -25,7 +25,7 @@ vinj inn out dc 0 ac 1
 
 .control
 op
-let out_dc_mv = (v(out) - v(mid)) * 1000
+let out_dc_mv = (v(out) - v(ins)) * 1000
 print out_dc_mv
 print out_dc_mv > loop_dc.txt
 ac dec 50 1 1g

@@ -1,6 +1,6 @@
 * loop: loop gain of the follower, broken at inn by voltage injection
 .include ../spice/liege_buffer.spice
-.param cload=20p
+.param cload=20p vin={vdd/2}
 
 * supplies and run
 vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ rrun runs run 1k
 vmid mid 0 {vdd/2}
 
 * input through its source resistance
-vin ins 0 {vdd/2}
+vin ins 0 {vin}
 rin ins inp 1k
 
 * macro
@@ -26,7 +26,7 @@ vinj inn out dc 0 ac 1
 
 .control
 op
-let out_dc_mv = (v(out) - v(mid)) * 1000
+let out_dc_mv = (v(out) - v(ins)) * 1000
 print out_dc_mv
 print out_dc_mv > loop_dc.txt
 ac dec 50 1 1g

@@ -67,7 +67,7 @@ def loop_deck(header, netlist, transistors, mims):
     """Operating point of the follower, every device's values, then its loop at each load."""
     lines = ["* model: the extracted core's operating point and loop in its follower",
              f".include {header}", f".include {netlist}", top_subckt(), *bench_body("benches/loop.sp"),
-             ".control", "op", "let out_dc_mv = (v(out) - v(mid)) * 1000", "print out_dc_mv > loop_dc.txt"]
+             ".control", "op", "let out_dc_mv = (v(out) - v(ins)) * 1000", "print out_dc_mv > loop_dc.txt"]
     redirect = ">"
     for mos in transistors:
         lines.append("print " + " ".join(probe(mos.name, mos.kind, v) for v in OP_VALUES) + f" {redirect} op_raw.txt")

@@ -1,6 +1,8 @@
 """Known answers for tools/loop_margin.py: textbook networks written as the loop bench writes its sweep."""
 
 import math
+import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -133,12 +135,29 @@ def test_dc_error_is_read_and_bounded(tmp_path):
     (tmp_path / "loop_dc.txt").write_text("out_dc_mv = -12.5\n")
     assert lm.check_dc_closed(lm.read_dc_error_mv(tmp_path / "loop_dc.txt")) == -12.5
     for bad in (60.0, -60.0):
-        with pytest.raises(lm.LoopError, match="not closed at mid-supply"):
+        with pytest.raises(lm.LoopError, match="from the input level"):
             lm.check_dc_closed(bad)
 
 
+@pytest.mark.parametrize("error_mv,closed", [(49.9, True), (-49.9, True), (50.1, False), (-50.1, False)])
+def test_dc_limit_is_50_mv_either_way(error_mv, closed):
+    if closed:
+        assert lm.check_dc_closed(error_mv) == error_mv
+    else:
+        with pytest.raises(lm.LoopError, match="not closed"):
+            lm.check_dc_closed(error_mv)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_dc_error_not_finite_fails(value):
+    with pytest.raises(lm.LoopError, match="input level is"):
+        lm.check_dc_closed(value)
+
+
 @pytest.mark.parametrize("text,message", [(None, "no such file"), ("out_dc_mv = abc\n", "not a number"),
-                                          ("nothing here\n", "needs one line"), ("out_dc_mv = nan\n", "is nan")])
+                                          ("nothing here\n", "needs one line"), ("out_dc_mv = nan\n", "is nan"),
+                                          ("out_dc_mv =\n", "not a number"),
+                                          ("out_dc_mv = 1\nout_dc_mv = 2\n", "needs one line")])
 def test_dc_file_missing_or_garbled_fails(tmp_path, text, message):
     if text is not None:
         (tmp_path / "loop_dc.txt").write_text(text)
@@ -159,3 +178,75 @@ def test_command_prints_figures_and_fails_cleanly(tmp_path):
     (tmp_path / "loop_dc.txt").write_text("out_dc_mv = 75.0\n")
     railed = subprocess.run([sys.executable, str(ROOT / "tools/loop_margin.py"), str(path)], capture_output=True, text=True)
     assert railed.returncode == 1 and "not closed" in railed.stderr and railed.stdout == ""
+
+
+# The loop bench itself, with an ideal amplifier in place of the macro: A0 = 1e4 with poles at 100 Hz and
+# 5 MHz. The deck's own source, break and control lines run unchanged, so the input level reaches the DC
+# check as a row sets it.
+IDEAL_MACRO = """.subckt liege_buffer vdda vddl vss inp inn out run
+egain g vss {sign} 1e4
+rp1 g p1 1k
+cp1 p1 vss 1.5915494u
+ebuf b vss p1 vss 1
+rp2 b p2 1k
+cp2 p2 vss 31.830989p
+eout out vss p2 vss 1
+.ends liege_buffer
+"""
+
+
+def run_loop_bench(folder, vin, sign="inp inn"):
+    deck = (ROOT / "benches/loop.sp").read_text()
+    deck = deck.replace(".include ../spice/liege_buffer.spice\n",
+                        ".param vdd=3.6 vddl=1.32\n" + IDEAL_MACRO.format(sign=sign))
+    deck = re.sub(r"vin=\{vdd/2\}", f"vin={{{vin}}}", deck, count=1)
+    (folder / "loop.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, check=True)
+    return subprocess.run([sys.executable, str(ROOT / "tools/loop_margin.py"), str(folder / "loop_gain.txt")],
+                          capture_output=True, text=True)
+
+
+def printed(done):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+
+
+ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
+
+
+@ngspice
+@pytest.mark.parametrize("vin", ["0.3", "vdd/2", "vdd-1.3"])
+def test_bench_reads_the_loop_at_each_input_level(tmp_path, vin):
+    done = run_loop_bench(tmp_path, vin)
+    assert done.returncode == 0, done.stderr
+    found = printed(done)
+    assert found["gain_db"] == pytest.approx(80.0, abs=0.01)
+    fc = brentq(lambda x: 1e4 / math.hypot(1, x / 100.0) / math.hypot(1, x / 5e6) - 1, 1e3, 1e8)
+    assert found["ugf_mhz"] == pytest.approx(fc / 1e6, rel=0.01)
+    assert found["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(fc / 100.0) + math.atan(fc / 5e6)), abs=1.0)
+    error_mv = lm.read_dc_error_mv(tmp_path / "loop_dc.txt")
+    level = {"0.3": 0.3, "vdd/2": 1.8, "vdd-1.3": 2.3}[vin]
+    assert error_mv == pytest.approx(-1000 * level / (1 + 1e4), rel=0.01)
+
+
+@ngspice
+def test_bench_with_swapped_inputs_fails(tmp_path):
+    done = run_loop_bench(tmp_path, "0.3", sign="inn inp")
+    assert done.returncode == 1 and "not positive at DC" in done.stderr and done.stdout == ""
+
+
+@ngspice
+def test_bench_without_its_sweep_fails(tmp_path):
+    run_loop_bench(tmp_path, "0.3")
+    (tmp_path / "loop_gain.txt").unlink()
+    done = subprocess.run([sys.executable, str(ROOT / "tools/loop_margin.py"), str(tmp_path / "loop_gain.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "no such file" in done.stderr and done.stdout == ""
+
+
+@ngspice
+def test_bench_with_garbled_dc_file_fails(tmp_path):
+    run_loop_bench(tmp_path, "vdd-1.3")
+    (tmp_path / "loop_dc.txt").write_text("out_dc_mv = -0.2.3\n")
+    done = subprocess.run([sys.executable, str(ROOT / "tools/loop_margin.py"), str(tmp_path / "loop_gain.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "not a number" in done.stderr and done.stdout == ""

@@ -47,7 +47,7 @@ def read_return_ratio(path):
 
 
 def read_dc_error_mv(path):
-    """out - VDDA/2 in mV from the line `out_dc_mv = number` of loop_dc.txt."""
+    """out minus the input level in mV, from the line `out_dc_mv = number` of loop_dc.txt."""
     path = Path(path)
     if not path.is_file():
         raise LoopError(f"{path}: no such file (the loop bench prints out_dc_mv into it)")
@@ -64,10 +64,16 @@ def read_dc_error_mv(path):
 
 
 def check_dc_closed(error_mv):
-    """The break keeps DC closed: |out - VDDA/2| <= 50 mV, else the margins are read off a railed stage."""
+    """The break keeps DC closed: |out - vin| <= 50 mV, else the margins are read off a railed stage.
+
+    The bench sets the input level (VDDA/2 unless a row moves it to an end of the input range), so the
+    check follows the input, not mid-supply.
+    """
+    if not math.isfinite(error_mv):
+        raise LoopError(f"out minus the input level is {error_mv}")
     if abs(error_mv) > DC_LIMIT_MV:
-        raise LoopError(f"out sits {error_mv:.1f} mV from VDDA/2 (limit {DC_LIMIT_MV:g} mV): "
-                        "the loop's DC is not closed at mid-supply, so no margin is read")
+        raise LoopError(f"out sits {error_mv:.1f} mV from the input level (limit {DC_LIMIT_MV:g} mV): "
+                        "the loop's DC is not closed, so no margin is read")
     return error_mv
 
 

@@ -425,7 +425,8 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
   is what a copy of the gate load would stand for. T = -v(out)/v(inn) is exact but for Zout/Zin at the
   break (out is low impedance, inn a gate). At tt against a 1 GH / 1 F break with a gate-load copy on out,
   the two agreed within 0.3 % in ugf and 0.4 deg in phase margin (doc/failures.md says why that break was
-  left). The sweep runs to 1 GHz into loop_gain.txt, and out - VDDA/2 goes into loop_dc.txt for the check.
+  left). The sweep runs to 1 GHz into loop_gain.txt, and out minus the input level goes into loop_dc.txt for
+  the check. The input sits at {vin}, VDDA/2 unless a row moves it to an end of the input range.
   core_loop is the same around the core alone, biased by the bias block with pd at vss and pd_b at VDDA.
 - step applies 0.8 to 1.8 V and back with 10 ns edges, then a 10 mV step at 2 pF (DR-1). settle_us is the
   slower large edge to within 1 mV of its plateau.
@@ -457,7 +458,7 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
   real and positive, and prints gain_db, ugf_mhz (the first falling 0 dB crossing), pm_deg (the worst
   over every 0 dB crossing), gm_db (the worst over every -180 deg crossing), crossings and f180_mhz. A file
   that is missing, garbled, not ascending, negative at DC or that never reaches 0 dB gives no figure, nor
-  does a loop_dc.txt that is missing or shows out more than 50 mV from mid-supply.
+  does a loop_dc.txt that is missing or shows out more than 50 mV from the input level.
 - tools/pz_fit.py fits T(s) = N(s)/D(s) in x = s/(2 pi 1 MHz) by Sanathanan-Koerner iteration (each pass a
   linear least-squares problem weighted by 1/|D_prev|), refuses a fit worse than 2 %, and prints every pole
   and zero, then the least damped complex pole pair that no zero within 5 % cancels.
