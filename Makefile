@@ -6,6 +6,7 @@
 #                 ngspice pz on the model's equations of the extracted core (python3 -m model.pz)
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
+#   make margins  vds - vdsat of the core's sources, cascodes and driver over the input range at every corner
 #   make layout   the drawn core, build/gds/core.gds, from layout/core.py and the core's schematics
 #   make layout-png   doc/core_layout.png from that GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
@@ -21,6 +22,7 @@ B ?= loop
 C ?= tt
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 LOADS := 20p,25p,30p,35p,40p,45p,50p
+MARGIN_LEVELS := 0.3,vdd/2,vdd-1.3
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := startup loop follow wakeup powerdown
@@ -30,7 +32,7 @@ WAKEUP_VDD := 3.3
 
 RECORDS := build/records
 
-.PHONY: all build rtl layout layout-png flow characterise bench pz loads crossings curves records datasheet pytest signoff test clean
+.PHONY: all build rtl layout layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
 
 all: build characterise
 
@@ -85,6 +87,15 @@ crossings: build
 	  signoff sim -j 4 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
 	  | tee build/crossings/$$c.txt || status=1; done; \
 	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
+
+# The bench probes devices by instance name, which only the schematic keeps, so it runs with --schematic
+# from margins/margins.toml, outside signoff/.
+margins: build
+	@set -eo pipefail; mkdir -p build/margins; for c in $(CORNERS); do echo "== margins at $$c"; \
+	  signoff sim -j 2 --schematic --out build/margins/$$c margins/margins.toml margins --corner $$c \
+	  --at vin=$(MARGIN_LEVELS) > build/margins/$$c.txt; done; \
+	$(PYTHON) tools/margin_table.py $(foreach c,$(CORNERS),$(c)=build/margins/$(c).txt) \
+	  --run "make margins at commit $$(git rev-parse --short HEAD)" | tee build/margins/margins.md
 
 # Each bench runs into a folder of its own, since signoff sim empties its --out folder first. The loop
 # is drawn at tt and at ff_cold, the corner of least phase margin. The wake-up rows run at both supply
