@@ -1,4 +1,5 @@
 # liege-buffer
+#   make setup    the Python packages of requirements.txt, again only when that file changes
 #   make          build from source, then characterise every bench at tt (signoff sim, schematic)
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
@@ -31,28 +32,39 @@ LOOP_CORNERS := tt ff_cold
 WAKEUP_VDD := 3.3
 
 RECORDS := build/records
+SETUP := .setup.stamp
+TOOLS := signoff ngspice iverilog vvp klayout magic netgen openroad yosys
 
-.PHONY: all build rtl layout layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
+.PHONY: all setup build rtl layout layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
 
 all: build characterise
+
+# pip installs into the Python that runs the project, whatever HOME holds. The tools and the OpenROAD
+# flow come with the machine, so they are only checked.
+setup: $(SETUP)
+$(SETUP): requirements.txt
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "setup: $$tool is not on PATH" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts" >&2; exit 1; }
+	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
+	touch $@
 
 build: rtl layout
 
 # The sequencer for d_cosim: Icarus compiles the wrapper and the module to a .vvp that ngspice's ivlng loads.
-rtl: build/rtl/wake_seq_cosim.vvp
-build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv
+rtl: $(SETUP) build/rtl/wake_seq_cosim.vvp
+build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv | $(SETUP)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s wake_seq_cosim -o $@ rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 
 # The core's GDS is drawn again on every build: the script takes a second and reads the sizes from the schematics.
-layout:
+layout: $(SETUP)
 	$(PYTHON) layout/core.py
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
 
 # The folder flow/ holds the configuration, so the target is phony; the work goes to build/flow.
-flow:
+flow: $(SETUP)
 	flow/run.sh
 
 characterise: build
@@ -124,12 +136,12 @@ records: build
 	  --noise-png doc/noise_tt.png --settling-png doc/settling_tt.png
 
 # The table names the run that made build/signoff/*/spec/values.csv, given as RUN.
-datasheet:
+datasheet: $(SETUP)
 	@test -n "$(RUN)" || { echo 'make datasheet: name the run that made the figures, RUN="..."' >&2; exit 2; }
 	$(PYTHON) doc/datasheet_table.py --run "$(RUN)" \
 	  $(CONFIG)=build/signoff/liege_buffer/spec/values.csv signoff/core.toml=build/signoff/core/spec/values.csv
 
-pytest:
+pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

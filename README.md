@@ -14,6 +14,22 @@ noise, built from the extracted core's operating point at each corner, predicts 
 offset and noise, and the wake-up sequencer has its own self-checking bench, reset test and a routed
 layout from the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
+## Quick start
+
+The machine must have signoff, ngspice, Icarus Verilog, KLayout, Magic, netgen, Yosys and OpenROAD on
+PATH, the kit under $PDK_ROOT and OpenROAD-flow-scripts in $FLOW_HOME. From the project's root:
+
+```
+make setup                    # Python packages of requirements.txt
+make                          # build, then every bench at tt
+make bench B=loop C=ss_cold   # one bench at one corner
+make test                     # what CI runs
+```
+
+`make setup` checks that those tools are there, runs pip for the Python that runs the project and leaves
+a stamp, so it runs again only when requirements.txt changes. Every build and test target depends on it, so a plain `make` in a fresh clone
+sets up first.
+
 ## Block diagram
 
 ```
@@ -121,12 +137,12 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
   `python3 tb/run.py` runs its Icarus bench and reset test. Both are command benches of
   `signoff/liege_buffer.toml`, as is `python3 -m model`, the model.
 
-The model uses numpy, scipy and control, all from PyPI (requirements.txt).
+The model uses numpy, scipy and control, all from PyPI (requirements.txt, installed by `make setup`).
 
-CI is `.ci/run`: it installs what it uses (apt after `apt-get update`, pip from requirements.txt) and runs
-`make test`. The last CI run, of commit 2291b4c in a fresh clone with an empty HOME, took 784 s of `make test`
-on 8 cores: 153 tests passed, SIGNOFF PASS for core.toml and SIGNOFF PASS for liege_buffer.toml, with every
-planted fault caught.
+CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make` and `make test`,
+which set the project up first. The last CI run, of commit 2291b4c in a fresh clone with an empty HOME,
+took 784 s of `make test` on 8 cores: 153 tests passed, SIGNOFF PASS for core.toml and SIGNOFF PASS for
+liege_buffer.toml, with every planted fault caught.
 
 ## Sign-off
 
