@@ -3,7 +3,7 @@ Design review
 
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
-second round, and R-1 to R-8 from the review of the whole buffer at typical. "CI" is ``make test``, which
+second round, and R-1 to R-8 and R-10 from the review of the whole buffer at typical. "CI" is ``make test``, which
 runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
 core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
@@ -183,3 +183,14 @@ the benches say less than they should.
      - The largest load that keeps 55 deg at every corner on the extracted core is recorded by ``make loads``
        in doc/loads.md, for the datasheet.
      - ``make loads`` (doc/loads.md names its run).
+   * - R-10
+     - At ff_hot, 3.6 V, input 0.3 V, the driver sinks its own current and the load's at vds - vdsat = -30 mV,
+       and the loop gain is 83.1 dB against 96.9 dB at mid-supply. No row read the gain away from
+       mid-supply.
+     - low
+     - Project row gain_range_ends holds the loop gain at 0.3 V and VDDA - 1.3 V to 70 dB at every corner. The
+       driver keeps its width, because one Vgs sets the room of both the driver and the output cascode. Twice
+       the width gains 3.7 dB at 0.3 V and loses 3.2 dB at mid-supply and 3.9 dB at the top (doc/design.md).
+       The datasheet states the gain at the range ends.
+     - Row gain_range_ends (sim loop at each corner, commit e23c861) gives 83.1 dB at worst (ff_hot, 0.3 V).
+       ``make margins`` gives the saturation margins over the range (table in doc/design.md).

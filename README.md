@@ -128,6 +128,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 - `make loads` records the loop over 20 to 50 pF at every corner in doc/loads.md, and `make crossings` runs
   each block's short benches at the crossings outside the locked corners into doc/crossings.md. Neither is
   part of CI.
+- `make margins` tabulates vds - vdsat of the core's sinks, cascodes, mirror and driver at 0.3 V, VDDA/2 and
+  VDDA - 1.3 V at every corner from the schematics (build/margins/margins.md, whose table is in
+  doc/design.md). It is not part of CI.
 - `make curves` runs the loop at tt and ff_cold, the step at tt and the wake-up at tt and 3.3 V, each into a
   folder of its own under build/curves/, and draws the datasheet's curves from them into doc/ with
   doc/curves.py. `make records` runs the model at tt and draws its noise spectrum from 1 Hz to 10 MHz

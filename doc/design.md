@@ -201,6 +201,66 @@ The crossings of the specification's ranges that the locked corners leave out (s
 fast and hot at 2.5 V, sf and fs at both supply ends, passives against transistors) are in
 doc/crossings.md, and the largest capacitive load that keeps 55 deg at every corner is in doc/loads.md.
 
+## Gain over the input range
+
+The loop gain is lowest at the bottom of the input range. With the input at 0.3 V the driver xm11 has
+0.3 V across it and sinks the load's 75 uA on top of the load source's current, 387 uA in all at ff_hot.
+Its output conductance rises from 14 uS at mid-supply to 298 uS there, so the second stage's gain
+gm2/(gds11 + gds12 + 1/20 kOhm) falls from 28.6 to 13.9 dB, and the loop gain with it (hand deck at ff_hot,
+a copy of the margins bench that prints xm11's gm and gds). At the top of the range the output-side NMOS
+cascode xm5 has the least room, because y sits one driver Vgs above vss while vbnc holds xa.
+
+Loop gain at the two ends and at mid-supply, 20 pF || 20 kOhm to mid-supply (sim loop at each corner,
+commit e23c861, extracted core). The row gain_range_ends holds both ends to 70 dB, as dc_gain holds the
+middle.
+
+| corner | gain at 0.3 V (dB) | at VDDA/2 (dB) | at VDDA - 1.3 V (dB) | ugf at 0.3 V (MHz) | phase margin at 0.3 V / VDDA - 1.3 V (deg) |
+|---|---|---|---|---|---|
+| tt | 91.2 | 98.1 | 97.7 | 4.62 | 68.3 / 65.7 |
+| ss_cold | 93.5 | 96.5 | 96.5 | 3.90 | 70.6 / 68.8 |
+| ss_hot | 85.3 | 96.2 | 96.3 | 3.57 | 70.3 / 69.2 |
+| ff_cold | 93.8 | 98.4 | 97.7 | 5.82 | 65.2 / 61.2 |
+| ff_hot | 83.1 | 96.9 | 96.1 | 5.15 | 65.1 / 62.4 |
+
+So the gain is 83.1 dB at worst (ff_hot, 0.3 V), 13 dB over the limit. Note that the phase margin at the
+top of the range (61.2 deg at ff_cold) is a little under the 62.5 deg that phase_margin reads at
+mid-supply.
+
+Saturation margin vds - vdsat in mV (PSP's vsat) of the sinks, cascodes, mirror and driver, at 0.3 V,
+VDDA/2 and VDDA - 1.3 V, in the follower into 20 kOhm to mid-supply (`make margins` at commit e23c861,
+schematics of every block):
+
+| device | role | tt | ss_cold | ss_hot | ff_cold | ff_hot | least |
+|---|---|---|---|---|---|---|---|
+| xm3 | folding sink, output side | 162 / 162 / 161 | 118 / 118 / 118 | 194 / 193 / 193 | 150 / 149 / 148 | 242 / 241 / 240 | 118 (ss_cold, VDDA/2) |
+| xm4 | folding sink, mirror side | 181 / 181 / 181 | 126 / 126 / 126 | 202 / 202 / 202 | 172 / 172 / 172 | 266 / 266 / 266 | 126 (ss_cold, VDDA/2) |
+| xm5 | NMOS cascode, output side | 418 / 361 / 347 | 552 / 508 / 511 | 327 / 273 / 276 | 444 / 388 / 369 | 216 / 144 / 125 | 125 (ff_hot, VDDA - 1.3 V) |
+| xm6 | NMOS cascode, mirror side | 1885 / 1885 / 1885 | 1154 / 1154 / 1154 | 964 / 964 / 964 | 2276 / 2276 / 2276 | 2042 / 2042 / 2042 | 964 (ss_hot, VDDA/2) |
+| xm9 | PMOS cascode, mirror input | 433 / 433 / 433 | 603 / 603 / 603 | 308 / 308 / 308 | 485 / 485 / 485 | 187 / 188 / 188 | 187 (ff_hot, 0.3 V) |
+| xm10 | PMOS cascode, output side | 1917 / 1975 / 1989 | 1212 / 1256 / 1254 | 952 / 1006 / 1004 | 2337 / 2395 / 2414 | 2035 / 2108 / 2127 | 952 (ss_hot, 0.3 V) |
+| xm7 | mirror source, input side | 104 / 104 / 104 | 76 / 76 / 76 | 124 / 124 / 124 | 94 / 94 / 94 | 152 / 151 / 151 | 76 (ss_cold, VDDA/2) |
+| xm8 | mirror source, output side | 106 / 106 / 106 | 77 / 77 / 77 | 125 / 125 / 125 | 96 / 96 / 96 | 154 / 154 / 154 | 77 (ss_cold, VDDA/2) |
+| xm11 | driver | 54 / 1432 / 1789 | 104 / 1077 / 1026 | -3 / 974 / 923 | 85 / 1615 / 2124 | -30 / 1506 / 2015 | -30 (ff_hot, 0.3 V) |
+| xm12 | driver's load | 2790 / 1441 / 1091 | 2042 / 1092 / 1142 | 1929 / 979 / 1029 | 3129 / 1629 / 1129 | 3008 / 1508 / 1008 | 979 (ss_hot, VDDA/2) |
+
+The driver is the one device that leaves saturation, by 30 mV at ff_hot and 3 mV at ss_hot, both at 0.3 V.
+We tried three wider drivers at ff_hot. Each was drawn by layout/core.py and run on the extracted core
+(sim loop at ff_hot on copies of cs_stage.spice at commit e23c861, not committed), and its margins come
+from `make margins` on the same copy:
+
+| xm11 | gain at 0.3 V / VDDA/2 / VDDA - 1.3 V (dB) | phase margin, 20 pF (deg) | xm11 margin at 0.3 V (mV) | xm5 margin at VDDA - 1.3 V (mV) |
+|---|---|---|---|---|
+| w=70u ng=7 (built) | 83.1 / 96.9 / 96.1 | 63.1 | -30 | 125 |
+| w=100u ng=10 | 85.6 / 95.8 / 94.7 | 64.3 | 10 | 69 |
+| w=120u ng=12 | 86.4 / 94.9 / 93.5 | 64.8 | 28 | 43 |
+| w=140u ng=14 | 86.8 / 93.8 / 92.2 | 65.2 | 41 | 23 |
+
+Twice the width puts the driver 41 mV into saturation and lifts the second stage's gain at 0.3 V from 13.9
+to 21.0 dB. Its lower Vgs takes y down with it, though, and xm5's gds at mid-supply rises from 24 to 44 uS
+(the same hand deck), so the loop gains 3.7 dB at 0.3 V and loses 3.2 dB at mid-supply and 3.9 dB at the
+top. Because one Vgs sets the room of both the driver and xm5, no width brings back the gain at both ends.
+The driver stays at w=70u, and the datasheet states the gain at the ends of the range (review case R-10).
+
 ## Power-down and wake-up
 
 The level shifter turns run (VDDL) into pdl and pdl_b on VDDA. Its latch is long weak PMOS in two-high
@@ -465,6 +525,8 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
 - tools/gmid.py sweeps one 10 um device per length, builds the tables and reads them by cubic interpolation
   on log L (`sweep`, `check`, `point`, `size`). Its work folder is --dir, $SIGNOFF_DIR or build/gmid, and
   its model header --header, $SIGNOFF_HEADER or one written for tt at 27 C.
+- tools/margin_table.py tabulates the saturation margins of `make margins` and refuses a run that lacks a
+  device or an input level, or whose follower is more than 50 mV off its input.
 - tools/load_table.py tabulates the recorded load sweep of `make loads` and refuses a corner that lacks a
   load, which is how a failed run shows.
 - doc/crossings_table.py writes the table of doc/crossings.md from the runs of `make crossings`.
