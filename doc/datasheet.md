@@ -9,8 +9,8 @@ once the output has settled. Every analog device is sg13_hv (3.3 V thick oxide);
 capacitors are the kit's rppd and cap_cmim.
 
 - 4.7 MHz unity-gain frequency into 20 pF || 20 kOhm at typical, at least 3.7 MHz at every corner
-- at least 62 deg of phase margin and 13 dB of gain margin from 2 to 20 pF at every corner, 55 deg up to
-  30 pF
+- at least 62 deg of phase margin and 13 dB of gain margin from 2 to 20 pF at every corner with the input
+  at mid-supply, 61 deg at the ends of the input range, 55 deg up to 30 pF
 - 98 dB open-loop gain at typical, at least 83 dB over the input range, 1 V step settled to 1 mV in 0.29 us
 - 373 uA quiescent at 3.3 V, 13 nA at most in power-down
 - READY 8.5 us after EN, with the output within 0.1 mV of its final value
