@@ -1,5 +1,6 @@
 * iref: reference current of the bias, one mismatch sample a run
 .include ../spice/liege_buffer.spice
+.include lines.inc
 
 * supplies, run released at 5 us
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -20,11 +21,14 @@ xdut vdda vddl vss inp out out run liege_buffer
 cl out mid 20p
 rl out mid 20k
 
-* xmn3 is the multiplier's NMOS diode, which carries Iref; a netlist without it voids the run
-.save @n.xdut.xbias.xmn3.nsg13_hv_nmos[ids] v(run)
+* Iref read on vbn by a copy of the unit sink, so the bias may be drawn
+* The copy draws its own mismatch sample, which adds to the spread it reports.
+xsen vdda vss mid xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn lines
+
+.save i(v.xsen.vin) v(run)
 .control
 tran 10n 15u 0 20n
-meas tran iavg avg @n.xdut.xbias.xmn3.nsg13_hv_nmos[ids] from=13u to=15u
+meas tran iavg avg i(v.xsen.vin) from=13u to=15u
 let iref_ua = abs(iavg) * 1e6
 print iref_ua
 .endc

@@ -1,5 +1,6 @@
 * wakeup: READY time, output error at READY and output excursion on wake-up, sequencer cosimulated
 .include ../spice/liege_buffer.spice
+.include lines.inc
 .param vin=0.5 cload=20p
 
 * supplies, input and load
@@ -37,8 +38,11 @@ aout [run_d ready_d] [run_b ready_a] d2a
 xbuf run run_b vddl vss sg13g2_buf_1
 xwr run vss cparasitic c=20f
 
+* every bias line read by a copy of its unit device
+xsen vdda vss mid xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn lines
+
 .csparam vhalf={vddl/2}
-.save v(en_a) v(ready_a) v(run) v(out) v(inp)
+.save v(en_a) v(ready_a) v(run) v(out) v(inp) i(v.xsen.vip) i(v.xsen.vipc) i(v.xsen.vinc) i(v.xsen.vin)
 .control
 tran 5n 40u 0 10n
 
@@ -64,7 +68,22 @@ let span_hi = max(v_pd, v_final)
 let span_lo = min(v_pd, v_final)
 let wake_glitch_mv = max(max(out_max - span_hi, span_lo - out_min), 0) * 1000
 
-print ready_us moved_v final_err_mv err_mv wake_glitch_mv
+* each bias line's current at READY, from its final value
+meas tran ip_ready find i(v.xsen.vip) when v(ready_a)=$&vhalf rise=1
+meas tran ipc_ready find i(v.xsen.vipc) when v(ready_a)=$&vhalf rise=1
+meas tran inc_ready find i(v.xsen.vinc) when v(ready_a)=$&vhalf rise=1
+meas tran in_ready find i(v.xsen.vin) when v(ready_a)=$&vhalf rise=1
+meas tran ip_final find i(v.xsen.vip) at=$&t_final
+meas tran ipc_final find i(v.xsen.vipc) at=$&t_final
+meas tran inc_final find i(v.xsen.vinc) at=$&t_final
+meas tran in_final find i(v.xsen.vin) at=$&t_final
+let ip_err = abs(ip_ready / ip_final - 1)
+let ipc_err = abs(ipc_ready / ipc_final - 1)
+let inc_err = abs(inc_ready / inc_final - 1)
+let in_err = abs(in_ready / in_final - 1)
+let line_err_pct = 100 * max(max(ip_err, ipc_err), max(inc_err, in_err))
+
+print ready_us moved_v final_err_mv err_mv wake_glitch_mv line_err_pct
 
 * waveforms for the datasheet
 set wr_singlescale

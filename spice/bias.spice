@@ -14,21 +14,32 @@ xsw1  na  pd_b d4  vss  sg13_hv_nmos w=1u l=1u          ; series switch, W/L 1 f
 xsw2  nb  pd_b vbn vss  sg13_hv_nmos w=1u l=1u          ; series switch between the K device and the clamped vbn
 xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-down: zero-current state
 
-* vbp: unit source as a diode, behind a filter
-* The 200 kOhm and the line's ~15 pF of gates (mostly the cs_stage load) make vbp fall over a few us
-* on wake-up, so the load current comes up slowly enough for the follower to track most of it.
-* No DC flows in it. On entry power_down lifts the line against the 4.5 uA that it lets through.
+* vbp: unit source as a diode, behind a filter that a bypass shorts once the line is up
 xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
 xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
 xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
-xrf   vbpd vbp  vss rppd w=0.5u l=24u b=15              ; 200 kOhm, 16 segments of 24 um
+xrf   vbpd vbp  vss rppd w=0.5u l=22u b=31              ; ~370 kOhm, 32 segments of 22 um
 
-* filter bypass, timed by a ramp
-xmbb  vbpd tr  vbp  vdda sg13_hv_pmos w=2u l=1u         ; bypass, on gradually as tr falls
-xmbr  tr   pd_b vdda vdda sg13_hv_pmos w=1u l=1u        ; holds tr at vdda in power-down
-xmbs  tr   pd_b ts  vss  sg13_hv_nmos w=1u l=1u         ; series switch
-xmbt  ts   vbn  vss vss  sg13_hv_nmos w=2u l=4u         ; 1 uA, a tenth of the unit sink
-xcb   tr   vss  cap_cmim w=26u l=26u                    ; 1 pF: tr falls 1 V/us
+* vbp soft start
+* On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold through xpp, a follower
+* whose gate k sits two diodes under vdda, so it lets go by itself where the load carries 1 to 2 %
+* of its current. The filter then brings the load up slowly while y climbs to the driver's
+* threshold, and once a copy of the unit source reaches 7 % of its current the bypass shorts the
+* filter and the diode settles the line. xka is short so k falls fast on wake-up; a long replica
+* held the pull-down back 1.7 us at ss_cold.
+xka   ka   ka   vdda vdda sg13_hv_pmos w=2.5u l=1u      ; diode at 3 % of the unit source's density
+xkb   k    k    ka   vdda sg13_hv_pmos w=2u l=1u        ; twin of the follower at a quarter of its width
+xkn   k    vbn  vss  vss  sg13_hv_nmos w=0.3u l=8u      ; 0.075 uA
+xpp   pf1  k    vbp  vdda sg13_hv_pmos w=8u l=1u        ; follower pull-down
+xps   pf1  pd_b pf2  vss  sg13_hv_nmos w=4u l=0.5u      ; series switch
+xpi   pf2  vbn  vss  vss  sg13_hv_nmos w=40u l=2u ng=4  ; about 40 uA: limits the pull-down while the multiplier starts
+xsd2  bz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source: bypass detector
+xsk2  bz   vbn  vss  vss  sg13_hv_nmos w=0.35u l=4u     ; 0.18 uA: bz trips at 7 %
+xsr2  bz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; holds bz low in power-down
+xbp   bb   bz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; bb = not bz
+xbn2  bb   bz   bn   vss  sg13_hv_nmos w=1u l=0.5u      ; two-high
+xbn1  bn   bz   vss  vss  sg13_hv_nmos w=1u l=0.5u
+xmbb  vbpd bb   vbp  vdda sg13_hv_pmos w=4u l=0.5u      ; filter bypass
 
 * vbpc: self-cascode replica of the unit source under its cascode
 xmpr  pt  vbpc vdda vdda sg13_hv_pmos w=9u l=4u         ; triode part, l=4u like the unit source: Vsd = |Vdsat| + 0.1 V
@@ -52,9 +63,4 @@ xmsn  st  pd   vss  vss  sg13_hv_nmos w=0.5u l=0.5u     ; holds st low in power-
 xmsu  na  st   su   vss  sg13_hv_nmos w=1u l=1u         ; kick: pulls na down, mp1 and mp2 conduct
 xsw6  su  pd_b vss  vss  sg13_hv_nmos w=1u l=1u         ; series switch of the kick path
 
-* estimated wire loads of the long bias lines
-xcw1 vbp  vdda cparasitic c=20f
-xcw2 vbpc vdda cparasitic c=20f
-xcw3 vbnc vss  cparasitic c=20f
-xcw4 vbn  vss  cparasitic c=20f
 .ends bias
