@@ -1,16 +1,9 @@
 * powerdown: entry excursion, supply current, output leakage and xa in power-down
 .include ../spice/liege_buffer.spice
 .param vddl_on=1 vin={vdd/2} cload=20p
-.param von={vddl_on * vddl}
+.include entry.inc
 
-* supplies and run
-* With vddl_on = 0 VDDL and run stay at 0 V and the level shifter's keepers alone hold power-down.
-* run rises at 2 us, once VDDA is up, with a 1 ns edge as from the sequencer's buffer.
-vdda vdda 0 pwl(0 0 1u {vdd})
-vss vss 0 0
-vddl vddl 0 {von}
-vrun runs 0 pwl(0 0 2u 0 2.001u {von} 20u {von} 20.001u 0)
-rrun runs run 1k
+* input
 vmid mid 0 {vdd/2}
 vin ins 0 {vin}
 rin ins inp 1k

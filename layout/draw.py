@@ -527,3 +527,50 @@ def bottom_plate_tab(drawing, x_plate, x_trunk, y):
 
 def mirror_finger(finger):
     return Finger(finger.device, finger.gate, finger.right, finger.left, finger.w, finger.l)
+
+
+# ---- kit standard cells (power_down) ----
+
+def kit_cell(fingers, name, gds):
+    """The kit's cell for a schematic instance, read from the kit's GDS and counted as placed."""
+    if name not in fingers.devices:
+        raise SystemExit(f"layout: the layout places {name}, which {fingers.schematic.name} and its children lack")
+    model = fingers.devices[name].model
+    if not gds.is_file():
+        raise SystemExit(f"layout: no kit GDS at {gds}")
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(gds)).cells}
+    if model not in cells:
+        raise SystemExit(f"layout: {name} is a {model}, which {gds.name} lacks")
+    fingers.used[name] = 1
+    return cells[model]
+
+
+def place_cell(drawing, cell, x, y):
+    """A reference to cell at (x, y), the cell and its children added to the library once."""
+    known = {other.name for other in drawing.library.cells}
+    for needed in [cell] + cell.dependencies(True):
+        if needed.name not in known:
+            drawing.library.add(needed)
+    drawing.cell.add(gdstk.Reference(cell, (snap(x), snap(y))))
+
+
+def cell_pins(cell, x, y):
+    """{pin: (x0, y0, x1, y1)}, the Metal1 pin shape under each pin text of a cell placed at (x, y)."""
+    pins = {}
+    for text in cell.labels:
+        if (text.layer, text.texttype) != (M1[0], 25):
+            continue
+        for shape in cell.polygons:
+            (x0, y0), (x1, y1) = shape.bounding_box()
+            if (shape.layer, shape.datatype) == (M1[0], 2) and x0 <= text.origin[0] <= x1 and y0 <= text.origin[1] <= y1:
+                pins[text.text] = (x + x0, y + y0, x + x1, y + y1)
+    return pins
+
+
+def cell_extent(cell, layer, x, y):
+    """The box around a cell's shapes on one layer, placed at (x, y)."""
+    boxes = [shape.bounding_box() for shape in cell.polygons if (shape.layer, shape.datatype) == layer]
+    if not boxes:
+        raise SystemExit(f"layout: {cell.name} has nothing on layer {layer}")
+    return (x + min(b[0][0] for b in boxes), y + min(b[0][1] for b in boxes),
+            x + max(b[1][0] for b in boxes), y + max(b[1][1] for b in boxes))

@@ -3,7 +3,6 @@
 .subckt power_down vdda vddl vss run pd pd_b vbp vbpc vbnc vbn
 
 xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL, the shifter's second input
-xwr  run  vss  cparasitic c=20f                     ; estimated wire load of run
 xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; pdl = vdda in power-down and without VDDL
 
 * entry order

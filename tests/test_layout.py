@@ -1,7 +1,8 @@
-"""layout/core.py follows the schematic's sizes and refuses a schematic that it does not place."""
+"""The layout scripts follow the schematics' sizes and refuse a schematic that they do not place."""
 
 import re
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import core  # noqa: E402
+import power_down  # noqa: E402
 
 FILES = ["core.spice", "fc_stage.spice", "cs_stage.spice"]
 
@@ -65,3 +67,42 @@ def test_finger_outside_the_kit_range(schematic):
     resize(schematic / "cs_stage.spice", "xm11", "w=60u l=1u ng=5")
     with pytest.raises(SystemExit, match="xm11 has fingers of 12"):
         core.draw_core(core.core_devices())
+
+
+# ---- power_down ----
+
+POWER_DOWN_CASE = ROOT / "tests" / "cases" / "power_down_undrawn.spice"
+POWER_DOWN_BUDGET = (100.0, 60.0)
+SIGNAL_PORTS = ["run", "pd", "pd_b", "vbp", "vbpc", "vbnc", "vbn"]
+
+
+def test_power_down_script_stops_on_an_undrawn_device():
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "power_down.py"), str(POWER_DOWN_CASE)],
+                            capture_output=True, text=True, cwd=ROOT)
+    assert result.returncode != 0
+    assert result.stderr.startswith("layout:")
+    assert "xspare" in result.stderr
+
+
+def test_power_down_within_its_budget():
+    drawing, size = power_down.draw_power_down(power_down.power_down_devices())
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    assert x0 >= 0 and y0 >= 0
+    assert x1 <= POWER_DOWN_BUDGET[0] and y1 <= POWER_DOWN_BUDGET[1]
+    assert size == pytest.approx((x1, y1))
+
+
+def test_power_down_signal_ports_on_the_top_edge():
+    drawing, (width, height) = power_down.draw_power_down(power_down.power_down_devices())
+    labels = {label.text: label.origin for label in drawing.cell.labels}
+    stubs = {}
+    for name in SIGNAL_PORTS:
+        x, y = labels[name]
+        found = [shape.bounding_box() for shape in drawing.cell.polygons if (shape.layer, shape.datatype) == (50, 0)
+                 and shape.bounding_box()[0][0] <= x <= shape.bounding_box()[1][0]
+                 and shape.bounding_box()[0][1] <= y <= shape.bounding_box()[1][1]]
+        assert found, f"{name} has no Metal4 under its label"
+        stubs[name] = max(found, key=lambda box: box[1][1])
+        assert stubs[name][1][1] == pytest.approx(height)
+    edges = sorted((box[0][0], box[1][0]) for box in stubs.values())
+    assert all(right[0] - left[1] >= 2.0 - 1e-6 for left, right in zip(edges, edges[1:]))
