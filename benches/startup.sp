@@ -1,18 +1,9 @@
 * startup: bias start-up time on every line and reference current, from a VDDA ramp or from power-down
 .include ../spice/liege_buffer.spice
 .include lines.inc
-.param tramp=0
-.param tref={tramp > 0 ? 0.9 * tramp : 30u}
-.param tend={tramp > 0 ? tramp + 30u : 60u}
+.include startup.inc
 
-* supplies and run
-* tramp > 0 ramps VDDA from 0 V with run high. tramp = 0 ramps VDDA in 1 us with run low and
-* releases power-down at 30 us, after the clamps held the bias at zero current.
-vdda vdda 0 pwl(0 0 {tramp > 0 ? tramp : 1u} {vdd})
-vss vss 0 0
-vddl vddl 0 {vddl}
-vrun runs 0 pwl(0 {tramp > 0 ? vddl : 0} 30u {tramp > 0 ? vddl : 0} 30.001u {vddl})
-rrun runs run 1k
+* input and load
 vmid mid 0 {vdd/2}
 vin ins 0 {vdd/2}
 rin ins inp 1k
@@ -23,11 +14,6 @@ rl out mid 20k
 
 * every bias line read by a copy of its unit device
 xsen vdda vss mid xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn lines
-
-* times as node voltages for the control section
-vptend ptend 0 {tend}
-vptavg ptavg 0 {tend - 2u}
-vptref ptref 0 {tref}
 
 .save v(vdda) v(run) i(v.xsen.vip) i(v.xsen.vipc) i(v.xsen.vinc) i(v.xsen.vin) v(ptend) v(ptavg) v(ptref)
 .control
