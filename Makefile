@@ -8,8 +8,8 @@
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 #   make margins  vds - vdsat of the core's sources, cascodes and driver over the input range at every corner
-#   make layout   the drawn blocks, build/gds/core.gds and power_down.gds, from layout/*.py and the schematics
-#   make layout-png   doc/core_layout.png and doc/power_down_layout.png from those GDS
+#   make layout   the drawn blocks, build/gds/{core,bias,power_down}.gds, from layout/*.py and the schematics
+#   make layout-png   doc/core_layout.png, doc/bias_layout.png and doc/power_down_layout.png from those GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 #   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
@@ -56,13 +56,15 @@ build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv | $(SETUP)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -s wake_seq_cosim -o $@ rtl/wake_seq.sv rtl/wake_seq_cosim.sv
 
-# The GDS is drawn again on every build: each script takes a second and reads the sizes from the schematics.
+# The GDS are drawn again on every build: each script takes a second and reads the sizes from the schematics.
 layout: $(SETUP)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/power_down.py
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
+	klayout -zz -rd gds=build/gds/bias.gds -rd png=doc/bias_layout.png -rd width=900 -r layout/png.py
 	klayout -zz -rd gds=build/gds/power_down.gds -rd png=doc/power_down_layout.png -rd width=700 -r layout/png.py
 
 # The folder flow/ holds the configuration, so the target is phony; the work goes to build/flow.

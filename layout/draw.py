@@ -574,3 +574,151 @@ def cell_extent(cell, layer, x, y):
         raise SystemExit(f"layout: {cell.name} has nothing on layer {layer}")
     return (x + min(b[0][0] for b in boxes), y + min(b[0][1] for b in boxes),
             x + max(b[1][0] for b in boxes), y + max(b[1][1] for b in boxes))
+
+# ---- rppd resistors, Metal4 columns and Metal5 straps (bias.py) ----
+
+SALBLOCK, POLYRES, EXTBLOCK = (28, 0), (128, 0), (111, 0)
+SAL = 0.20               # SalBlock past the body
+HEAD = 0.43              # head poly past the SalBlock, contact 0.20 in
+BLOCK = 0.18             # pSD and EXTBlock past the poly
+LIFT = 0.20              # bends at the head end stand off the SalBlock edge, as in the kit's PCell
+PAD = 0.60               # via stack under a head
+
+
+@dataclass
+class Resistor:
+    """An rppd of b + 1 stripes with both heads at the bottom and a dummy stripe on either side.
+
+    x0, y0 is the lower left corner of all it covers. A pad of Metal1 to Metal4 sits under each head and
+    under each dummy's strap, which joins the dummy's two heads.
+    """
+    name: str
+    nets: tuple
+    w: float
+    l: float
+    b: int
+    ps: float
+    x0: float = 0.0
+    y0: float = 0.0
+
+    def __post_init__(self):
+        self.w, self.ps = snap(self.w), snap(self.ps)
+        if self.b % 2 == 0:
+            raise SystemExit(f"layout: {self.name} has b={self.b}; an odd b keeps both heads at one end")
+        if self.w < 0.5 or self.l < 0.5 or self.ps < 0.18:
+            raise SystemExit(f"layout: {self.name} is {self.w:g} x {self.l:g} um with ps {self.ps:g}, under the kit's rppd")
+        self.pitch = self.w + self.ps
+        # the stripes' outer height, bends included, as the kit's PCell draws it for this l
+        self.stripe = snap(self.l + (2 * self.b * self.w + LIFT * (self.b - 1)) / (self.b + 1))
+        self.below = HEAD + 0.3 + PAD                      # head and pad under the body
+        self.left = self.pitch + BLOCK + 0.8              # body's first stripe from x0
+        self.width = self.left + (self.b + 2) * self.pitch + BLOCK + 0.8
+        self.height = self.below + self.stripe + SAL + HEAD + BLOCK
+
+    def origin(self):
+        return self.x0 + self.left, self.y0 + self.below
+
+    def pins(self):
+        """(net, x, y) of the two head pads, the pad's centre under each outer stripe, towards the body."""
+        x, y = self.origin()
+        first, last = x + PAD / 2 + 0.02, x + self.b * self.pitch + self.w - PAD / 2 - 0.02
+        return [(self.nets[0], first, y - self.below + PAD / 2), (self.nets[1], last, y - self.below + PAD / 2)]
+
+    def straps(self):
+        """(x, y) of the pads under the two dummies' straps."""
+        x, y = self.origin()
+        right = self.b * self.pitch + self.w + self.pitch + BLOCK + 0.45
+        return [(x - self.pitch - BLOCK - 0.45, y - self.below + PAD / 2), (x + right, y - self.below + PAD / 2)]
+
+    def draw(self, drawing):
+        x0, y0 = self.origin()
+        b, w, ps, pitch, height = self.b, self.w, self.ps, self.pitch, self.stripe
+
+        def box(layer, xa, ya, xb, yb):
+            drawing.box(layer, x0 + xa, y0 + ya, x0 + xb, y0 + yb)
+
+        def head(x, y, s):
+            """Head poly, contact bar and Metal1 beyond the SalBlock edge at y, on side s (+1 up)."""
+            box(GATPOLY, x, y, x + w, y + s * HEAD)
+            box(CONT, x + 0.07, y + s * SAL, x + w - 0.07, y + s * (SAL + 0.16))
+            box(M1, x + 0.02, y + s * (SAL - 0.07), x + w - 0.02, y + s * HEAD)
+            box(EXTBLOCK, x - BLOCK, y, x + w + BLOCK, y + s * (HEAD + BLOCK))
+            box(PSD, x - BLOCK, y, x + w + BLOCK, y + s * (HEAD + BLOCK))
+
+        # stripes and bends
+        for i in range(b + 1):
+            x = i * pitch
+            box(POLYRES, x, 0 if i in (0, b) else LIFT, x + w, height)
+            if i < b:
+                y = height - w if i % 2 == 0 else LIFT
+                box(POLYRES, x, y, x + pitch + w, y + w)
+        right = b * pitch + w
+
+        # heads down to their pads
+        for _, x, y in self.pins():
+            column = x - x0
+            edge = (0.02, w - 0.02) if column < right / 2 else (right - w + 0.02, right - 0.02)
+            box(M1, edge[0], -self.below + PAD, edge[1], -HEAD)
+            box(M1, column - PAD / 2, -self.below, column + PAD / 2, -self.below + PAD)
+            drawing.stack(0, 3, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+        head(0, 0, -1)
+        head(b * pitch, 0, -1)
+
+        # dummies, a stripe on either side, both heads joined by a Metal1 strap outside
+        for x, strap in ((-pitch, -pitch - BLOCK - 0.6), (right + ps, right + ps + w + BLOCK + 0.3)):
+            box(POLYRES, x, 0, x + w, height + SAL)
+            head(x, 0, -1)
+            head(x, height + SAL, 1)
+            for y in (-HEAD, height + 2 * SAL - 0.07):
+                box(M1, min(x + 0.02, strap), y, max(x + w - 0.02, strap + 0.3), y + HEAD - SAL + 0.07)
+            box(M1, strap, -self.below + PAD, strap + 0.3, height + SAL + HEAD)
+
+        for x, y in self.straps():
+            drawing.stack(0, 3, x - PAD / 2, y - PAD / 2, x + PAD / 2, y + PAD / 2)
+
+        # blocks over the body and both dummies
+        left, end = -pitch - SAL, right + ps + w + SAL
+        box(SALBLOCK, left, 0, end, height + SAL)
+        box(EXTBLOCK, left, 0, end, height + SAL)
+        box(PSD, -pitch - BLOCK, 0, right + ps + w + BLOCK, height + SAL)
+
+
+class Columns:
+    """Metal4 columns taken so far, each (x, width, y0, y1); finds the free x nearest a wish."""
+
+    SPACE = 0.6
+
+    def __init__(self):
+        self.taken = []
+
+    def free(self, x, width, y0, y1):
+        return all(abs(x - xt) >= (width + wt) / 2 + self.SPACE or y1 + self.SPACE <= yt0 or yt1 + self.SPACE <= y0
+                   for xt, wt, yt0, yt1 in self.taken)
+
+    def take(self, wish, width, y0, y1, low, high, apart=()):
+        """The free x nearest wish within low to high, for a column from y0 to y1, apart: (x, distance) to keep."""
+        steps = int((high - low) / GRID) + 1
+        for k in sorted(range(steps), key=lambda k: abs(low + k * GRID - wish)):
+            x = snap(low + k * GRID)
+            if self.free(x, width, y0, y1) and all(abs(x - xa) >= space for xa, space in apart):
+                self.taken.append((x, width, y0, y1))
+                return x
+        return None
+
+    def hold(self, x, width, y0, y1):
+        self.taken.append((x, width, y0, y1))
+
+
+def strap(drawing, xs, y, width=0.6):
+    """A Metal5 strap at y across the columns at xs, with Via4 into each."""
+    drawing.box(M5, min(xs) - width / 2, y - width / 2, max(xs) + width / 2, y + width / 2)
+    for x in xs:
+        drawing.box(M4, x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+        drawing.via(3, x - width / 2, y - width / 2, x + width / 2, y + width / 2)
+
+
+def widen_strips(drawing, row):
+    """Metal1 of a narrow finger's strips down towards the rail, for the least Metal1 area."""
+    for strip in row.strips:
+        if strip.w < 0.45 and strip.net != row.rail:
+            row.box(drawing, M1, strip.x - VIA_M1 / 2, -0.3, strip.x + VIA_M1 / 2, strip.w)

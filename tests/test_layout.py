@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -106,3 +107,43 @@ def test_power_down_signal_ports_on_the_top_edge():
         assert stubs[name][1][1] == pytest.approx(height)
     edges = sorted((box[0][0], box[1][0]) for box in stubs.values())
     assert all(right[0] - left[1] >= 2.0 - 1e-6 for left, right in zip(edges, edges[1:]))
+
+# ---- bias ----
+
+BIAS = ROOT / "layout" / "bias.py"
+BUDGET = (120.0, 100.0)
+
+
+def draw(schematic, gds):
+    return subprocess.run([sys.executable, str(BIAS), str(schematic), str(gds)], capture_output=True, text=True)
+
+
+def test_bias_refuses_an_undrawn_device(tmp_path):
+    drawn = draw(ROOT / "tests" / "cases" / "bias_wire_loads.spice", tmp_path / "bias.gds")
+    assert drawn.returncode != 0
+    assert drawn.stderr.startswith("layout:")
+    assert "xcw1" in drawn.stderr
+    assert not (tmp_path / "bias.gds").exists()
+
+
+def test_bias_within_budget(tmp_path):
+    drawn = draw(ROOT / "spice" / "bias.spice", tmp_path / "bias.gds")
+    assert drawn.returncode == 0, drawn.stderr
+    cell = gdstk.read_gds(tmp_path / "bias.gds").top_level()[0]
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    assert x0 >= 0 and y0 >= 0
+    assert x1 <= BUDGET[0] and y1 <= BUDGET[1]
+
+
+def test_bias_ports_reach_the_top_edge(tmp_path):
+    drawn = draw(ROOT / "spice" / "bias.spice", tmp_path / "bias.gds")
+    assert drawn.returncode == 0, drawn.stderr
+    cell = gdstk.read_gds(tmp_path / "bias.gds").top_level()[0]
+    top = cell.bounding_box()[1][1]
+    stubs = {label.text: label.origin for label in cell.labels if label.layer == 50}
+    assert sorted(stubs) == sorted(["pd", "pd_b", "vbp", "vbpc", "vbnc", "vbn"])
+    xs = sorted(x for x, _ in stubs.values())
+    assert min(b - a for a, b in zip(xs, xs[1:])) >= 2.0
+    metal4 = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == 50]
+    for x, y in stubs.values():
+        assert any(a[0] <= x <= b[0] and a[1] <= y and b[1] >= top - 1e-6 for a, b in metal4)

@@ -1,0 +1,76 @@
+* bias: constant-gm beta multiplier with start-up and power-down switches
+.subckt bias vdda vss pd pd_b vbp vbpc vbnc vbn
+
+* beta multiplier, K = 4
+xmp1  na  na  vdda vdda sg13_hv_pmos w=66.8u l=2u ng=8  ; unit device, 10 uA at the input pair's 0.15 uA/um
+xmp2a nb  na  sr   sr   sg13_hv_pmos w=66.8u l=2u ng=8  ; K device 1 of 4, well on its source like the pair
+xmp2b nb  na  sr   sr   sg13_hv_pmos w=66.8u l=2u ng=8  ; K device 2 of 4
+xmp2c nb  na  sr   sr   sg13_hv_pmos w=66.8u l=2u ng=8  ; K device 3 of 4
+xmp2d nb  na  sr   sr   sg13_hv_pmos w=66.8u l=2u ng=8  ; K device 4 of 4
+xr1   vdda sr  vss rppd w=2u l=17.8u b=3                ; 10.15 kOhm sets Iref 10 uA at tt; 2 um wide for matching
+xmn3  vbn vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink as a diode: vbn
+xmn4  d4  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; 1:1 mirror forces I(mp1) = I(mp2)
+xsw1  na  pd_b d4  vss  sg13_hv_nmos w=1u l=1u          ; series switch, W/L 1 for little off current; a cascode on mn4
+xsw2  nb  pd_b vbn vss  sg13_hv_nmos w=1u l=1u          ; series switch between the K device and the clamped vbn
+xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-down: zero-current state
+
+* vbp: unit source as a diode, behind a filter
+* The 200 kOhm and the line's ~15 pF of gates (mostly the cs_stage load) make vbp fall over a few us
+* on wake-up, so the load current comes up slowly enough for the follower to track most of it.
+* No DC flows in it. On entry power_down lifts the line against the 4.5 uA that it lets through.
+xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
+xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
+xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
+xrf   vbpd vbp  vss rppd w=0.5u l=12u b=15              ; 100 kOhm, 16 segments of 12 um
+
+* vbp soft start
+* On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold, where a quarter-size copy
+* of the unit source on the line reaches a fifth of its final current and latches dz. The filter then
+* brings the load up, and once a second copy reaches 70 % the bypass shorts the filter, so the line
+* settles in a few us while the load's current still rises slowly through its first half.
+xsd1  dz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source, 2.5 uA settled
+xsk1  dz   vbn  vss  vss  sg13_hv_nmos w=1u l=4u        ; 0.5 uA: dz trips at 20 % of the load's current
+xsr1  dz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; clears the latch in power-down
+xsl1  dz   ff   vdda vdda sg13_hv_pmos w=0.3u l=4u      ; keeps dz high once tripped: no pull-down on entry
+xfp   ff   dz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; ff = not dz
+xfn2  ff   dz   fn   vss  sg13_hv_nmos w=1u l=0.5u      ; two-high: two off devices in power-down
+xfn1  fn   dz   vss  vss  sg13_hv_nmos w=1u l=0.5u
+xpf   vbp  ff   pf1  vss  sg13_hv_nmos w=2u l=0.5u      ; pull-down switch while dz is low
+xps   pf1  pd_b pf2  vss  sg13_hv_nmos w=2u l=0.5u      ; series switch
+xpi   pf2  vbn  vss  vss  sg13_hv_nmos w=40u l=4u ng=4  ; 2 unit sinks, 20 uA: the threshold in ~0.5 us
+xsd2  bz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source, twin of xsd1
+xsk2  bz   vbn  vss  vss  sg13_hv_nmos w=3.5u l=4u      ; 1.75 uA: bz trips at 70 %
+xsr2  bz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; holds bz low in power-down
+xbp   bb   bz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; bb = not bz
+xbn2  bb   bz   bn   vss  sg13_hv_nmos w=1u l=0.5u      ; two-high
+xbn1  bn   bz   vss  vss  sg13_hv_nmos w=1u l=0.5u
+xmbb  vbpd bb   vbp  vdda sg13_hv_pmos w=4u l=0.5u      ; filter bypass
+
+* vbpc: self-cascode replica of the unit source under its cascode
+xmpr  pt  vbpc vdda vdda sg13_hv_pmos w=9u l=4u         ; triode part, l=4u like the unit source: Vsd = |Vdsat| + 0.1 V
+xmpc  vbpc vbpc pt  vdda sg13_hv_pmos w=20u l=1u ng=2   ; cascode density 20u/1u per 10 uA, bulk vdda as in the core
+xsw4  vbpc pd_b d6 vss  sg13_hv_nmos w=1u l=1u          ; series switch
+xmnc  d6  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
+
+* vbnc: self-cascode replica of the unit sink under its cascode
+* Fed from a copy of the unit device on na, so vbnc is up as soon as the multiplier runs: a feed from
+* vbp came up last on wake-up, and stage 1 had no cascodes while the load current rose.
+xsw5  s7  pd   vdda vdda sg13_hv_pmos w=8u l=0.5u       ; series switch in the source, W/L 16: ~6 mV drop
+xmps  vbnc na  s7   s7   sg13_hv_pmos w=66.8u l=2u ng=8 ; copy of the unit device, 10 uA; well on s7, behind the off switch in power-down
+xmnt  vbnc vbnc nt  vss  sg13_hv_nmos w=10u l=1u        ; cascode density 10u/1u per 10 uA, bulk vss as in the core
+xmnr  nt  vbnc vss  vss  sg13_hv_nmos w=3.2u l=4u       ; triode part, l=4u like the sink: Vds = Vdsat + 0.1 V
+
+* start-up: st high while vbn is low pulls na down
+xms1  s1  pd   vdda vdda sg13_hv_pmos w=0.3u l=10u      ; weak pull-up of st, two-high: 1.5 uA at tt, off in power-down
+xms2  st  pd   s1   vdda sg13_hv_pmos w=0.3u l=10u
+xmsd  st  vbn  vss  vss  sg13_hv_nmos w=6u l=1u         ; detector: with vbn up it holds st under 25 mV
+xmsn  st  pd   vss  vss  sg13_hv_nmos w=0.5u l=0.5u     ; holds st low in power-down
+xmsu  na  st   su   vss  sg13_hv_nmos w=1u l=1u         ; kick: pulls na down, mp1 and mp2 conduct
+xsw6  su  pd_b vss  vss  sg13_hv_nmos w=1u l=1u         ; series switch of the kick path
+
+* estimated wire loads of the long bias lines
+xcw1 vbp  vdda cparasitic c=20f
+xcw2 vbpc vdda cparasitic c=20f
+xcw3 vbnc vss  cparasitic c=20f
+xcw4 vbn  vss  cparasitic c=20f
+.ends bias
