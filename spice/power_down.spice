@@ -36,7 +36,7 @@ xbn1 bn1  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u
 xch  pd_b vss  cap_cmim w=6u l=6u                    ; 54 fF holds pd_b down against the clamps' gate coupling on a ramp
 
 * clamps, on only in power-down
-xcp1 vbp  eb   vdda vdda sg13_hv_pmos w=1u l=2u      ; weak: 15 to 46 uA against the 4.5 uA behind the bias filter
+xcp1 vbp  eb   vdda vdda sg13_hv_pmos w=2u l=2u      ; weak, but above the 10 uA of the unit sink that the filter bypass joins to vbp
 xcp3 vbp  pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; holds vbp at vdda once pd_b is low
 xcp2 vbpc pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; vbpc to vdda, ~0.1 mA
 xcn1 vbn  pd   vss  vss  sg13_hv_nmos w=2u l=0.5u    ; vbn to vss, holds the diode line against a K-device surge
