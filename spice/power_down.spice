@@ -6,8 +6,8 @@ xinv run_b run vddl vss sg13g2_inv_1                ; kit inverter on VDDL, the 
 xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; pdl = vdda in power-down and without VDDL
 
 * entry order
-* First the load fades: eb follows pdl within 20 to 60 ns and a weak clamp lifts vbp to 0.3 V
-* from vdda in 0.15 to 0.5 us while the follower still drives out. pd rises through a slow pull-up
+* First the load fades: eb follows pdl within 20 to 60 ns and a weak clamp lifts vbp toward vdda
+* while the follower still drives out. pd rises through a slow pull-up
 * and clamps y, xa and the NMOS lines 0.5 to 2.6 us after entry; pd_b follows pd. On wake-up all
 * three move within 40 ns of run. Every line comes from pdl, which the pull-down stack holds hard
 * while running: lines from the weakly held pdl_b sagged under the simulator's gmin steps and
