@@ -82,16 +82,29 @@ R = 10.15 kOhm (rppd w=2u, 4 x 17.8 um) gives Iref = 10.07 uA at tt, and over th
 ss_cold to 15.46 uA at ff_hot (startup in CI), against a strong-inversion
 hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (CI, 40 seeds at tt).
 
-vbp reaches its line through a 200 kOhm rppd that carries no DC. With about 15 pF of gates on the line,
-mostly the cs_stage load, the line falls over a few microseconds on wake-up, so the load current comes up
-slowly enough for the follower to follow most of it (R-3). The vbnc replica is fed from a copy of the unit
+vbp reaches its line through a filter that carries no DC and that a switch shorts once the line is up
+(R-3, R-9). On wake-up the load current must rise slowly while y climbs from vss to the driver's threshold,
+because stage 1 slews y at the tail current, and the tail and the load share vbp. It must also be settled
+before READY. The soft start does this in three steps:
+
+| step | what moves vbp | ends |
+|---|---|---|
+| 1 | a pull-down of up to 40 uA through the follower xpp, whose gate k sits two diodes (xka, xkb) under VDDA | by itself, where the load carries 1 to 2 % of its current |
+| 2 | the 370 kOhm filter from the unit diode | when a quarter copy of the unit source (xsd2) reaches 7 % of its current |
+| 3 | the unit diode through the bypass xmbb | settled |
+
+Step 1 needs no comparator, so nothing races the pull-down. xka is short (2.5u/1u): a replica of the unit
+source's length charged k so slowly at its 0.075 uA that step 1 took 1.7 us at ss_cold. The steps trade
+wake-up time against wake_glitch along one line; the one built settles every line within 5 % 3.89 us after
+release at ss_cold and gives 245.4 mV at worst (ss_hot, 3.6 V), both on the schematic bias with the
+extracted core (doc/failures.md has the attempts). The vbnc replica is fed from a copy of the unit
 device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc came up
 0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
 
 Start-up from the clamped state (DR-7): a weak pull-up (two 0.3u/10u PMOS in series, 1.5 uA at tt) lifts
 the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the detector
-then holds st under 25 mV. startup_time is 0.52 us at worst (ss_hot, power-down released at a steady
-supply) and 0.31 us at tt (CI). Note that at ff_hot the multiplier also starts without
+then holds st under 25 mV. The multiplier and vbn settle in 0.2 to 0.5 us; startup_time now reads every
+line through a copy of its unit device (benches/lines.inc) and is set by vbp (above). Note that at ff_hot the multiplier also starts without
 the kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so
 that fault is caught at four of the five corners.
 
@@ -129,7 +142,7 @@ places the pair less well than pz does.
 | left-half-plane zero gmc/Cc | 25.7 to 31.6 MHz | none between 19.5 and 56.0 MHz | real zeros at 40 to 45 MHz |
 | zero pair +-sqrt(gm2 gmc/(Cy Cc)) from the half of gm1 that enters at xa | 50.8 to 56.3 MHz, one root in the right half-plane | real zeros at 56.87 MHz (right half-plane) and 55.99 MHz | complex right-half-plane pair at 47.0 MHz |
 | a real pole at every load | | 58.8 to 58.9 MHz | |
-| vbp filter (200 kOhm with the line's gates) | about 50 kHz | not in the model (bias lines at AC ground) | pole-zero doublet at 62 to 70 kHz |
+| vbp filter (200 kOhm with the line's gates, before R-9) | about 50 kHz | not in the model (bias lines at AC ground) | pole-zero doublet at 62 to 70 kHz; since R-9 the bypass shorts the filter while running |
 | Miller zero gm2/Cc | absent with indirect compensation | absent | absent |
 
 The pair's zeta from pz is 0.553, 0.543 and 0.686 at 2, 5 and 20 pF, over the 0.5 budget of DR-1 since the

@@ -210,6 +210,34 @@ patch to spice/core.spice alone made the extraction's match fail, and every powe
 its layout. Fix: the patch carries the same slip into the layout script's connection table, so DRC and LVS
 stay clean and pd_current fails (output leakage 11.8 mA at tt, hand copy).
 
+**vbp settled after READY (review R-9).** Seen: a copy of the unit source on a copy of vbp came within 5 %
+of its final current 9.6 to 11.6 us after release, and READY rises 8.5 us after EN. Cause: the 200 kOhm
+filter on vbp, whose job is a slow rise of the load current on wake-up. Each attempt below was run with
+`signoff sim` on the extracted core and the schematic bias, wake_glitch at 2 pF and VDDA/2, in a run folder
+of the bias's designer (not committed):
+
+1. A bypass of the filter timed by a ramp (commit dcd9395): wake_glitch 293 to 314 mV at tt, 2.5 V. Cause:
+   the tail and the load share vbp, and y starts at vss while stage 1 slews at the tail's current, so a load
+   current that rises fast lifts out before y reaches the driver's threshold.
+2. A 20 uA pull-down to the load's threshold, stopped by a latched comparator, then a 100 kOhm filter and a
+   bypass at 70 %: all lines settled 1.6 us after release at tt, but wake_glitch was 522 mV at tt, 497 at
+   ss_cold and 607 at ff_hot. Cause: the latch tripped about 100 ns late while the pull-down swept vbp at
+   1.3 V/us, so the load jumped to half its current. Weaker pull-downs and earlier trips gave 374 to 445 mV.
+3. The pull-down cut by a mirrored copy of the load current: 370 to 950 mV. Its feed, taken from na,
+   overshot while the multiplier started, and the mirror at 0.06 uA was too slow to stop it.
+4. A follower pull-down (xpp) whose gate sits two diodes under vdda, so it lets go by itself. With a long
+   replica diode (40u/4u at 0.15 uA) the pull-down waited 1.7 us at ss_cold for the replica's gate charge:
+   231 to 257 mV against 3.7 to 4.4 us. Pulling k to vss in power-down made k rise from below on wake-up
+   and vbp overshot: 314 to 346 mV.
+5. Fix: the short replica (2.5u/1u), a 370 kOhm filter and a bypass at 7 % of the load current. At ss_cold
+   every line is within 5 % 3.89 us after release, and wake_glitch is 245.4 mV at worst (ss_hot, 3.6 V).
+   Every variant of this circuit lay on one line at ss_cold, from 3.6 us at 257 mV to 5.5 us at 198 mV.
+
+**The bypass held vbp on entry.** Seen: entry_glitch 264 mV at ff_hot, 2.5 V, with the fix above. Cause:
+with the bypass closed, power_down's weak clamp on vbp (15 to 46 uA) fought the unit sink's 10 uA and left
+vbp 0.55 V under VDDA until pd opened the bypass 1.2 us later. Fix: the clamp twice as wide; entry_glitch
+195.1 mV at worst (tt, 3.6 V), same run folder.
+
 ## Benches and tools
 
 **An offset sample stopped at ff_cold.** Seen: mismatch sample 6 of the offset bench at ff_cold stopped with
