@@ -3,7 +3,7 @@ Design review
 
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
-second round, and R-1 to R-8 and R-10 from the review of the whole buffer at typical. "CI" is ``make test``, which
+second round, and R-1 to R-10 from the review of the whole buffer at typical. "CI" is ``make test``, which
 runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
 core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
@@ -183,6 +183,19 @@ the benches say less than they should.
      - The largest load that keeps 55 deg at every corner on the extracted core is recorded by ``make loads``
        in doc/loads.md, for the datasheet.
      - ``make loads`` (doc/loads.md names its run).
+   * - R-9
+     - Power-down released at a steady supply: vbp came within 5 % of its final current 9.6 to 11.6 us after
+       run, through the 200 kOhm filter, while READY rises 8.5 us after EN, so the tail and the load ran 10 to
+       15 % low at READY. The start-up bench read only vbn.
+     - high
+     - startup.sp and wakeup.sp read every line (vbp, vbpc, vbnc, vbn) through a copy of its unit device
+       (benches/lines.inc). The filter is now 370 kOhm behind a self-limiting follower pull-down and a
+       bypass that shorts it at 7 % of the load current, so the line settles in a few microseconds and the
+       load still rises slowly while y climbs (doc/design.md). power_down's entry clamp on vbp is twice as
+       wide, since the bypass joins the unit sink to the line. Project row ready_lines holds every line
+       within 2 % at READY. iref.sp reads Iref on vbn through a sensor.
+     - startup_time at every corner and ready_lines at 2.5 and 3.6 V (CI). Before CI, on the schematic bias
+       (doc/failures.md): 3.89 us at ss_cold, wake_glitch 245.4 mV at ss_hot, entry_glitch 195.1 mV at tt.
    * - R-10
      - At ff_hot, 3.6 V, input 0.3 V, the driver sinks its own current and the load's at vds - vdsat = -30 mV,
        and the loop gain is 83.1 dB against 96.9 dB at mid-supply. No row read the gain away from
