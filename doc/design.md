@@ -514,8 +514,9 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
 - wakeup cosimulates wake_seq through d_cosim (Icarus); its run passes a dac_bridge with 1 ns edges into
   the kit's sg13g2_buf_1 on VDDL. EN rises 10 ns after a clock edge, the synchroniser's longest wait short
   of a setup miss. The input sits at 0.5 V, away from the VDDA/2 where the load parks out (DR-4), and
-  final is out 20 us after READY with EN held. out still creeps by tens of uV after READY while the
-  filtered vbp settles, which is why err_mv is listed in as_printed. For wake_glitch the input sits at
+  final is out 20 us after READY with EN held. err_mv is listed in as_printed because out at
+  READY lies within microvolts of its final value. The bench also reads the four bias lines through
+  benches/lines.inc and prints line_err_pct, their largest distance from final at READY. For wake_glitch the input sits at
   VDDA/2 with 2 pF.
 - powerdown runs the follower until 20 us, enters power-down with the load connected (entry_glitch), lets
   the load go at 30 us, takes the supply current with out floating from 50 to 60 us, holds out at 0,
