@@ -8,8 +8,11 @@
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
 #   make margins  vds - vdsat of the core's sources, cascodes and driver over the input range at every corner
-#   make layout   the drawn blocks, build/gds/{core,bias,power_down}.gds, from layout/*.py and the schematics
-#   make layout-png   doc/core_layout.png, doc/bias_layout.png and doc/power_down_layout.png from those GDS
+#   make layout   the drawn blocks, build/gds/{core,bias,power_down}.gds, from layout/*.py and the schematics,
+#                 then the macro that assembles them, build/gds/liege_buffer.gds
+#   make lef      the macro's LEF abstract, build/lef/liege_buffer.lef, written by Magic from its GDS
+#   make layout-png   doc/core_layout.png, doc/bias_layout.png, doc/power_down_layout.png and
+#                 doc/macro_layout.png from those GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 #   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
@@ -35,7 +38,7 @@ RECORDS := build/records
 SETUP := .setup.stamp
 TOOLS := signoff ngspice iverilog vvp klayout magic netgen openroad yosys
 
-.PHONY: all setup build rtl layout layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
+.PHONY: all setup build rtl layout lef layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
 
 all: build characterise
 
@@ -48,7 +51,7 @@ $(SETUP): requirements.txt
 	$(PYTHON) -m pip install -q --no-cache-dir --root-user-action=ignore -r requirements.txt
 	touch $@
 
-build: rtl layout
+build: rtl layout lef
 
 # The sequencer for d_cosim: Icarus compiles the wrapper and the module to a .vvp that ngspice's ivlng loads.
 rtl: $(SETUP) build/rtl/wake_seq_cosim.vvp
@@ -61,11 +64,18 @@ layout: $(SETUP)
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/power_down.py
+	$(PYTHON) layout/liege_buffer.py
+
+# Magic makes a LEF pin of each port label's metal and an obstruction of the rest.
+lef: layout
+	@mkdir -p build/lef
+	CELL=liege_buffer magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lef.tcl
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
 	klayout -zz -rd gds=build/gds/bias.gds -rd png=doc/bias_layout.png -rd width=900 -r layout/png.py
 	klayout -zz -rd gds=build/gds/power_down.gds -rd png=doc/power_down_layout.png -rd width=700 -r layout/png.py
+	klayout -zz -rd gds=build/gds/liege_buffer.gds -rd png=doc/macro_layout.png -rd width=700 -r layout/png.py
 
 # The folder flow/ holds the configuration, so the target is phony; the work goes to build/flow.
 flow: $(SETUP)

@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import core  # noqa: E402
+import liege_buffer  # noqa: E402
 import power_down  # noqa: E402
 
 FILES = ["core.spice", "fc_stage.spice", "cs_stage.spice"]
@@ -147,3 +148,82 @@ def test_bias_ports_reach_the_top_edge(tmp_path):
     metal4 = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == 50]
     for x, y in stubs.values():
         assert any(a[0] <= x <= b[0] and a[1] <= y and b[1] >= top - 1e-6 for a, b in metal4)
+
+# ---- macro ----
+
+MACRO_BUDGET = (300.0, 260.0)
+BLOCK_GDS = ROOT / "build" / "gds"
+needs_blocks = pytest.mark.skipif(not all((BLOCK_GDS / f"{name}.gds").is_file() for name in ("core", "bias", "power_down")),
+                                  reason="the blocks' GDS are built by make layout")
+
+
+def macro_pins(drawing):
+    """{port: (layer, (x0, y0, x1, y1))} of the metal under each port label of the macro's top cell."""
+    pins = {}
+    for label in drawing.cell.labels:
+        x, y = label.origin
+        boxes = [shape.bounding_box() for shape in drawing.cell.polygons
+                 if (shape.layer, shape.datatype) == (label.layer, 2)]
+        found = [(a[0], a[1], b[0], b[1]) for a, b in boxes if a[0] <= x <= b[0] and a[1] <= y <= b[1]]
+        assert len(found) == 1, f"{label.text} has {len(found)} pin shapes under its label"
+        pins[label.text] = (label.layer, found[0])
+    return pins
+
+
+@needs_blocks
+def test_macro_within_budget():
+    drawing, plan = liege_buffer.assemble()
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    assert (x0, y0) == pytest.approx((0, 0))
+    assert (x1, y1) == pytest.approx((plan.width, plan.height))
+    assert plan.width <= MACRO_BUDGET[0] and plan.height <= MACRO_BUDGET[1]
+
+
+@needs_blocks
+def test_macro_pins_on_the_edges():
+    drawing, plan = liege_buffer.assemble()
+    pins = macro_pins(drawing)
+    assert sorted(pins) == sorted(["vdda", "vddl", "vss", "inp", "inn", "out", "run"])
+    metal4, metal5 = 50, 67
+
+    # supplies: vss and vdda rails along the two long edges, vddl a rail on the right edge
+    assert plan.width > plan.height
+    assert pins["vss"] == (metal5, pytest.approx((0, 0, plan.width, liege_buffer.RAIL)))
+    assert pins["vdda"] == (metal5, pytest.approx((0, plan.height - liege_buffer.RAIL, plan.width, plan.height)))
+    layer, (x0, y0, x1, y1) = pins["vddl"]
+    assert layer == metal5 and x1 == pytest.approx(plan.width) and x1 - x0 >= 2.0 and y1 - y0 >= 20.0
+
+    # signals: single pins on the left edge, inp and inn side by side
+    for net in ("inp", "inn", "out", "run"):
+        layer, (x0, y0, x1, y1) = pins[net]
+        assert layer == metal4 and x0 == pytest.approx(0)
+    heights = sorted((box[1] + box[3]) / 2 for _, box in pins.values() if box[0] == pytest.approx(0))
+    low, high = sorted((pins[net][1][1] + pins[net][1][3]) / 2 for net in ("inp", "inn"))
+    assert heights.index(high) == heights.index(low) + 1
+
+
+@needs_blocks
+def test_macro_shields_either_side_of_the_inputs():
+    drawing, _ = liege_buffer.assemble()
+    pins = macro_pins(drawing)
+    low, high = sorted((pins[net][1][1] + pins[net][1][3]) / 2 for net in ("inp", "inn"))
+    step = high - low
+    metal4 = [shape.bounding_box() for shape in drawing.cell.polygons if (shape.layer, shape.datatype) == (50, 0)]
+    reach = max(b[0] for a, b in metal4 if a[0] <= 2.0 and a[1] <= low <= b[1])
+    for y in (low - step, high + step):
+        assert any(a[1] <= y <= b[1] and a[0] <= 2.0 and b[0] >= reach / 2 for a, b in metal4), f"no shield at {y:.2f}"
+
+
+@needs_blocks
+def test_macro_refuses_a_bias_port_off_its_edge(tmp_path):
+    for name in ("core", "power_down"):
+        shutil.copy(BLOCK_GDS / f"{name}.gds", tmp_path)
+    library = gdstk.read_gds(str(BLOCK_GDS / "bias.gds"))
+    bias = next(cell for cell in library.cells if cell.name == "bias")
+    label = next(label for label in bias.labels if label.text == "vbp")
+    label.origin = (label.origin[0], label.origin[1] - 30.0)
+    bias.remove(*[shape for shape in bias.polygons if (shape.layer, shape.datatype) == (50, 0)
+                  and shape.contain(label.origin) and shape.bounding_box()[1][1] > bias.bounding_box()[1][1] - 1e-3])
+    library.write_gds(str(tmp_path / "bias.gds"))
+    with pytest.raises(SystemExit, match="vbp"):
+        liege_buffer.assemble(tmp_path)
