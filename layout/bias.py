@@ -20,6 +20,8 @@ BAND_GAP = 1.6           # between bands
 SMALL_ROW = 22.0         # longest row of the small-device zone
 PORT_SPACE = 2.0
 STRAP_PITCH = 1.2        # Metal5 straps of different nets
+FLOATING_CLEAR = 1.4     # more space either side of a floating node's column
+SHIELD_GAP = 1.0         # NMOS active to the well under a group's tracks
 WIDTHS = {"vdda": 1.0, "vss": 1.0}    # Metal4 columns; 0.6 on any other rail, TRACK on a track
 
 # the multiplier's row, left to right: the K devices' halves either side of the unit
@@ -27,6 +29,16 @@ MULTIPLIER = ["xmp2a", "xmp2b", "xmp1", "xmp2c", "xmp2d"]
 UNIT = "xmp1"
 # the unit of each line; a MOS of its kind with its gate on the line is a mirror and joins its row
 LINE_UNITS = ["xmn3", "xmpb", "xmpc", "xmnt"]
+
+# The start-up and the soft start of vbp have slow, high-impedance nodes, so each group keeps its devices
+# together, a PMOS row over an NMOS row aligned on one pair, and none of them joins a mirror row.
+# Their slow nodes take the tracks nearest the devices. The nodes that float in power-down get their
+# columns first, in this order, with more space beside them.
+GROUPS = [("start", ["xsw5", "xmca", "xms1", "xms2"], ["xmsd", "xmsn", "xsw6", "xmsu"], ("xms2", "xmsn")),
+          ("soft", ["xpp", "xkb", "xka", "xsd2", "xbp", "xmbb"], ["xpi", "xps", "xkn", "xsk2", "xsr2", "xbn1", "xbn2"],
+           ("xpp", "xps"))]
+SLOW = ["bz", "st", "ka", "k", "bb", "pf1"]
+FLOATING = ["k", "pf1", "bz", "bb"]
 
 
 def instances(schematic):
@@ -40,17 +52,17 @@ class BiasFingers(Fingers):
 
 
 def track_nets(placed, rail):
-    """The nets of a row's strips and gates but its rail, in the order met from the left."""
+    """The nets of a row's strips and gates but its rail, slow nodes first, the rest in the order met from the left."""
     nets = []
     for finger in placed:
         for net in (finger.left, finger.gate, finger.right):
             if net != rail and net not in nets:
                 nets.append(net)
-    return nets
+    return sorted(nets, key=lambda net: SLOW.index(net) if net in SLOW else len(SLOW))
 
 
-def row_of(name, kind, placed, rail, facing):
-    return Row(name, kind, placed, rail, track_nets(placed, rail), facing)
+def row_of(name, kind, placed, rail, facing, packed=False):
+    return Row(name, kind, placed, rail, track_nets(placed, rail), facing, to_tracks=True, packed=packed)
 
 
 def mirror_row(name, fingers, unit, mirrors, rail, facing):
@@ -88,6 +100,25 @@ def small_rows(name, fingers, devices, rail, facing):
     if placed:
         rows.append(placed)
     return [row_of(f"{name}{i}", "p" if rail == "vdda" else "n", row, rail, facing) for i, row in enumerate(rows)]
+
+
+def chained_row(name, fingers, devices, rail, facing):
+    """Devices in the order given, each turned to share a strip with the one before where it can."""
+    placed = []
+    for device in devices:
+        drain = fingers.terminals[device][0]
+        placed += fingers.take(device, fingers.count(device), drain_first=bool(placed) and placed[-1].right == drain)
+    return row_of(name, fingers.kind(devices[0]), placed, rail, facing, packed=True)
+
+
+def gate_x(row, device):
+    """Local x of the first gate of device in row."""
+    return next(left for finger, left in row.gates if finger.device == device)
+
+
+def span(rows):
+    """Length of rows side by side."""
+    return sum(row.length for row in rows) + ROW_GAP * (len(rows) - 1) if rows else 0.0
 
 
 def place(items, x, top):
@@ -137,7 +168,10 @@ def draw_bias(schematic=SCHEMATIC):
         if model == "rppd":
             joined.setdefault(nodes[0], set()).add(nodes[1])
             joined.setdefault(nodes[1], set()).add(nodes[0])
-    drawn, lines = set(MULTIPLIER), {}
+    grouped = [name for _, upper, lower, _ in GROUPS for name in upper + lower]
+    for name in grouped:
+        fingers.device(name)
+    drawn, lines = set(MULTIPLIER) | set(grouped), {}
     for unit_name in [UNIT] + LINE_UNITS:
         if unit_name not in mos:
             raise SystemExit(f"layout: the layout draws {unit_name}, which {schematic.name} lacks")
@@ -172,6 +206,8 @@ def draw_bias(schematic=SCHEMATIC):
             small[kind].append(name)
     small_p = small_rows("small_p", fingers, small["p"], "vdda", -1)
     small_n = small_rows("small_n", fingers, small["n"], "vss", 1)
+    groups = [(chained_row(f"{name}_p", fingers, upper, "vdda", -1), chained_row(f"{name}_n", fingers, lower, "vss", 1),
+               aligned) for name, upper, lower, aligned in GROUPS]
 
     # resistors, with a dummy stripe either side
     resistors = {}
@@ -182,29 +218,46 @@ def draw_bias(schematic=SCHEMATIC):
             fingers.used[name] = 1
     fingers.check()
 
-    # bands, top to bottom: the multiplier; line sources, the copies of the multiplier's unit below them,
-    # and the filter; small PMOS; small NMOS; line sinks. The reference resistor hangs from the small PMOS
-    # band's top, right of both small bands.
+    # bands, top to bottom: the multiplier; line sources and the copies of the multiplier's unit; small
+    # PMOS; small NMOS; line sinks. In the two small bands the switches come first, then each group's
+    # rows. The resistors hang from the small PMOS band's top before the last group, the soft start, at
+    # the right edge, where few lines pass; the filter stands nearest it.
     beside_unit = [row for name, row in mirrors.items() if name.startswith(UNIT + "_")]
     sources = [row for row in mirrors.values() if row.kind == "p" and row not in beside_unit]
     sinks = [row for row in mirrors.values() if row.kind == "n"]
-    filters = [item for item in resistors.values() if "vdda" not in item.nets]
+    hanging = sorted(resistors.values(), key=lambda item: "vdda" not in item.nets)
+    xs = {}
+    for band in (small_p, small_n):
+        x = EDGE
+        for row in band:
+            xs[row.name] = x
+            x += row.length + ROW_GAP
+    x = EDGE + max(span(small_p), span(small_n)) + WELL_GAP if small_p or small_n else EDGE
+    for index, (upper, lower, (a, b)) in enumerate(groups):
+        if index == len(groups) - 1:
+            resistor_x = x - ROW_GAP + WELL_GAP
+            x = resistor_x + sum(item.width + ROW_GAP for item in hanging) - ROW_GAP + WELL_GAP
+        offset = gate_x(lower, b) - gate_x(upper, a)
+        xs[upper.name], xs[lower.name] = x + max(0.0, offset), x + max(0.0, -offset)
+        x = max(xs[upper.name] + upper.length, xs[lower.name] + lower.length) + ROW_GAP
     bands = [[(row, WELL_GAP) for row in multiplier],
-             [(row, WELL_GAP) for row in sources[:1] + beside_unit + sources[1:]] + [(item, ROW_GAP) for item in filters],
-             [(row, ROW_GAP) for row in small_p],
-             [(row, ROW_GAP) for row in small_n],
+             [(row, WELL_GAP) for row in sources[:1] + beside_unit + sources[1:]],
+             [(row, ROW_GAP) for row in small_p + [upper for upper, _, _ in groups]],
+             [(row, ROW_GAP) for row in small_n + [lower for _, lower, _ in groups]],
              [(row, ROW_GAP) for row in sinks]]
     heights = [height_of(band) for band in bands]
     height = snap(sum(heights) + BAND_GAP * (len(bands) - 1) + 1.0)
     y, ends, tops = height - 0.5, [], []
     for band, band_height in zip(bands, heights):
-        ends.append(place(band, EDGE, y))
+        if band[0][0].name in xs:
+            ends.append(max(place([item], xs[item[0].name], y) for item in band))
+        else:
+            ends.append(place(band, EDGE, y))
         tops.append(y)
         y -= band_height + BAND_GAP
-    width = snap(max(ends) - ROW_GAP + EDGE)
     rows = [item for band in bands for item, _ in band if isinstance(item, Row)]
-    hanging = [item for item in resistors.values() if item not in filters]
-    place([(item, ROW_GAP) for item in hanging], max(ends[2:4]) - ROW_GAP + WELL_GAP, tops[2])
+    place([(item, ROW_GAP) for item in hanging], resistor_x, tops[2])
+    width = snap(max(ends) - ROW_GAP + EDGE)
     for item in hanging:
         for row in rows:
             if (item.x0 < row.x0 + row.length + ROW_GAP and row.x0 < item.x0 + item.width + ROW_GAP
@@ -218,17 +271,26 @@ def draw_bias(schematic=SCHEMATIC):
     for item in resistors.values():
         item.draw(drawing)
 
-    # wells: one over each run of PMOS rows on one net in a band, and thick oxide over all
+    # wells: one over each run of neighbouring PMOS rows on one net in a band, and thick oxide over all
     for band in bands:
         run = []
         for item, _ in band + [(None, 0)]:
-            if run and (not isinstance(item, Row) or item.kind != "p" or item.rail != run[-1].rail):
+            if run and (not isinstance(item, Row) or item.kind != "p" or item.rail != run[-1].rail
+                        or item.x0 > run[-1].x0 + run[-1].length + WELL_GAP):
                 boxes = [row.well_box() for row in run]
                 drawing.box(NWELL, min(b[0] for b in boxes), min(b[1] for b in boxes),
                             max(b[2] for b in boxes), max(b[3] for b in boxes))
                 run = []
             if isinstance(item, Row) and item.kind == "p":
                 run.append(item)
+
+    # k and pf1 float in power-down, where the supply ramp leaves them as their capacitances divide it.
+    # A vdda well under each group's tracks, joined to its PMOS row's well, puts their wiring's share on
+    # vdda, as most of their devices' is; over the substrate it held k lower and raised wake_glitch.
+    for upper, lower, _ in groups:
+        if upper.rail == "vdda" and upper.facing < 0 < lower.facing:
+            drawing.box(NWELL, min(upper.x0, lower.x0) - 0.62, lower.gy(lower.w + SHIELD_GAP),
+                        max(upper.x0 + upper.length, lower.x0 + lower.length) + 0.62, upper.gy(upper.w + 0.62))
     drawing.box(TGO, min(row.x0 for row in rows) - 1.0, min(row.bottom() for row in rows) - 0.5,
                 max(row.x0 + row.length for row in rows) + 1.0, max(row.top() for row in rows) + 0.5)
 
@@ -242,7 +304,9 @@ def draw_bias(schematic=SCHEMATIC):
         for net, x, y in item.pins() + [(dummy, x, y) for x, y in item.straps()]:
             members.setdefault(net, ([], []))[1].append((x, y))
     ports = [net for net in PORT_ORDER[TOP] if net not in ("vdda", "vss")]
-    order = sorted(members, key=lambda net: (net not in WIDTHS, not members[net][1], net not in ports, net))
+    order = sorted(members, key=lambda net: (net not in WIDTHS, not members[net][1],
+                                             FLOATING.index(net) if net in FLOATING else len(FLOATING),
+                                             net not in ports, net))
     columns, straps, port_x = Columns(), [], {}
     for net in order:
         net_rows, pins = members[net]
@@ -275,10 +339,14 @@ def route(drawing, columns, straps, net, rows, pins, height, port, apart):
     of any other net meet on a Metal5 strap. Returns the x of the column that reaches the top edge.
     """
     width = WIDTHS.get(net, 0.6 if any(row.rail == net for row in rows) else 0.4 if port else TRACK)
+    keep = width + 2 * FLOATING_CLEAR if net in FLOATING else width
     groups = [{"x": x, "low": x, "high": x, "rows": [], "ys": [y - 0.3, y + 0.3]} for x, y in pins]
     for row in sorted(rows, key=lambda row: row.length):
         margin = width / 2 + (0.35 if row.rail == net else 0.3)
         low, high = row.x0 + margin, row.x0 + row.length - margin
+        for track in row.tracks:
+            if track.net == net:
+                low, high = max(low, row.x0 + track.room[0] + 0.5), min(high, row.x0 + track.room[1] - 0.5)
         ys = [row.gy(track.y) for track in row.tracks if track.net == net]
         if row.rail == net:
             ys += [row.gy(RAIL[0]), row.gy(RAIL[1])]
@@ -309,28 +377,40 @@ def route(drawing, columns, straps, net, rows, pins, height, port, apart):
                 break
         if strap_y is None:
             raise SystemExit(f"layout: no height for the Metal5 strap of {net}")
-    top = max(groups, key=lambda g: max(g["ys"])) if port else None
+    # a port leaves from its highest group where a column can reach the top edge
+    for top in sorted(groups, key=lambda g: -max(g["ys"])) if port else [None]:
+        taken, placed, failed = len(columns.taken), [], None
+        for group in groups:
+            ends = list(group["ys"])
+            if rail is not None:
+                ends += rail
+            if strap_y is not None:
+                ends += [strap_y - 0.3, strap_y + 0.3]
+            if group is top:
+                ends.append(height - 0.2)
+            y0, y1 = min(ends) - 0.2, max(ends) + 0.2
+            if group["x"] is not None:
+                if not columns.free(group["x"], keep, y0, y1):
+                    raise SystemExit(f"layout: the column of {net} at a resistor's head meets another")
+                columns.hold(group["x"], keep, y0, y1)
+                x = group["x"]
+            else:
+                wish = sum(group["xs"]) / len(group["xs"])
+                x = None
+                for reserve in dict.fromkeys((keep, width)):
+                    x = x or columns.take(wish, reserve, y0, y1, group["low"], group["high"], apart if group is top else ())
+                if x is None:
+                    failed = group
+                    break
+            placed.append((group, x, ends))
+        if failed is None:
+            break
+        del columns.taken[taken:]
+    if failed is not None:
+        raise SystemExit(f"layout: no free Metal4 column for {net} in rows {[r.name for r in failed['rows']]}")
 
-    xs = []
-    for group in groups:
-        ends = list(group["ys"])
-        if rail is not None:
-            ends += rail
-        if strap_y is not None:
-            ends += [strap_y - 0.3, strap_y + 0.3]
-        if group is top:
-            ends.append(height - 0.2)
-        y0, y1 = min(ends) - 0.2, max(ends) + 0.2
-        if group["x"] is not None:
-            if not columns.free(group["x"], width, y0, y1):
-                raise SystemExit(f"layout: the column of {net} at a resistor's head meets another")
-            columns.hold(group["x"], width, y0, y1)
-            x = group["x"]
-        else:
-            wish = sum(group["xs"]) / len(group["xs"])
-            x = columns.take(wish, width, y0, y1, group["low"], group["high"], apart if group is top else ())
-            if x is None:
-                raise SystemExit(f"layout: no free Metal4 column for {net} in rows {[r.name for r in group['rows']]}")
+    xs, top_x = [], None
+    for group, x, ends in placed:
         trunk(drawing, net, x, width, group["rows"], ends)
         if rail is not None:
             drawing.via(3, x - width / 2, rail[0], x + width / 2, rail[1])
@@ -340,7 +420,7 @@ def route(drawing, columns, straps, net, rows, pins, height, port, apart):
     if strap_y is not None:
         strap(drawing, xs, strap_y)
         straps.append((min(xs) - 1.0, max(xs) + 1.0, strap_y))
-    return top_x if top is not None else None
+    return top_x
 
 
 def main(schematic=SCHEMATIC, gds=GDS):

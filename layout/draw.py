@@ -181,6 +181,7 @@ class Track:
     net: str
     y: float
     xs: list = field(default_factory=list)
+    room: tuple = (-math.inf, math.inf)     # local x that its Metal3 may reach, spacing included
 
 
 class Row:
@@ -188,10 +189,13 @@ class Row:
 
     Local y runs from the rail (below 0) through the active (0 to W) to the tracks. A strip on the rail's
     net drops to the rail in Metal1; every other strip rises in Metal2 to its net's track in Metal3.
+    With to_tracks, a narrower finger stands at the tracks' side of the active, so its strips and gate
+    rise the least. With packed, each track, in the order given, takes the lowest height that is free
+    over its own span, so that nets at the two ends of a row can share a height.
     """
 
-    def __init__(self, name, kind, fingers, rail, tracks, facing):
-        self.name, self.kind, self.rail, self.facing = name, kind, rail, facing
+    def __init__(self, name, kind, fingers, rail, tracks, facing, to_tracks=False, packed=False):
+        self.name, self.kind, self.rail, self.facing, self.to_tracks = name, kind, rail, facing, to_tracks
         self.strips, self.gates, self.islands = [], [], []
         x = 0.0
         for finger in fingers:
@@ -207,8 +211,11 @@ class Row:
         self.islands[-1][1] = self.strips[-1].x + END
         self.length = self.islands[-1][1]
         self.w = max(finger.w for finger in fingers)
-        self.tracks = [Track(net, self.w + FIRST_TRACK + i * PITCH) for i, net in enumerate(tracks)]
-        self.reach = self.tracks[-1].y + TRACK / 2 if self.tracks else self.w + 0.6
+        if packed:
+            self.tracks = self.packed(tracks)
+        else:
+            self.tracks = [Track(net, self.w + FIRST_TRACK + i * PITCH) for i, net in enumerate(tracks)]
+        self.reach = max(track.y for track in self.tracks) + TRACK / 2 if self.tracks else self.w + 0.6
         nets = {strip.net for strip in self.strips} | {finger.gate for finger in fingers}
         missing = nets - set(tracks) - {rail}
         if missing:
@@ -218,6 +225,48 @@ class Row:
 
     def track(self, net):
         return next(track for track in self.tracks if track.net == net)
+
+    def gate_runs(self):
+        """[net, x0, x1, w, [(left, l)]] for each run of neighbouring gates of one net and width."""
+        runs = []
+        for finger, left in self.gates:
+            if runs and runs[-1][0] == finger.gate and runs[-1][3] == finger.w and left - runs[-1][2] < 1.0:
+                runs[-1][2] = left + finger.l
+                runs[-1][4].append((left, finger.l))
+            else:
+                runs.append([finger.gate, left, left + finger.l, finger.w, [(left, finger.l)]])
+        return runs
+
+    def packed(self, nets):
+        """Tracks at the lowest free height over each net's span, the span widened by half the Metal3 space."""
+        spans = {net: [] for net in nets}
+        for strip in self.strips:
+            if strip.net in spans:
+                spans[strip.net].append(strip.x)
+        for net, _, _, _, gates in self.gate_runs():
+            if net in spans:
+                left, length = gates[len(gates) // 2]
+                spans[net].append(left + length / 2)
+        heights, placed = [], []
+        for net in nets:
+            low, high = min(spans[net]) - 0.5, max(spans[net]) + 0.5
+            grow = max(0.0, 1.4 - (high - low)) / 2
+            low, high = low - grow, high + grow
+            level = 0
+            while level < len(heights) and any(low < b and a < high for a, b in heights[level]):
+                level += 1
+            if level == len(heights):
+                heights.append([])
+            heights[level].append((low, high))
+            placed.append((Track(net, self.w + FIRST_TRACK + level * PITCH), level, low, high))
+        for track, level, low, high in placed:
+            track.room = (max([b for a, b in heights[level] if b <= low] + [-math.inf]),
+                          min([a for a, b in heights[level] if a >= high] + [math.inf]))
+        return [track for track, _, _, _ in placed]
+
+    def base(self, w):
+        """Local y of the lower edge of a finger w wide."""
+        return self.w - w if self.to_tracks else 0.0
 
     # global coordinates: facing +1 puts the tracks above the active, -1 below
     def gx(self, x):
@@ -248,21 +297,16 @@ class Row:
 
     def draw(self, drawing):
         for x0, x1, w in self.islands:
-            self.box(drawing, ACTIV, x0, 0, x1, w)
+            self.box(drawing, ACTIV, x0, self.base(w), x1, self.base(w) + w)
         if self.kind == "p":
             self.box(drawing, PSD, -0.18, -0.40, self.length + 0.18, self.w + 0.60)
 
         # gates
         for finger, left in self.gates:
-            self.box(drawing, GATPOLY, left, -0.18, left + finger.l, finger.w + 0.18)
-        runs = []
-        for finger, left in self.gates:
-            if runs and runs[-1][0] == finger.gate and runs[-1][3] == finger.w and left - runs[-1][2] < 1.0:
-                runs[-1][2] = left + finger.l
-                runs[-1][4].append((left, finger.l))
-            else:
-                runs.append([finger.gate, left, left + finger.l, finger.w, [(left, finger.l)]])
-        for net, x0, x1, w, gates in runs:
+            base = self.base(finger.w)
+            self.box(drawing, GATPOLY, left, base - 0.18, left + finger.l, base + finger.w + 0.18)
+        for net, x0, x1, w, gates in self.gate_runs():
+            w = self.base(w) + w
             self.box(drawing, GATPOLY, x0, w + 0.18, x1, w + 0.48)
             for left, length in gates:
                 drawing_cuts_x(self, drawing, left + 0.07, left + length - 0.07, w + 0.25)
@@ -278,17 +322,17 @@ class Row:
 
         # source and drain strips
         for strip in self.strips:
-            x = strip.x
+            x, base = strip.x, self.base(strip.w)
             contacts = max(1, int((strip.w - 0.14 - 0.16) // 0.34) + 1)
-            first = strip.w / 2 - ((contacts - 1) * 0.34 + 0.16) / 2
+            first = base + strip.w / 2 - ((contacts - 1) * 0.34 + 0.16) / 2
             for i in range(contacts):
                 self.box(drawing, CONT, x - 0.08, first + i * 0.34, x + 0.08, first + i * 0.34 + 0.16)
             if strip.net == self.rail:
-                self.box(drawing, M1, x - STRIP_M1 / 2, RAIL[1], x + STRIP_M1 / 2, strip.w)
+                self.box(drawing, M1, x - STRIP_M1 / 2, RAIL[1], x + STRIP_M1 / 2, base + strip.w)
                 continue
-            self.box(drawing, M1, x - STRIP_M1 / 2, 0, x + STRIP_M1 / 2, strip.w)
+            self.box(drawing, M1, x - STRIP_M1 / 2, base, x + STRIP_M1 / 2, base + strip.w)
             # two vias at the track end of the strip; Metal2 over the rest of the finger would only add load
-            vias = [strip.w / 2] if strip.w < 1.0 else [strip.w - 0.25, strip.w - 0.75]
+            vias = [base + strip.w / 2] if strip.w < 1.0 else [base + strip.w - 0.25, base + strip.w - 0.75]
             low = min(vias)
             self.box(drawing, M1, x - VIA_M1 / 2, low - 0.15, x + VIA_M1 / 2, max(vias) + 0.15)
             for y in vias:
@@ -721,4 +765,5 @@ def widen_strips(drawing, row):
     """Metal1 of a narrow finger's strips down towards the rail, for the least Metal1 area."""
     for strip in row.strips:
         if strip.w < 0.45 and strip.net != row.rail:
-            row.box(drawing, M1, strip.x - VIA_M1 / 2, -0.3, strip.x + VIA_M1 / 2, strip.w)
+            base = row.base(strip.w)
+            row.box(drawing, M1, strip.x - VIA_M1 / 2, base - 0.3, strip.x + VIA_M1 / 2, base + strip.w)

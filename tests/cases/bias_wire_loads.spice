@@ -14,32 +14,27 @@ xsw1  na  pd_b d4  vss  sg13_hv_nmos w=1u l=1u          ; series switch, W/L 1 f
 xsw2  nb  pd_b vbn vss  sg13_hv_nmos w=1u l=1u          ; series switch between the K device and the clamped vbn
 xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-down: zero-current state
 
-* vbp: unit source as a diode, behind a filter
-* The 200 kOhm and the line's ~15 pF of gates (mostly the cs_stage load) make vbp fall over a few us
-* on wake-up, so the load current comes up slowly enough for the follower to track most of it.
-* No DC flows in it. On entry power_down lifts the line against the 4.5 uA that it lets through.
+* vbp: unit source as a diode, behind a filter that a bypass shorts once the line is up
 xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
 xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
 xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
-xrf   vbpd vbp  vss rppd w=0.5u l=12u b=15              ; 100 kOhm, 16 segments of 12 um
+xrf   vbpd vbp  vss rppd w=0.5u l=22u b=31              ; ~370 kOhm, 32 segments of 22 um
 
 * vbp soft start
-* On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold, where a quarter-size copy
-* of the unit source on the line reaches a fifth of its final current and latches dz. The filter then
-* brings the load up, and once a second copy reaches 70 % the bypass shorts the filter, so the line
-* settles in a few us while the load's current still rises slowly through its first half.
-xsd1  dz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source, 2.5 uA settled
-xsk1  dz   vbn  vss  vss  sg13_hv_nmos w=1u l=4u        ; 0.5 uA: dz trips at 20 % of the load's current
-xsr1  dz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; clears the latch in power-down
-xsl1  dz   ff   vdda vdda sg13_hv_pmos w=0.3u l=4u      ; keeps dz high once tripped: no pull-down on entry
-xfp   ff   dz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; ff = not dz
-xfn2  ff   dz   fn   vss  sg13_hv_nmos w=1u l=0.5u      ; two-high: two off devices in power-down
-xfn1  fn   dz   vss  vss  sg13_hv_nmos w=1u l=0.5u
-xpf   vbp  ff   pf1  vss  sg13_hv_nmos w=2u l=0.5u      ; pull-down switch while dz is low
-xps   pf1  pd_b pf2  vss  sg13_hv_nmos w=2u l=0.5u      ; series switch
-xpi   pf2  vbn  vss  vss  sg13_hv_nmos w=40u l=4u ng=4  ; 2 unit sinks, 20 uA: the threshold in ~0.5 us
-xsd2  bz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source, twin of xsd1
-xsk2  bz   vbn  vss  vss  sg13_hv_nmos w=3.5u l=4u      ; 1.75 uA: bz trips at 70 %
+* On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold through xpp, a follower
+* whose gate k sits two diodes under vdda, so it lets go by itself where the load carries 1 to 2 %
+* of its current. The filter then brings the load up slowly while y climbs to the driver's
+* threshold, and once a copy of the unit source reaches 7 % of its current the bypass shorts the
+* filter and the diode settles the line. xka is short so k falls fast on wake-up; a long replica
+* held the pull-down back 1.7 us at ss_cold.
+xka   ka   ka   vdda vdda sg13_hv_pmos w=2.5u l=1u      ; diode at 3 % of the unit source's density
+xkb   k    k    ka   vdda sg13_hv_pmos w=2u l=1u        ; twin of the follower at a quarter of its width
+xkn   k    vbn  vss  vss  sg13_hv_nmos w=0.3u l=8u      ; 0.075 uA
+xpp   pf1  k    vbp  vdda sg13_hv_pmos w=8u l=1u        ; follower pull-down
+xps   pf1  pd_b pf2  vss  sg13_hv_nmos w=4u l=0.5u      ; series switch
+xpi   pf2  vbn  vss  vss  sg13_hv_nmos w=40u l=2u ng=4  ; about 40 uA: limits the pull-down while the multiplier starts
+xsd2  bz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source: bypass detector
+xsk2  bz   vbn  vss  vss  sg13_hv_nmos w=0.35u l=4u     ; 0.18 uA: bz trips at 7 %
 xsr2  bz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; holds bz low in power-down
 xbp   bb   bz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; bb = not bz
 xbn2  bb   bz   bn   vss  sg13_hv_nmos w=1u l=0.5u      ; two-high
