@@ -229,9 +229,15 @@ of the bias's designer (not committed):
    replica diode (40u/4u at 0.15 uA) the pull-down waited 1.7 us at ss_cold for the replica's gate charge:
    231 to 257 mV against 3.7 to 4.4 us. Pulling k to vss in power-down made k rise from below on wake-up
    and vbp overshot: 314 to 346 mV.
-5. Fix: the short replica (2.5u/1u), a 370 kOhm filter and a bypass at 7 % of the load current. At ss_cold
-   every line is within 5 % 3.89 us after release, and wake_glitch is 245.4 mV at worst (ss_hot, 3.6 V).
-   Every variant of this circuit lay on one line at ss_cold, from 3.6 us at 257 mV to 5.5 us at 198 mV.
+5. The short replica (2.5u/1u), a 370 kOhm filter and a bypass at 7 % of the load current: at ss_cold
+   every line within 5 % 3.89 us after release, and wake_glitch 245.4 mV at worst (ss_hot, 3.6 V). Every
+   variant of this circuit lay on one line at ss_cold, from 3.6 us at 257 mV to 5.5 us at 198 mV.
+6. Drawn, that bias gave 252.5 mV and 4.10 us at first (`signoff sim` with the bias's layout key, in a run
+   folder of its layout's designer). Cause: 13 fF of wiring on bz cost 0.3 us, and k, which floated in
+   power-down, took its level from the capacitive division of the supply ramp, 0.23 V lower than on the
+   schematic, so the follower turned on early. Fix: narrow devices at the track side of their rows (bz
+   4.75 fF), a vdda well under the soft start's wiring, and k held at vdda in power-down by xkh, with the
+   filter at 350 kOhm for the time that costs: 3.90 us and 242.0 mV on the schematic bias.
 
 **The bypass held vbp on entry.** Seen: entry_glitch 264 mV at ff_hot, 2.5 V, with the fix above. Cause:
 with the bypass closed, power_down's weak clamp on vbp (15 to 46 uA) fought the unit sink's 10 uA and left
