@@ -244,6 +244,23 @@ with the bypass closed, power_down's weak clamp on vbp (15 to 46 uA) fought the 
 vbp 0.55 V under VDDA until pd opened the bypass 1.2 us later. Fix: the clamp twice as wide; entry_glitch
 195.1 mV at worst (tt, 3.6 V), same run folder.
 
+## Drawn bias, power_down and the macro
+
+**Metal1 under a via pad was too small (M1.d).** Seen: the kit's DRC on the first drawn bias, at the
+0.3 um fingers of xms1 and xms2. Cause: the shared row drew a 0.26 x 0.3 um pad, 0.078 um2 against 0.09.
+Fix: the bias widens such pads (widen_strips in layout/draw.py), and power_down does the same for its narrow
+fingers. The shared row still draws the small pad for a finger under about 0.45 um.
+
+**Via4 not covered by Metal4 under the rails (V4.c1).** Seen: the kit's DRC on the first drawn bias. Cause:
+the supply columns stopped at the rail's edge. Fix: the columns run through the whole rail.
+
+**Floating resistor dummies.** Seen: extraction of the first drawn bias, 21 fF on xr1's dummy strap to
+nothing. Fix: the dummies are tied to the nearer supply.
+
+**A swapped-strap fault that DRC caught first.** Seen: the macro's planted fault, first form. Cause: swapping
+two lanes moved a via onto another lane (V3.c1). Fix: the fault swaps the two stubs at the bias end, so LVS
+alone catches it.
+
 ## Benches and tools
 
 **An offset sample stopped at ff_cold.** Seen: mismatch sample 6 of the offset bench at ff_cold stopped with
