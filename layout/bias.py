@@ -33,10 +33,11 @@ LINE_UNITS = ["xmn3", "xmpb", "xmpc", "xmnt"]
 # The start-up and the soft start of vbp have slow, high-impedance nodes, so each group keeps its devices
 # together, a PMOS row over an NMOS row aligned on one pair, and none of them joins a mirror row.
 # Their slow nodes take the tracks nearest the devices. The nodes that float in power-down get their
-# columns first, in this order, with more space beside them.
+# columns first, in this order, with more space beside them. The soft start's PMOS row also holds the
+# hold device of k and the supply switch of the bypass detector, so that k and sd stay in the group.
 GROUPS = [("start", ["xsw5", "xmca", "xms1", "xms2"], ["xmsd", "xmsn", "xsw6", "xmsu"], ("xms2", "xmsn")),
-          ("soft", ["xpp", "xkb", "xka", "xsd2", "xbp", "xmbb"], ["xpi", "xps", "xkn", "xsk2", "xsr2", "xbn1", "xbn2"],
-           ("xpp", "xps"))]
+          ("soft", ["xsds", "xpp", "xkb", "xkh", "xka", "xsd2", "xbp", "xmbb"],
+           ["xpi", "xps", "xkn", "xsk2", "xsr2", "xbn1", "xbn2"], ("xpp", "xps"))]
 SLOW = ["bz", "st", "ka", "k", "bb", "pf1"]
 FLOATING = ["k", "pf1", "bz", "bb"]
 
@@ -220,7 +221,8 @@ def draw_bias(schematic=SCHEMATIC):
 
     # bands, top to bottom: the multiplier; line sources and the copies of the multiplier's unit; small
     # PMOS; small NMOS; line sinks. In the two small bands the switches come first, then each group's
-    # rows. The resistors hang from the small PMOS band's top before the last group, the soft start, at
+    # rows, each band from where its own rows end, so a group's PMOS row may stand over the NMOS switches.
+    # The resistors hang from the small PMOS band's top before the last group, the soft start, at
     # the right edge, where few lines pass; the filter stands nearest it.
     beside_unit = [row for name, row in mirrors.items() if name.startswith(UNIT + "_")]
     sources = [row for row in mirrors.values() if row.kind == "p" and row not in beside_unit]
@@ -232,14 +234,16 @@ def draw_bias(schematic=SCHEMATIC):
         for row in band:
             xs[row.name] = x
             x += row.length + ROW_GAP
-    x = EDGE + max(span(small_p), span(small_n)) + WELL_GAP if small_p or small_n else EDGE
+    x_p = EDGE + span(small_p) + WELL_GAP if small_p else EDGE
+    x_n = EDGE + span(small_n) + ROW_GAP if small_n else EDGE
     for index, (upper, lower, (a, b)) in enumerate(groups):
         if index == len(groups) - 1:
-            resistor_x = x - ROW_GAP + WELL_GAP
-            x = resistor_x + sum(item.width + ROW_GAP for item in hanging) - ROW_GAP + WELL_GAP
+            resistor_x = max(x_p, x_n) - ROW_GAP + WELL_GAP
+            x_p = x_n = resistor_x + sum(item.width + ROW_GAP for item in hanging) - ROW_GAP + WELL_GAP
         offset = gate_x(lower, b) - gate_x(upper, a)
-        xs[upper.name], xs[lower.name] = x + max(0.0, offset), x + max(0.0, -offset)
-        x = max(xs[upper.name] + upper.length, xs[lower.name] + lower.length) + ROW_GAP
+        xs[upper.name] = max(x_p, x_n + offset)
+        xs[lower.name] = xs[upper.name] - offset
+        x_p, x_n = xs[upper.name] + upper.length + ROW_GAP, xs[lower.name] + lower.length + ROW_GAP
     bands = [[(row, WELL_GAP) for row in multiplier],
              [(row, WELL_GAP) for row in sources[:1] + beside_unit + sources[1:]],
              [(row, ROW_GAP) for row in small_p + [upper for upper, _, _ in groups]],

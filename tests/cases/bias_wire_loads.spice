@@ -18,7 +18,7 @@ xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-do
 xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
 xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
 xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
-xrf   vbpd vbp  vss rppd w=0.5u l=22u b=31              ; ~370 kOhm, 32 segments of 22 um
+xrf   vbpd vbp  vss rppd w=0.5u l=21u b=31              ; ~350 kOhm, 32 segments of 21 um
 
 * vbp soft start
 * On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold through xpp, a follower
@@ -29,11 +29,14 @@ xrf   vbpd vbp  vss rppd w=0.5u l=22u b=31              ; ~370 kOhm, 32 segments
 * held the pull-down back 1.7 us at ss_cold.
 xka   ka   ka   vdda vdda sg13_hv_pmos w=2.5u l=1u      ; diode at 3 % of the unit source's density
 xkb   k    k    ka   vdda sg13_hv_pmos w=2u l=1u        ; twin of the follower at a quarter of its width
-xkn   k    vbn  vss  vss  sg13_hv_nmos w=0.3u l=8u      ; 0.075 uA
+xkn   k    vbn  kw   vss  sg13_hv_nmos w=0.3u l=8u      ; 0.075 uA
+xkw   kw   pd_b vss  vss  sg13_hv_nmos w=1u l=0.5u      ; series switch: two off devices under the stack in power-down
+xkh   k    pd_b vdda vdda sg13_hv_pmos w=0.5u l=0.5u    ; holds k at vdda in power-down, where it would float
 xpp   pf1  k    vbp  vdda sg13_hv_pmos w=8u l=1u        ; follower pull-down
 xps   pf1  pd_b pf2  vss  sg13_hv_nmos w=4u l=0.5u      ; series switch
 xpi   pf2  vbn  vss  vss  sg13_hv_nmos w=40u l=2u ng=4  ; about 40 uA: limits the pull-down while the multiplier starts
-xsd2  bz   vbp  vdda vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source: bypass detector
+xsds  sd   pd   vdda vdda sg13_hv_pmos w=4u l=0.5u      ; series switch: two off devices over bz in power-down
+xsd2  bz   vbp  sd   vdda sg13_hv_pmos w=10u l=4u       ; quarter unit source: bypass detector
 xsk2  bz   vbn  vss  vss  sg13_hv_nmos w=0.35u l=4u     ; 0.18 uA: bz trips at 7 %
 xsr2  bz   pd   vss  vss  sg13_hv_nmos w=1u l=0.5u      ; holds bz low in power-down
 xbp   bb   bz   vdda vdda sg13_hv_pmos w=1u l=0.5u      ; bb = not bz
