@@ -189,13 +189,13 @@ the benches say less than they should.
        15 % low at READY. The start-up bench read only vbn.
      - high
      - startup.sp and wakeup.sp read every line (vbp, vbpc, vbnc, vbn) through a copy of its unit device
-       (benches/lines.inc). The filter is now 350 kOhm behind a self-limiting follower pull-down and a
+       (benches/lines.inc). The filter is now 320 kOhm behind a self-limiting follower pull-down and a
        bypass that shorts it at 7 % of the load current, so the line settles in a few microseconds and the
        load still rises slowly while y climbs (doc/design.md). power_down's entry clamp on vbp is twice as
        wide, since the bypass joins the unit sink to the line. Project row ready_lines holds every line
        within 2 % at READY. iref.sp reads Iref on vbn through a sensor.
-     - startup_time at every corner and ready_lines at 2.5 and 3.6 V (CI). Before CI, on the schematic bias
-       (doc/failures.md): 3.90 us at ss_cold, wake_glitch 242.0 mV at ss_hot, entry_glitch 195.1 mV at tt.
+     - startup_time at every corner and ready_lines at 2.5 and 3.6 V (CI). Before CI, every block drawn
+       (doc/failures.md): 3.91 us at ss_cold, wake_glitch 244.5 mV at ss_hot.
    * - R-10
      - At ff_hot, 3.6 V, input 0.3 V, the driver sinks its own current and the load's at vds - vdsat = -30 mV,
        and the loop gain is 83.1 dB against 96.9 dB at mid-supply. No row read the gain away from

@@ -18,7 +18,7 @@ xmca  na  pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u       ; na to vdda in power-do
 xmnb  d5  vbn  vss vss  sg13_hv_nmos w=20u l=4u ng=2    ; unit sink, 10 uA
 xsw3  vbpd pd_b d5 vss  sg13_hv_nmos w=1u l=1u          ; series switch
 xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vsg(10 uA), ~0.92 V at tt
-xrf   vbpd vbp  vss rppd w=0.5u l=21u b=31              ; ~350 kOhm, 32 segments of 21 um
+xrf   vbpd vbp  vss rppd w=0.5u l=19u b=31              ; ~320 kOhm, 32 segments of 19 um
 
 * vbp soft start
 * On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold through xpp, a follower

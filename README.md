@@ -7,9 +7,10 @@ and a defined wake-up from the 1.2 V logic. Headline: 3 MHz unity-gain frequency
 and capacitors are the kit's rppd and cap_cmim.
 
 The whole buffer is built at transistor level and runs every row of the specification at the five locked
-corners. The core (both amplifier stages, Cc, Cy and the core's clamps) is drawn by a gdstk script, clean in
-the kit's KLayout DRC and matched in netgen LVS, and every bench simulates its extracted capacitance; bias
-and power_down are simulated from their schematics with estimated wire loads. A Python model of errors and
+corners. Every analog block (bias, core and power_down) is drawn by a short gdstk script, clean in the
+kit's KLayout DRC and matched in netgen LVS, and every bench simulates the three blocks' extracted
+capacitance. A fourth script assembles the macro from the three blocks with its straps and edge pins, and
+Magic writes its LEF. A Python model of errors and
 noise, built from the extracted core's operating point at each corner, predicts phase margin, settling,
 offset and noise, and the wake-up sequencer has its own self-checking bench, reset test and a routed
 layout from the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
@@ -54,10 +55,10 @@ sets up first.
 ```
 
 The follower is closed outside the macro (out to inn). Files: `spice/` one block a file (`bias`, `fc_stage`,
-`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `layout/` the script that draws
-the core, `benches/` plain ngspice decks, `model/` the Python model of errors and noise, `rtl/` the
+`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `layout/` the scripts that draw
+each block and assemble the macro (with their shared helpers in `draw.py`), `benches/` plain ngspice decks, `model/` the Python model of errors and noise, `rtl/` the
 sequencer, `tb/` its Icarus benches, `flow/` its OpenROAD configuration and run script, `tools/` the gm/ID
-tables, the loop measurements and the load table, `signoff/` the two sign-off configurations and the
+tables, the loop measurements and the load table, `signoff/` the sign-off configurations and the
 pending list, `crossings/` the configuration of the crossings run outside CI, `tests/` (`faults/` planted
 bugs, `cases/`), and `doc/` the datasheet (`datasheet.md`) with its curves and their scripts, the design
 notes with hand estimates (`design.md`), the review table (`design_review.rst`), the failures

@@ -90,15 +90,16 @@ before READY. The soft start does this in three steps:
 | step | what moves vbp | ends |
 |---|---|---|
 | 1 | a pull-down of up to 40 uA through the follower xpp, whose gate k sits two diodes (xka, xkb) under VDDA | by itself, where the load carries 1 to 2 % of its current |
-| 2 | the 350 kOhm filter from the unit diode | when a quarter copy of the unit source (xsd2) reaches 7 % of its current |
+| 2 | the 320 kOhm filter from the unit diode | when a quarter copy of the unit source (xsd2) reaches 7 % of its current |
 | 3 | the unit diode through the bypass xmbb | settled |
 
 Step 1 needs no comparator, so nothing races the pull-down. xka is short (2.5u/1u): a replica of the unit
 source's length charged k so slowly at its 0.075 uA that step 1 took 1.7 us at ss_cold. k is held at VDDA
 in power-down, since a floating k took its level from the capacitive division of the supply ramp and the
 drawn bias set it 0.2 V lower than the schematic did. The steps trade wake-up time against wake_glitch
-along one line; the one built settles every line within 5 % 3.90 us after release at ss_cold and gives
-242.0 mV at worst (ss_hot, 3.6 V), both on the schematic bias with the extracted core (doc/failures.md
+along one line; the one built settles every line within 5 % 3.91 us after release at ss_cold and gives
+244.5 mV at worst (ss_hot, 3.6 V), with every block drawn and extracted (`signoff sim` of startup at
+ss_cold and of wakeup at tt, ss_cold and ss_hot at commit 9ad4be5 with the filter at 19 um; doc/failures.md
 has the attempts). The vbnc replica is fed from a copy of the unit
 device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc came up
 0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.

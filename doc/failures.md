@@ -236,8 +236,9 @@ of the bias's designer (not committed):
    folder of its layout's designer). Cause: 13 fF of wiring on bz cost 0.3 us, and k, which floated in
    power-down, took its level from the capacitive division of the supply ramp, 0.23 V lower than on the
    schematic, so the follower turned on early. Fix: narrow devices at the track side of their rows (bz
-   4.75 fF), a vdda well under the soft start's wiring, and k held at vdda in power-down by xkh, with the
-   filter at 350 kOhm for the time that costs: 3.90 us and 242.0 mV on the schematic bias.
+   4.75 fF), a vdda well under the soft start's wiring, and k held at vdda in power-down by xkh. With k
+   held the drawn bias lost 4 mV of wake_glitch and gained 0.16 us over the schematic, so the filter went
+   to 320 kOhm: 3.91 us at ss_cold and 244.5 mV at ss_hot, 3.6 V, every block drawn (`signoff sim`).
 
 **The bypass held vbp on entry.** Seen: entry_glitch 264 mV at ff_hot, 2.5 V, with the fix above. Cause:
 with the bypass closed, power_down's weak clamp on vbp (15 to 46 uA) fought the unit sink's 10 uA and left
