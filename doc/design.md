@@ -99,7 +99,7 @@ in power-down, since a floating k took its level from the capacitive division of
 drawn bias set it 0.2 V lower than the schematic did. The steps trade wake-up time against wake_glitch
 along one line; the one built settles every line within 5 % 3.91 us after release at ss_cold and gives
 244.5 mV at worst (ss_hot, 3.6 V), with every block drawn and extracted (`signoff sim` of startup at
-ss_cold and of wakeup at tt, ss_cold and ss_hot at commit 9ad4be5 with the filter at 19 um; doc/failures.md
+ss_cold and of wakeup at tt, ss_cold and ss_hot at commit 8b9f985; doc/failures.md
 has the attempts). The vbnc replica is fed from a copy of the unit
 device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc came up
 0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
