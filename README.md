@@ -64,11 +64,36 @@ bugs, `cases/`), and `doc/` the datasheet (`datasheet.md`) with its curves and t
 notes with hand estimates (`design.md`), the review table (`design_review.rst`), the failures
 (`failures.md`), the crossings (`crossings.md`) and the load sweep (`loads.md`).
 
-![core layout, 220.6 x 176.6 um](doc/core_layout.png)
+## Layout
 
-The core is 220.6 x 176.6 um (38965 um2, signoff's core.area_um2): the input pair's eight quarters in a
-common-centroid pattern with dummies in the middle of the first stage, the folding sinks and the mirror
-sources interdigitated, Cy and Cc as MIM blocks beside them, and the output stage on the right.
+![macro layout, 292.1 x 237.9 um](doc/macro_layout.png)
+
+The macro is 292.1 x 237.9 um (69495 um2, signoff's liege_buffer.area_um2). layout/liege_buffer.py places
+the three drawn blocks: the core turned a quarter left with its ports facing down, power_down mirrored on
+the vss rail, and the bias upside down above it, so both blocks' port stubs face a channel between them.
+The straps run on fixed lanes 2 um apart, with a vss shield between the bias lines and pd, pd_b and run,
+and another on each side of inp and inn. The straps add 10.7 (vbnc) to 16.8 fF (vbp) to each bias line, under
+the 50 fF budget: the macro's extraction in `signoff run signoff/macro.toml` at commit 0550bed less each
+block's own from `signoff extract`. `make lef` has Magic write
+build/lef/liege_buffer.lef (pins and obstructions), which signoff's lef check holds.
+
+| pin | layer | rectangle (um) | edge |
+|---|---|---|---|
+| vss | Metal5 | 0, 0 to 292.08, 5.00 | bottom |
+| vdda | Metal5 | 0, 232.93 to 292.08, 237.93 | top |
+| vddl | Metal5 | 288.08, 8.00 to 292.08, 62.00 | right |
+| inp | Metal4 | 0, 17.59 to 2.00, 17.99 | left |
+| inn | Metal4 | 0, 18.79 to 2.00, 19.19 | left |
+| run | Metal4 | 0, 68.30 to 2.00, 68.70 | left |
+| out | Metal4 | 0, 187.09 to 2.00, 187.49 | left |
+
+| block | size (um) | drawn by |
+|---|---|---|
+| core | 220.6 x 176.6 | layout/core.py: the input pair's eight quarters in a common-centroid pattern with dummies, the folding sinks and mirror sources interdigitated, Cy and Cc as MIM blocks, the output stage on the right |
+| bias | 110.0 x 81.9 | layout/bias.py: the multiplier's unit and K devices in one common-centroid row with dummies, each mirror beside the unit it copies, both rppd with dummy strips, the start-up and soft start in rows of their own |
+| power_down | 79.6 x 60.0 | layout/power_down.py: the level shifter mirrored about its middle, the kit's sg13g2_inv_1 on its own VDDL well |
+
+Each block has its own picture in doc/ (core_layout.png, bias_layout.png, power_down_layout.png).
 
 ## Results
 
@@ -117,12 +142,15 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 
 ## Commands
 
-- `make` builds from source (the sequencer's Icarus image for d_cosim and the core's GDS) and characterises
+- `make` builds from source (the sequencer's Icarus image for d_cosim, every block's GDS, the macro's GDS
+  and LEF) and characterises
   every bench at tt with `signoff sim` (figures in build/tt/).
 - `make test` is what CI runs: build, `pytest`, `signoff run` on each configuration in `signoff/`, and
   `signoff/pending` printed. A FAIL or ERROR of signoff fails it.
-- `make layout` draws the core into build/gds/core.gds from layout/core.py, which reads every device's size
-  from the core's schematics; `make layout-png` renders doc/core_layout.png.
+- `make layout` draws the core, the bias and power_down into build/gds/ from layout/core.py, bias.py and
+  power_down.py, which read every device's size from the schematics, and then assembles the macro with
+  layout/liege_buffer.py. `make lef` writes the macro's LEF with Magic, and `make layout-png` renders the
+  four pictures in doc/.
 - `make bench B=loop C=ss_cold` runs one bench at one corner. `make pz` runs ngspice pz at tt on the
   model's equations of the extracted core (ngspice pz gives up on the transistors themselves) and fits
   poles and zeros to the loop sweeps (tools/pz_fit.py).
@@ -150,24 +178,27 @@ liege_buffer.toml, with every planted fault caught.
 
 ## Sign-off
 
-The project needs the `signoff` command (`signoff help`), installed on the machine. CI runs it whole on two
-configurations. `signoff/liege_buffer.toml` (kind models) includes `signoff/liege_buffer.limits.toml`, an
-equal copy of the locked file, runs every bench at its five corners with fixed-seed mismatch where a row
-asks for it, simulates the core from its extraction, holds each figure to the specification and plants the
-circuit faults of `tests/faults/` in a copy. `signoff/core.toml` (kind analog) includes
-`signoff/core.limits.toml` and judges the drawn core alone: DRC in the kit's KLayout decks, LVS with Magic
-and netgen, extraction, the row core_pm, and the planted layout fault. Only the last line SIGNOFF PASS is
-signed off. The project writes none of the checks signoff makes. Both configurations printed SIGNOFF PASS
-in the last CI run; the stretch row noise, which gates nothing, is printed unmet, and `signoff/pending`
-lists it with the items that signoff does not judge.
+The project needs the `signoff` command (`signoff help`), installed on the machine. Only the last line
+SIGNOFF PASS is signed off, and the project writes none of the checks signoff makes. CI runs it whole on
+five configurations, each including an equal copy of its locked limits file:
 
-Six faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
+| configuration | kind | judges |
+|---|---|---|
+| liege_buffer.toml | models | every bench at its five corners with fixed-seed mismatch where a row asks for it, the three blocks from their extraction, the specification's rows and the project's, and the circuit faults of tests/faults/ planted in a copy |
+| core.toml | analog | the drawn core alone: DRC in the kit's KLayout decks, LVS with Magic and netgen, extraction, the row core_pm and a planted layout fault |
+| bias.toml | analog | the drawn bias alone: DRC, LVS, extraction and the row bias_start |
+| power_down.toml | analog | the drawn power_down alone: DRC, LVS, extraction and the row pd_block_current |
+| macro.toml | analog | the assembled macro, flattened: DRC, LVS against spice/liege_buffer.spice, extraction with the straps, the LEF, the row macro_pm and a planted swap of two bias straps |
+
+Seven faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
 multiplier starts without the kick, so it is caught at the other four corners), ls_pulldown_open (a
 level-shifter pull-down open, DR-4), y_clamp_to_out (a powered-down output that is not high-impedance,
 carried into the layout so that LVS stays clean), cc_half_area (Cc entered at half its width, which moves
 the model's phase margin with the transistors', caught by phase_margin), ready_early (the sequencer's
 terminal count one short, caught by logic_bench) and, in core.toml, pair_drain_to_xb (one inp quarter's
-drain drawn on the inn side, caught by LVS).
+drain drawn on the inn side, caught by LVS) and, in macro.toml, bias_straps_swapped (vbn and vbnc swapped
+at the bias end, caught by LVS). startup_kick_cut and ls_pulldown_open are carried into the layout, since
+the bias and power_down are drawn, so that LVS stays clean and the benches catch them.
 
 ## Not met, and why
 
