@@ -31,6 +31,20 @@ Macro `liege_buffer` (spice/liege_buffer.spice):
 | out | output | buffer output; high-impedance in power-down |
 | run | input (VDDL) | 1 runs the buffer, 0 powers it down |
 
+Pin map of the drawn macro (build/lef/liege_buffer.lef, written by Magic with `make lef`), 292.08 x
+237.93 um. The supply pins are rails along the edges; inp and inn lie side by side with a vss shield on
+each side.
+
+| pin | layer | rectangle (um) | direction, use |
+|---|---|---|---|
+| vss | Metal5 | 0, 0 to 292.08, 5.00 | inout, ground |
+| vdda | Metal5 | 0, 232.93 to 292.08, 237.93 | inout, power |
+| vddl | Metal5 | 288.08, 8.00 to 292.08, 62.00 | inout, power |
+| inp | Metal4 | 0, 17.59 to 2.00, 17.99 | input |
+| inn | Metal4 | 0, 18.79 to 2.00, 19.19 | input |
+| run | Metal4 | 0, 68.30 to 2.00, 68.70 | input |
+| out | Metal4 | 0, 187.09 to 2.00, 187.49 | output |
+
 Sequencer `wake_seq` (rtl/wake_seq.sv, synthesisable SystemVerilog, on VDDL):
 
 | pin | direction | description |
@@ -180,10 +194,12 @@ here comes from the transistors.
 
 ## Layout
 
-![core layout](core_layout.png)
+![macro layout](macro_layout.png)
 
-The drawn core is 220.6 x 176.6 um (38965 um2). It is clean in the kit's KLayout DRC and matched in
-netgen LVS.
+The macro is 292.1 x 237.9 um (69495 um2): the core (220.6 x 176.6 um), the bias (110.0 x 81.9 um) and
+power_down (79.6 x 60.0 um), each drawn, clean in the kit's KLayout DRC and matched in netgen LVS, and the
+straps between them. The macro as a whole is clean in DRC and matched in LVS against its schematic, and
+every figure of this datasheet comes from the extracted blocks.
 
 ## Runs
 
