@@ -193,6 +193,22 @@ by less than 0.1 dB against the schematic with its estimated wire loads (sim loo
 
 ![core layout](core_layout.png)
 
+## The drawn bias, power_down and macro
+
+The bias and power_down are drawn like the core, by short gdstk scripts that read every size from the
+schematics and share the row, contact and rail helpers of layout/draw.py. In the bias the soft start
+decides most of the layout. Its nodes k, pf1, bz and bb are slow and high-impedance, so they take the tracks
+nearest their devices and the narrow devices sit at the track side of their rows. 13 fF on bz at first cost
+0.3 us of start-up, and a floating k took its power-down level from the capacitive division of the supply
+ramp, which is why xkh now holds it at VDDA (doc/failures.md). power_down keeps the kit inverter's VDDL
+well 7.5 um from the VDDA well, and every row has its own tap rail.
+
+The macro places the blocks so that the bias's and power_down's port stubs face a channel, and eight
+fixed lanes 2 um apart carry the bias lines, pd, pd_b and run into the core on Metal4 and Metal3. A vss
+shield lane separates pd, pd_b and run from the bias lines, and two more shield inp and inn. The straps
+add 10.7 to 16.8 fF to each bias line (README). liege_buffer.toml simulates the blocks from their own
+extraction, without the straps; macro.toml judges the follower's phase margin with them (row macro_pm).
+
 ## Corners, mismatch and crossings
 
 DR-10: the unity-gain frequency at 20 pF over the corners (CI), with R of the bias
