@@ -1,6 +1,5 @@
 """Draws the bias (beta multiplier, line sources, replicas, start-up and switches) into build/gds/bias.gds."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -429,12 +428,7 @@ def route(drawing, columns, straps, net, rows, pins, height, port, apart):
 
 def main(schematic=SCHEMATIC, gds=GDS):
     drawing, (width, height) = draw_bias(schematic)
-    if width > BUDGET[0] or height > BUDGET[1]:
-        print(f"bias.py: warning: the bias is {width:.1f} x {height:.1f} um, over {BUDGET[0]:g} x {BUDGET[1]:g} um",
-              file=sys.stderr)
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(gds)
-    print(f"{os.path.relpath(gds)}: {width:.1f} x {height:.1f} um")
+    drawing.write(gds, width, height, BUDGET)
 
 
 # python3 layout/bias.py [SCHEMATIC [GDS]]

@@ -1,7 +1,9 @@
 """Shared drawing helpers of the layout scripts: layers, rows of MOS fingers, trunks, ties and MIMs."""
 
 import math
+import os
 import re
+import sys
 from dataclasses import dataclass, field
 
 import gdstk
@@ -129,6 +131,15 @@ class Drawing:
         if x1 - x0 < GRID / 2 or y1 - y0 < GRID / 2:
             return
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def write(self, gds, width, height, budget):
+        """The GDS, with a warning when the drawing is over its budget."""
+        if width > budget[0] or height > budget[1]:
+            print(f"{self.cell.name}: warning: drawn {width:.1f} x {height:.1f} um, over {budget[0]:g} x {budget[1]:g} um",
+                  file=sys.stderr)
+        gds.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(gds)
+        print(f"{os.path.relpath(gds)}: {width:.1f} x {height:.1f} um")
 
     def label(self, layer, text, x, y):
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=25))

@@ -1,7 +1,6 @@
 """Assembles the liege-buffer macro from the drawn core, bias and power_down into build/gds/liege_buffer.gds."""
 
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -356,12 +355,7 @@ def assemble(folder=BLOCKS):
 
 def main():
     drawing, plan = assemble()
-    if plan.width > BUDGET[0] or plan.height > BUDGET[1]:
-        print(f"liege_buffer.py: warning: the macro is {plan.width:.1f} x {plan.height:.1f} um, "
-              f"over {BUDGET[0]:g} x {BUDGET[1]:g} um", file=sys.stderr)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(GDS)
-    print(f"{GDS.relative_to(ROOT)}: {plan.width:.1f} x {plan.height:.1f} um")
+    drawing.write(GDS, plan.width, plan.height, BUDGET)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import sys
 from pathlib import Path
 
 from draw import (M1, M2, M4, M5, NWELL, RAIL, TGO, TM1, TRACK, V1, V2, VIA_M1, Drawing, Fingers, Row, capacitor,
@@ -247,12 +246,7 @@ def main():
     parser.add_argument("schematic", nargs="?", type=Path, default=SCHEMATIC)
     schematic = parser.parse_args().schematic
     drawing, (width, height) = draw_power_down(power_down_devices(schematic), schematic)
-    if width > BUDGET[0] or height > BUDGET[1]:
-        print(f"power_down.py: warning: the block is {width:.1f} x {height:.1f} um, over {BUDGET[0]:g} x {BUDGET[1]:g} um",
-              file=sys.stderr)
-    GDS.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(GDS)
-    print(f"{GDS.relative_to(ROOT)}: {width:.1f} x {height:.1f} um")
+    drawing.write(GDS, width, height, BUDGET)
 
 
 if __name__ == "__main__":
