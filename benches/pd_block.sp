@@ -16,8 +16,9 @@ rin ins inp 1k
 rfb out inn 1
 
 .save i(vipd) v(vdda) v(pd) v(pd_b)
+* A 10 ns step limit: with 20 ns ngspice lost the timestep at ff_cold half a microsecond into entry.
 .control
-tran 5n 100u 0 20n
+tran 5n 100u 0 10n
 
 * power-down is entered at 20 us, and pd is up within 3 us
 meas tran ipd avg i(vipd) from=80u to=100u

@@ -329,6 +329,11 @@ are kept. Fix: the loop bench refuses any run whose out is more than 50 mV from 
 converges without the fallback in loop and psrr; follow at tt still needed it once in CI (signoff notes
 it), and its figure there, 0.399 mV, agrees with the core's hand deck (0.41 mV).
 
+**pd_block lost its timestep at ff_cold.** Seen: `signoff run signoff/power_down.toml`, ff_cold, 3.6 V,
+VDDL on: "Timestep too small" 0.49 us after run fell, naming the node run. Cause: not found; the same
+run.sp finished with a 10 ns step limit or a 1 ns print step, and gave 0.014 nA. Fix: the deck limits the
+step to 10 ns.
+
 ## The model
 
 **The model's phase margin sat 0.8 to 1.2 deg under the transistors'.** Seen: pm_model against pm_tran in
