@@ -4,9 +4,9 @@ Design review
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
 second round, and R-1 to R-10 from the review of the whole buffer at typical. "CI" is ``make test``, which
-runs ``signoff run`` on signoff/liege_buffer.toml and signoff/core.toml at the five locked corners; "sim
+runs ``signoff run`` on each configuration in signoff/ at the five locked corners; "sim
 BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
-core; "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
+blocks (the core alone before commit 78071b2); "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
 without a run named are from CI of commit 2291b4c (doc/design.md), every bench at each row's corners.
 
 Severity: *high* where a row of the specification or the function fails, or a device can't be built;
@@ -194,8 +194,9 @@ the benches say less than they should.
        load still rises slowly while y climbs (doc/design.md). power_down's entry clamp on vbp is twice as
        wide, since the bypass joins the unit sink to the line. Project row ready_lines holds every line
        within 2 % at READY. iref.sp reads Iref on vbn through a sensor.
-     - startup_time at every corner and ready_lines at 2.5 and 3.6 V (CI). Before CI, every block drawn
-       (doc/failures.md): 3.91 us at ss_cold, wake_glitch 244.5 mV at ss_hot.
+     - CI of 78071b2, every block drawn: startup_time 3.91 us at worst (ss_cold, tramp 0), ready_lines
+       1.5e-5 % at worst, wake_glitch 244.5 mV at worst (ss_hot, 3.6 V), entry_glitch 193.1 mV (tt, 3.6 V),
+       bias_start 3.89 us on the bias alone.
    * - R-10
      - At ff_hot, 3.6 V, input 0.3 V, the driver sinks its own current and the load's at vds - vdsat = -30 mV,
        and the loop gain is 83.1 dB against 96.9 dB at mid-supply. No row read the gain away from

@@ -97,43 +97,49 @@ Each block has its own picture in doc/ (core_layout.png, bias_layout.png, power_
 
 ## Results
 
-Figures are from CI of commit 2291b4c on 2026-12-25 (`make test` in a fresh clone with an empty HOME),
-from the spec/values.csv of its two `signoff run`s. "Extracted" means the core from its layout and bias
-and power_down from their schematics. Worst is the worst over the listed corners and conditions; every
-corner is tt, ss_cold, ss_hot, ff_cold and ff_hot. The datasheet (doc/datasheet.md) holds the same run's
-least, typical and greatest figure of every row.
+Figures are from CI of commit 78071b2 on 2026-12-25 (`make test` in a fresh clone with an empty HOME),
+from the spec/values.csv of its five `signoff run`s. "Extracted" means every analog block (bias, core and
+power_down) from its own layout, without the straps between them, which only macro.toml simulates. Worst is
+the worst over the listed corners and conditions; every corner is tt, ss_cold, ss_hot, ff_cold and ff_hot.
+The datasheet (doc/datasheet.md) holds the same run's least, typical and greatest figure of every row.
 
 | row | limit | worst | where | at tt | source |
 |---|---|---|---|---|---|
 | dc_gain | >= 70 dB | 96.2 dB | ss_hot | 98.1 dB | extracted, every corner |
 | ugf (20 pF) | >= 3 MHz | 3.76 MHz | ss_hot | 4.73 MHz | extracted, every corner |
-| phase_margin (2, 5, 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 74.2 / 66.4 deg | extracted, every corner |
+| phase_margin (2, 5, 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 74.1 / 66.3 deg | extracted, every corner |
 | ready_time (VDDA 2.5, 3.6 V) | <= 10 us | 8.49 us | every corner | 8.49 us | extracted, sequencer cosimulated |
-| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0.091 mV | ss_hot, 2.5 V | 0.031 / 0.022 mV | extracted, sequencer cosimulated |
-| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 12.9 nA | ff_hot, VDDL on | 0.07 nA | extracted, every corner |
-| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.21 mV | tt | 1.21 mV | extracted, mismatch models |
-| quiescent (3.3 V, 27 C) | <= 420 uA | 372.7 uA | tt | 372.7 uA | extracted |
+| ready_error (VDDA 2.5, 3.6 V) | <= 1 mV | 0 mV | every corner | 0 mV | extracted, sequencer cosimulated |
+| pd_current (3.6 V, VDDL on and absent) | <= 200 nA | 12.8 nA | ff_hot, VDDL on | 0.05 nA | extracted, every corner |
+| offset_sigma (40 fixed seeds) | <= 2.5 mV | 1.45 mV | tt | 1.45 mV | extracted, mismatch models |
+| quiescent (3.3 V, 27 C) | <= 420 uA | 373.1 uA | tt | 373.1 uA | extracted |
 | settling (1 V, both edges, 20 pF) | <= 1.5 us | 0.29 us | tt | 0.29 us | extracted |
 | follow_range (0.3 V to VDDA - 1.3 V) | <= 3 mV | 0.69 mV | ff_cold | 0.45 mV | extracted, every corner |
-| startup_time (tramp 0, 1 us, 100 us) | <= 5 us | 0.52 us | ss_hot, tramp 0 | 0.31 us | extracted, every corner |
-| startup_current | >= 1 uA | 6.91 uA | ss_cold | 10.07 uA | extracted, every corner |
+| startup_time (tramp 0, 1 us, 100 us; every line) | <= 5 us | 3.91 us | ss_cold, tramp 0 | 2.93 us | extracted, every corner |
+| startup_current | >= 1 uA | 6.88 uA | ss_cold | 10.09 uA | extracted, every corner |
 | gmid_tables | <= 2 % | 0.389 % | tt | 0.389 % | ngspice against the tables |
 | noise at 10 kHz (stretch) | <= 25 nV/rtHz | 55.0 nV/rtHz, unmet | tt | 55.0 nV/rtHz | extracted, .noise |
-| psrr at 100 kHz (stretch) | >= 40 dB | 59.3 dB | ff_cold | 65.6 dB | extracted, every corner |
-| model_pm (2 and 20 pF) | <= 5 deg | 0.56 deg | ff_cold | 0.45 deg | model against the extracted core, every corner |
+| psrr at 100 kHz (stretch) | >= 40 dB | 59.1 dB | ff_cold | 65.5 dB | extracted, every corner |
+| model_pm (2 and 20 pF) | <= 5 deg | 0.53 deg | ff_cold | 0.42 deg | model against the extracted core, every corner |
 | logic_bench | 0 | 0 failures | | | RTL in Icarus |
 | logic_reset | 0 | 0 unknown outputs | | | RTL in Icarus |
 | logic_slack (slow and fast, 5 % derate) | >= 0 ns | 0.102 ns | hold, fast corner | | routed, OpenROAD |
 | logic_route | 0 | 0 violations | | | routed, OpenROAD |
-| core_pm (core alone, 2 and 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 66.4 deg | extracted core, schematic bias |
+| core_pm (core alone, 2 and 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 66.3 deg | extracted core, schematic bias |
+| bias_start (bias alone) | <= 5 us | 3.89 us | ss_cold, tramp 0 | 2.91 us | extracted bias, every corner |
+| pd_block_current (power_down alone, 3.6 V) | <= 200 nA | 0.34 nA | ff_hot, VDDL on | 0.014 nA | extracted power_down, every corner |
+| macro_pm (whole macro, 2 and 20 pF) | >= 55 deg | 62.5 deg | ff_cold, 20 pF | 75.7 / 66.3 deg | extracted macro with its straps, every corner |
 | pd_out_leakage (project) | <= 1000 nA | 14.3 nA | ff_hot, VDDL absent | 4.0 nA | extracted, every corner |
-| small_step_overshoot (project, 2 pF) | <= 10 % | 0.79 % | ff_hot | 0.15 % | extracted, every corner |
-| offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.25 mV | ss_hot | | extracted, ss_hot and ff_cold |
-| iref_spread (project, 40 seeds) | <= 3 % | 0.97 % | tt | 0.97 % | extracted, mismatch models |
-| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 233 mV | ss_cold, 2.5 V | 208 / 190 mV | extracted, every corner |
-| entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 193 mV | tt, 3.6 V | 126 / 193 mV | extracted, every corner |
+| small_step_overshoot (project, 2 pF) | <= 10 % | 0.80 % | ff_hot | 0.17 % | extracted, every corner |
+| offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.50 mV | ss_hot | | extracted, ss_hot and ff_cold |
+| iref_spread (project, 40 seeds) | <= 3 % | 1.92 % | tt | 1.92 % | extracted, mismatch models, read through a sensor copy |
+| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 244.5 mV | ss_hot, 3.6 V | 235 / 228 mV | extracted, every corner |
+| ready_lines (project) | <= 2 % | 1.5e-5 % | ss_cold, 2.5 V | 1.0e-5 % | extracted, every corner |
+| entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 193.1 mV | tt, 3.6 V | 125 / 193 mV | extracted, every corner |
+| gain_range_ends (project, 0.3 V and VDDA - 1.3 V) | >= 70 dB | 83.1 dB | ff_hot, 0.3 V | 91.2 / 97.7 dB | extracted, every corner |
 
-The least gain margin is 13.41 dB (ff_cold, 20 pF), and the largest load that keeps 55 deg at every corner
+The least gain margin is 13.40 dB at mid-supply and 13.16 dB over the input range (ff_cold, 20 pF, the
+loop bench's post.log in the same CI), and the largest load that keeps 55 deg at every corner
 is 30 pF (`make loads`, doc/loads.md). Outside the locked corners, the crossings of the specification's
 ranges are in doc/crossings.md. The gm/ID tables' known-answer test (`python3 tools/gmid.py check`)
 compares the tables with ngspice's operating point of one sg13_hv_nmos at W = 7.3 um, L = 1.3 um,
@@ -171,10 +177,21 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 
 The model uses numpy, scipy and control, all from PyPI (requirements.txt, installed by `make setup`).
 
-CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make` and `make test`,
-which set the project up first. The last CI run, of commit 2291b4c in a fresh clone with an empty HOME,
-took 784 s of `make test` on 8 cores: 153 tests passed, SIGNOFF PASS for core.toml and SIGNOFF PASS for
-liege_buffer.toml, with every planted fault caught.
+CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make test`, which sets
+the project up first. The last CI run, of commit 78071b2 in a fresh clone with an empty HOME, took 990 s
+of `make test` on 8 cores: 191 tests passed in 13 s, and each configuration printed SIGNOFF PASS with
+every planted fault caught. The time of each configuration, as the sum of the check times that signoff
+printed:
+
+| configuration | checks | time |
+|---|---|---|
+| bias.toml | lock, pex, lvs, drc, spec | 31 s |
+| core.toml | lock, lvs, pex, drc, spec, faults | 22 s |
+| liege_buffer.toml | lock, spec (534 s), faults (360 s) | 894 s |
+| macro.toml | lef, lock, pex, lvs, drc, spec, faults | 33 s |
+| power_down.toml | lock, lvs, pex, drc, spec | 23 s |
+
+The rest of the 990 s is the build (layout, LEF, the sequencer's image) and pytest.
 
 ## Sign-off
 
@@ -205,8 +222,10 @@ the bias and power_down are drawn, so that LVS stays clean and the benches catch
 Every item is a row of `signoff/pending`, which CI prints:
 - The two kit rules that the specification asks the project to measure (LU.b, and the wide-metal spacing
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
-  signoff's drc runs on the drawn core, whose script meets them by construction (substrate-tie rings round
-  every NMOS group, 2 um supply trunks).
+  signoff's drc runs on every drawn block and on the macro; the core's script meets them by construction
+  (substrate-tie rings round every NMOS group, 2 um supply trunks).
+- Not built yet: the class-AB variant (liege_buffer_ab), whose locked row core_ab_pm stands in
+  signoff/core_ab.limits.toml.
 - Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
   doc/design.md). Three recorded attempts reached 22.4 to 22.8 nV/rtHz with a longer-sink, higher-gm1 core,
   but each broke another row or budget (doc/failures.md), so the binding rows win.

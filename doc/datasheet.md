@@ -82,35 +82,40 @@ corner. A stretch row is printed and gates nothing.
 | row | limit | least | typical (tt) | greatest | unit | source |
 |---|---|---|---|---|---|---|
 | **dc_gain**: Open-loop DC gain, output at mid-supply, 20 pF \|\| 20 kOhm to mid-supply | at least 70 | 96.24 | 98.12 | 98.4 | dB | extracted core |
-| **ugf**: Unity-gain frequency of the loop gain into 20 pF \|\| 20 kOhm | at least 3 | 3.764 | 4.73 | 5.883 | MHz | extracted core |
-| **phase_margin**: Follower phase margin, worst over every 0 dB crossing, at 2 pF, 5 pF (about Cc, where the second pole pair is least damped) and 20 pF, each \|\| 20 kOhm to mid-supply | at least 55 | 62.52 | 66.38 to 75.73 | 77.51 | deg | extracted core |
+| **ugf**: Unity-gain frequency of the loop gain into 20 pF \|\| 20 kOhm | at least 3 | 3.765 | 4.731 | 5.884 | MHz | extracted core |
+| **phase_margin**: Follower phase margin, worst over every 0 dB crossing, at 2 pF, 5 pF (about Cc, where the second pole pair is least damped) and 20 pF, each \|\| 20 kOhm to mid-supply | at least 55 | 62.49 | 66.34 to 75.7 | 77.48 | deg | extracted core |
 | **ready_time**: READY after EN, whole circuit on transistors with the sequencer cosimulated, input at 0.5 V, at both supply ends (high VDDA against low VDDL is the level shifter's worst case) | at most 10 | 8.493 | 8.493 | 8.493 | us | extracted core |
-| **ready_error**: Follower output distance from its final value (20 us after READY) when READY rises; a buffer that never left power-down prints a failing value | at most 1 | 0.0055 | 0.0221 to 0.031 | 0.0911 | mV | extracted core |
-| **pd_current**: Analog supply current in power-down at 3.6 V, output high-impedance, load disconnected, with the logic supply on (vddl_on = 1) and absent (0) | at most 200 | 0.0006535 | 0.04346 to 0.07161 | 12.89 | nA | extracted core |
-| **offset_sigma**: Input offset sigma, untrimmed, fixed-seed mismatch at typical | at most 2.5 | 1.21 | 1.21 | 1.21 | mV | extracted core |
-| **quiescent**: Quiescent analog supply current at 3.3 V and 27 C, output at mid-supply | at most 420 | 372.7 | 372.7 | 372.7 | uA | extracted core |
+| **ready_error**: Follower output distance from its final value (20 us after READY) when READY rises; a buffer that never left power-down prints a failing value | at most 1 | 0 | 0 | 0 | mV | extracted core |
+| **pd_current**: Analog supply current in power-down at 3.6 V, output high-impedance, load disconnected, with the logic supply on (vddl_on = 1) and absent (0) | at most 200 | 0.0004676 | 0.02575 to 0.05211 | 12.82 | nA | extracted core |
+| **offset_sigma**: Input offset sigma, untrimmed, fixed-seed mismatch at typical | at most 2.5 | 1.45 | 1.45 | 1.45 | mV | extracted core |
+| **quiescent**: Quiescent analog supply current at 3.3 V and 27 C, output at mid-supply | at most 420 | 373.1 | 373.1 | 373.1 | uA | extracted core |
 | **noise** (stretch): Input-referred noise density at 10 kHz, from .noise | at most 25 | 55.02 | 55.02 | 55.02 | nV/rtHz | extracted core |
-| **psrr** (stretch): Follower supply rejection at 100 kHz | at least 40 | 59.25 | 65.6 | 67.05 | dB | extracted core |
-| **settling**: Follower large step (1 V, both edges) settled within 1 mV, 20 pF \|\| 20 kOhm | at most 1.5 | 0.2923 | 0.2923 | 0.2923 | us | extracted core |
+| **psrr** (stretch): Follower supply rejection at 100 kHz | at least 40 | 59.09 | 65.45 | 67.01 | dB | extracted core |
+| **settling**: Follower large step (1 V, both edges) settled within 1 mV, 20 pF \|\| 20 kOhm | at most 1.5 | 0.2915 | 0.2915 | 0.2915 | us | extracted core |
 | **follow_range**: Follower DC error \|out - in\| over the input range 0.3 V to VDD - 1.3 V, no mismatch | at most 3 | 0.2004 | 0.4463 | 0.6854 | mV | extracted core |
-| **startup_time**: Bias settled within 5 % of its final current: after the supply passes 90 % on ramps from zero of 1 us and 100 us, and after power-down is released at a steady supply (tramp = 0) | at most 5 | 0 | 0 to 0.3102 | 0.5229 | us | extracted core |
-| **startup_current**: Reference current after start-up, for the same three cases (the zero-current state carries only leakage) | at least 1 | 6.914 | 10.07 | 15.46 | uA | extracted core |
+| **startup_time**: Bias settled within 5 % of its final current: after the supply passes 90 % on ramps from zero of 1 us and 100 us, and after power-down is released at a steady supply (tramp = 0) | at most 5 | 0 | 0 to 2.93 | 3.915 | us | extracted core |
+| **startup_current**: Reference current after start-up, for the same three cases (the zero-current state carries only leakage) | at least 1 | 6.883 | 10.09 | 15.46 | uA | extracted core |
 | **gmid_tables**: Worst error of gm, Cgg and Cgd read from the gm/ID tables against ngspice's operating point of one sg13_hv_nmos | at most 2 | 0.3892 | 0.3892 | 0.3892 | % | tables against ngspice |
-| **model_pm**: Phase margin of the Python model against the transistors at the same corner, 2 pF and 20 pF | at most 5 | 0.382 | 0.4509 | 0.5586 | deg | model beside the extracted core |
+| **model_pm**: Phase margin of the Python model against the transistors at the same corner, 2 pF and 20 pF | at most 5 | 0.3539 | 0.4225 | 0.5319 | deg | model beside the extracted core |
 | **logic_bench**: Self-checking sequencer bench in Icarus, failed checks | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
 | **logic_reset**: Sequencer outputs unknown (x or z) after reset, in Icarus | at most 0 | 0 | 0 | 0 | count | RTL in Icarus |
 | **logic_slack**: Worst setup and hold slack of the routed sequencer at the slow and fast corners, 5 % derate | at least 0 | 0.1018 | 0.1018 | 0.1018 | ns | routed, OpenROAD |
 | **logic_route**: Routing and DRC violations of the routed sequencer | at most 0 | 0 | 0 | 0 | count | routed, OpenROAD |
-| **pd_out_leakage**: Output leakage in power-down (datasheet limit, 1 uA at every corner): out held at 0, VDDA/2 and VDDA after entering power-down from running; a powered-down output that is not high-impedance fails here and in pd_current | at most 1000 | 0.003259 | 0.1575 to 4.031 | 14.35 | nA | extracted core |
-| **small_step_overshoot**: Overshoot of a 10 mV follower step at 2 pF \|\| 20 kOhm (design review DR-1: the second pole pair is damped enough at the light load) | at most 10 | 0.013 | 0.151 | 0.788 | % | extracted core |
-| **offset_sigma_corners**: Input offset sigma, untrimmed, 40 fixed-seed mismatch samples at the slow hot and the fast cold corner, held to the specification's 2.5 mV: mismatch past typical, where the corners move the gm of the pair and of the folding sinks that set most of the offset | at most 2.5 | 1.15 |  | 1.255 | mV | extracted core |
-| **iref_spread**: Sigma/mean of the bias reference current over 40 fixed-seed mismatch samples at typical. Limit 3 %: every branch current scales with Iref, so at 3 sigma (9 %) the quiescent current of 373 uA at typical stays under 420 uA | at most 0.03 | 0.009658 | 0.009658 | 0.009658 | ratio | extracted core |
-| **wake_glitch**: Largest excursion of out beyond the span between its power-down level and its final value on wake-up, input at mid-supply (the park level, where every excursion counts) and 2 pF \|\| 20 kOhm (worst over 0.3 V to VDDA - 1.3 V and 2 to 20 pF), a figure for the datasheet | at most 250 | 133.6 | 190.1 to 208.3 | 233.4 | mV | extracted core |
-| **entry_glitch**: Largest excursion of out beyond the span between its running level and its parked level on power-down entry, load connected, input at mid-supply and 2 pF \|\| 20 kOhm (worst over the input range and 2 to 20 pF), a figure for the datasheet | at most 200 | 93.12 | 126 to 193.2 | 193.2 | mV | extracted core |
-| **core_pm**: Phase margin of the drawn and extracted core in a follower, worst over every 0 dB crossing, at 2 pF and 20 pF \|\| 20 kOhm to mid-supply, biased by the schematic bias block | at least 55 | 62.52 | 66.38 to 75.73 | 77.51 | deg | extracted core |
+| **pd_out_leakage**: Output leakage in power-down (datasheet limit, 1 uA at every corner): out held at 0, VDDA/2 and VDDA after entering power-down from running; a powered-down output that is not high-impedance fails here and in pd_current | at most 1000 | 0.003259 | 0.1575 to 4.03 | 14.35 | nA | extracted core |
+| **small_step_overshoot**: Overshoot of a 10 mV follower step at 2 pF \|\| 20 kOhm (design review DR-1: the second pole pair is damped enough at the light load) | at most 10 | 0.026 | 0.165 | 0.804 | % | extracted core |
+| **offset_sigma_corners**: Input offset sigma, untrimmed, 40 fixed-seed mismatch samples at the slow hot and the fast cold corner, held to the specification's 2.5 mV: mismatch past typical, where the corners move the gm of the pair and of the folding sinks that set most of the offset | at most 2.5 | 1.374 |  | 1.495 | mV | extracted core |
+| **iref_spread**: Sigma/mean of the bias reference current over 40 fixed-seed mismatch samples at typical. Limit 3 %: every branch current scales with Iref, so at 3 sigma (9 %) the quiescent current of 373 uA at typical stays under 420 uA | at most 0.03 | 0.01917 | 0.01917 | 0.01917 | ratio | extracted core |
+| **wake_glitch**: Largest excursion of out beyond the span between its power-down level and its final value on wake-up, input at mid-supply (the park level, where every excursion counts) and 2 pF \|\| 20 kOhm (worst over 0.3 V to VDDA - 1.3 V and 2 to 20 pF), a figure for the datasheet | at most 250 | 174.8 | 228.2 to 235.1 | 244.5 | mV | extracted core |
+| **ready_lines**: Largest distance of the four bias line currents (vbp, vbpc, vbnc, vbn, each read by a copy of its unit device) from their final values when READY rises | at most 2 | 0 | 0 to 1.041e-05 | 1.453e-05 | % | extracted core |
+| **entry_glitch**: Largest excursion of out beyond the span between its running level and its parked level on power-down entry, load connected, input at mid-supply and 2 pF \|\| 20 kOhm (worst over the input range and 2 to 20 pF), a figure for the datasheet | at most 200 | 90.79 | 124.5 to 193.1 | 193.1 | mV | extracted core |
+| **gain_range_ends**: Open-loop DC gain at both ends of the input range (0.3 V and VDDA - 1.3 V), 20 pF \|\| 20 kOhm to mid-supply, held to the specification's 70 dB: at the low end the driver sinks the load's current as well as its own and leaves saturation at ff_hot | at least 70 | 83.06 | 91.16 to 97.75 | 97.75 | dB | extracted core |
+| **core_pm**: Phase margin of the drawn and extracted core in a follower, worst over every 0 dB crossing, at 2 pF and 20 pF \|\| 20 kOhm to mid-supply, biased by the schematic bias block | at least 55 | 62.48 | 66.34 to 75.69 | 77.47 | deg | extracted core |
 
-Figures: CI of commit 2291b4c: make test in a fresh clone with an empty HOME on 2026-12-25, spec/values.csv of both configurations.
+Figures: CI of commit 78071b2 (make test in a fresh clone with an empty HOME, 2026-12-25).
 <!-- end of rows -->
+
+In this run every analog block (bias, core and power_down) is simulated from its extraction; the
+source column, as the table's generator writes it, names the core.
 
 Unmet: the stretch row noise (55 nV/rtHz at 10 kHz against 25). The folding sinks make 70 % of its power
 (doc/design.md, sections on noise and on the model).
@@ -169,10 +174,11 @@ power-down.
 
 ![wake-up at tt](wakeup_tt.png)
 
-In power-down the VDDA current is 12.9 nA at worst (ff_hot), and out leaks 14.3 nA at worst when held
+In power-down the VDDA current is 12.8 nA at worst (ff_hot), and out leaks 14.3 nA at worst when held
 anywhere from 0 to VDDA. At the mode changes out moves beyond the span between its parked and its running
-level by at most 233 mV on wake-up (wake_glitch) and 193 mV on entry (entry_glitch), both worst with the
-input at VDDA/2 and 2 pF.
+level by at most 245 mV on wake-up (wake_glitch) and 193 mV on entry (entry_glitch), both worst with the
+input at VDDA/2 and 2 pF. Every bias line is within 5 % of its final current 3.9 us after run at worst
+(ss_cold), so at READY none is more than 2 % off (row ready_lines).
 
 ## Noise
 
@@ -188,7 +194,7 @@ The Python model (`python3 -m model`, the command bench `model`) builds the core
 from the extracted core's operating point at each corner and predicts phase margin, settling, offset and
 noise. In the run named under the table, its phase margin lay within 0.6 deg of the extracted
 transistors' at every corner (row model_pm), and at tt it predicted 0.28 us of settling (0.29 us on the
-transistors), 1.46 mV of offset sigma (1.21 mV over 40 seeds, whose standard error is about 11 %) and
+transistors), 1.46 mV of offset sigma (1.45 mV over 40 seeds, whose standard error is about 11 %) and
 55.0 nV/rtHz at 10 kHz (55.0 from .noise). Figures from the model are marked as such; every other figure
 here comes from the transistors.
 

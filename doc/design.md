@@ -2,10 +2,11 @@
 
 These notes explain the buffer as it is built, block by block, with the hand estimates beside the simulated
 figures. Each figure names its run: "sim BENCH at C" is `signoff sim signoff/liege_buffer.toml BENCH
---corner C`, which simulates the drawn core from its extraction and the other blocks from their schematics
-with estimated wire loads; "CI" is `signoff run` as `make test` ran it in a fresh clone of commit
-2291b4c, whose circuit these notes describe, with every row's figure at each of its corners in its
-spec/values.csv; "hand deck" is a plain ngspice deck in a designer's run folder, not committed; "the
+--corner C`, which now simulates every block from its extraction (before the bias and power_down were
+drawn, they ran from their schematics with estimated wire loads); "CI" is `signoff run` as `make test` ran
+it in a fresh clone of commit 2291b4c, with the core alone drawn, with every row's figure at each of its
+corners in its spec/values.csv, and "CI of 78071b2" the same with every block drawn and the soft start of
+vbp (R-9); "hand deck" is a plain ngspice deck in a designer's run folder, not committed; "the
 characterisation" was `signoff sim signoff/liege_buffer.toml` of every bench at commit f6c2fd5, before the
 NMOS cascodes were made shorter and wider (DR-1), and a figure that names it is of that circuit.
 
@@ -80,7 +81,9 @@ at the input pair's density, so gm1 follows 1/R (DR-10). By hand gm R = 2 (1 - 1
 inversion and ln 4 = 1.39 in weak; from the unit's Vsg(10 uA) - Vsg(2.5 uA) = 98.6 mV, R = 9.86 kOhm.
 R = 10.15 kOhm (rppd w=2u, 4 x 17.8 um) gives Iref = 10.07 uA at tt, and over the corners 6.91 uA at
 ss_cold to 15.46 uA at ff_hot (startup in CI), against a strong-inversion
-hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (CI, 40 seeds at tt).
+hand estimate of 5.8 to 18 uA. Its mismatch spread is 0.97 % (CI, 40 seeds at tt, read on xmn3 of the
+schematic bias) and 1.92 % in CI of 78071b2, read through a sensor copy of the unit sink, whose own
+mismatch adds to it.
 
 vbp reaches its line through a filter that carries no DC and that a switch shorts once the line is up
 (R-3, R-9). On wake-up the load current must rise slowly while y climbs from vss to the driver's threshold,
@@ -320,19 +323,22 @@ xa's step of about 0.3 V to vss reaches out as Delta V Cc/(Cc + CL), up to 0.22 
 wake_glitch and entry_glitch hold what the order reached, at the input level and load where each is worst
 (VDDA/2, 2 pF, found over 0.3 V to VDDA - 1.3 V and 2 to 20 pF):
 
-| corner | wake_glitch_mv at 2.5 / 3.6 V | entry_glitch_mv at 2.5 / 3.6 V | before the reorder, wake / entry |
-|---|---|---|---|
-| tt | 208 / 190 | 126 / 193 | 973 / 346 |
-| ss_cold | 233 / 210 | 136 / 185 | 892 / 268 |
-| ss_hot | 204 / 197 | 93 / 173 | 927 / 792 |
-| ff_cold | 202 / 170 | 144 / 191 | 992 / 210 |
-| ff_hot | 152 / 134 | 109 / 180 | 1014 / 692 |
+| corner | wake_glitch_mv at 2.5 / 3.6 V | entry_glitch_mv at 2.5 / 3.6 V | with the 200 kOhm filter (CI), wake / entry | before the reorder, wake / entry |
+|---|---|---|---|---|
+| tt | 235 / 228 | 125 / 193 | 208 / 190, 126 / 193 | 973 / 346 |
+| ss_cold | 240 / 230 | 136 / 185 | 233 / 210, 136 / 185 | 892 / 268 |
+| ss_hot | 241 / 244 | 91 / 172 | 204 / 197, 93 / 173 | 927 / 792 |
+| ff_cold | 217 / 196 | 143 / 191 | 202 / 170, 144 / 191 | 992 / 210 |
+| ff_hot | 184 / 175 | 111 / 179 | 152 / 134, 109 / 180 | 1014 / 692 |
 
-The first columns are from CI; the shorter NMOS cascodes (DR-1) lift xa, which added up to 18 mV on entry
-and 10 mV on wake-up over the longer ones. The last is the first landing's circuit at the corner's
+The first columns are from CI of 78071b2, with the soft start of vbp (R-9) and every block drawn. The
+faster load-current rise that settles vbp before READY costs up to 47 mV of wake_glitch over the 200 kOhm
+filter (CI of 2291b4c). The shorter NMOS cascodes (DR-1) lift xa, which added up to 18 mV on entry and
+10 mV on wake-up over the longer ones. The last is the first landing's circuit at the corner's
 own VDDA with the same input and load, on the schematic, from the same benches in a hand copy. READY comes
-8.49 us after EN at every corner, and out is then within 0.09 mV of its final value at worst (ss_hot, 2.5
-V).
+8.49 us after EN at every corner. With the 200 kOhm filter out was then within 0.09 mV of its final value
+at worst (ss_hot, 2.5 V); with every line settled before READY, ready_error prints 0 mV at every corner
+(CI of 78071b2), and every line is within 1.5e-5 % of its final current (ready_lines).
 
 With VDDA ramped in 1 us or 100 us and VDDL at 0, pd_b stays at or below 84 mV and every ramp ends in
 power-down, and dropping VDDL while running reaches power-down too (DR-5, hand decks at the five corners).
@@ -485,7 +491,7 @@ Predictions beside the transistors (tt unless named), both from CI of commit 229
 | figure | model | transistors |
 |---|---|---|
 | settling of the 1 V step to 1 mV, 20 pF | 0.28 us | 0.29 us (step) |
-| offset sigma, tt | 1.46 mV | 1.21 mV (offset, 40 seeds) |
+| offset sigma, tt | 1.46 mV | 1.21 mV (offset, 40 seeds); 1.45 mV in CI of 78071b2, where the seeds fall on the drawn blocks' devices |
 | offset sigma, ss_hot / ff_cold | 1.52 / 1.38 mV | 1.25 / 1.15 mV (offset, 40 seeds) |
 | noise at 10 kHz | 54.99 nV/rtHz | 55.02 nV/rtHz (.noise in the model run; the noise bench 55.02) |
 | DC gain at 20 pF | 98.15 dB (hand 98.17) | 98.12 dB (loop) |
