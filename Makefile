@@ -1,6 +1,6 @@
 # liege-buffer
 #   make setup    the Python packages of requirements.txt, again only when that file changes
-#   make          build from source, then characterise every bench at tt (signoff sim, schematic)
+#   make          build from source, then characterise every bench at tt (signoff sim, extracted blocks)
 #   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
 #   make pz       the loop at tt, poles and zeros fitted to each load's sweep (tools/pz_fit.py), and

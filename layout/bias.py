@@ -1,4 +1,4 @@
-"""Draws the bias (beta multiplier, line sources, replicas, start-up and switches) into build/gds/bias.gds."""
+"""Draws the bias into build/gds/bias.gds."""
 
 import sys
 from pathlib import Path

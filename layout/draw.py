@@ -1,4 +1,4 @@
-"""Shared drawing helpers of the layout scripts: layers, rows of MOS fingers, trunks, ties and MIMs."""
+"""Drawing helpers shared by the layout scripts."""
 
 import math
 import os

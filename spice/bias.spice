@@ -21,7 +21,7 @@ xmpb  vbpd vbpd vdda vdda sg13_hv_pmos w=40u l=4u ng=4  ; unit source: vdda - Vs
 xrf   vbpd vbp  vss rppd w=0.5u l=19u b=31              ; ~320 kOhm, 32 segments of 19 um
 
 * vbp soft start
-* On wake-up a 20 uA pull-down takes vbp from vdda to the load's threshold through xpp, a follower
+* On wake-up a pull-down of up to 40 uA takes vbp from vdda to the load's threshold through xpp, a follower
 * whose gate k sits two diodes under vdda, so it lets go by itself where the load carries 1 to 2 %
 * of its current. The filter then brings the load up slowly while y climbs to the driver's
 * threshold, and once a copy of the unit source reaches 7 % of its current the bypass shorts the

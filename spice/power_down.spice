@@ -7,11 +7,10 @@ xls  vdda vddl vss run_b run pdl pdl_b level_shift  ; pdl = vdda in power-down a
 
 * entry order
 * First the load fades: eb follows pdl within 20 to 60 ns and a weak clamp lifts vbp toward vdda
-* while the follower still drives out. pd rises through a slow pull-up
-* and clamps y, xa and the NMOS lines 0.5 to 2.6 us after entry; pd_b follows pd. On wake-up all
-* three move within 40 ns of run. Every line comes from pdl, which the pull-down stack holds hard
-* while running: lines from the weakly held pdl_b sagged under the simulator's gmin steps and
-* took the bias into its zero-current state.
+* while the follower still drives out. pd rises through a slow pull-up and clamps y, xa and the NMOS
+* lines 0.5 to 2.6 us after entry; pd_b follows pd. On wake-up all three move within 40 ns of run.
+* Every line comes from pdl, which the pull-down stack holds hard while running: lines from the weakly
+* held pdl_b sagged under the simulator's gmin steps and took the bias into its zero-current state.
 
 * eb: inverter from pdl
 xep1 ep1  pdl  vdda vdda sg13_hv_pmos w=2u l=0.5u    ; two-high stacks: two off devices across VDDA in either state
