@@ -3,11 +3,13 @@ Design review
 
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
-second round, and R-1 to R-10 from the review of the whole buffer at typical. "CI" is ``make test``, which
-runs ``signoff run`` on each configuration in signoff/ at the five locked corners; "sim
-BENCH at C" is ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted
-blocks (the core alone before commit 78071b2); "hand deck" is a plain ngspice deck in a run folder of the block's designer, not committed. Figures
-without a run named are from CI of commit 2291b4c (doc/design.md), every bench at each row's corners.
+second round, R-1 to R-10 from the review of the whole buffer at typical, and R-11 to R-13 from the
+review of the soft start of vbp, its layout and the change that brought them. "CI" is ``make test``, which
+runs ``signoff run`` on each configuration in signoff/ at the five locked corners; "sim BENCH at C" is
+``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted blocks (the core
+alone before commit 78071b2); "hand deck" is a plain ngspice deck in a run folder of the block's designer,
+not committed. Figures without a run named are from CI of commit 2291b4c (doc/design.md), every bench at
+each row's corners.
 
 Severity: *high* where a row of the specification or the function fails, or a device can't be built;
 *medium* where a design budget is missed or a case no row sees could fail; *low* where the documents or
@@ -208,3 +210,25 @@ the benches say less than they should.
        The datasheet states the gain at the range ends.
      - Row gain_range_ends (sim loop at each corner, commit e23c861) gives 83.1 dB at worst (ff_hot, 0.3 V).
        ``make margins`` gives the saturation margins over the range (table in doc/design.md).
+   * - R-11
+     - The soft start's replica stack (xka, xkb, xkn) and its bypass detector (xsd2 over xsr2) each held a
+       single off device across VDDA in power-down, against DR-11.
+     - medium
+     - A series switch under the stack (xkw, gated by pd_b) and one over the detector (xsds, gated by pd);
+       the leakage table of doc/design.md lists the new paths.
+     - pd_current at every corner (CI of 78071b2): 12.8 nA at worst (ff_hot, VDDL on).
+   * - R-12
+     - k floated in power-down, so its level at wake-up came from the capacitive division of the supply ramp,
+       and after a long power-down from leakage. The drawn bias set it 0.23 V under the schematic's, and
+       wake_glitch rose to 252.5 mV at ss_hot, 3.6 V.
+     - high
+     - xkh holds k at VDDA in power-down, so the follower pull-down starts from the same state every time;
+       the filter went to 320 kOhm for the time that costs (doc/failures.md).
+     - wake_glitch at every corner (CI of 78071b2): 244.5 mV at worst (ss_hot, 3.6 V).
+   * - R-13
+     - startup.sp and bias_start.sp carried the same stimulus, follower and 30 lines of line reading twice,
+       so a fix to one could miss the other.
+     - low
+     - Both include benches/startup.inc, which holds all of it; each deck only prints its figures.
+     - startup and bias_start at ss_cold give 3.91452 and 3.88877 us, as in CI of 78071b2 (sim startup at
+       ss_cold; ``signoff sim signoff/bias.toml bias_start --corner ss_cold``).

@@ -28,8 +28,8 @@ make test                     # what CI runs
 ```
 
 `make setup` checks that those tools are there, runs pip for the Python that runs the project and leaves
-a stamp, so it runs again only when requirements.txt changes. Every build and test target depends on it, so a plain `make` in a fresh clone
-sets up first.
+a stamp, so it runs again only when requirements.txt changes. Every build and test target depends on it,
+so a plain `make` in a fresh clone sets up first.
 
 ## Block diagram
 
@@ -56,7 +56,8 @@ sets up first.
 
 The follower is closed outside the macro (out to inn). Files: `spice/` one block a file (`bias`, `fc_stage`,
 `cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `layout/` the scripts that draw
-each block and assemble the macro (with their shared helpers in `draw.py`), `benches/` plain ngspice decks, `model/` the Python model of errors and noise, `rtl/` the
+each block and assemble the macro (with their shared helpers in `draw.py`), `benches/` plain ngspice
+decks, `model/` the Python model of errors and noise, `rtl/` the
 sequencer, `tb/` its Icarus benches, `flow/` its OpenROAD configuration and run script, `tools/` the gm/ID
 tables, the loop measurements and the load table, `signoff/` the sign-off configurations and the
 pending list, `crossings/` the configuration of the crossings run outside CI, `tests/` (`faults/` planted
@@ -72,10 +73,11 @@ The macro is 292.1 x 237.9 um (69495 um2, signoff's liege_buffer.area_um2). layo
 the three drawn blocks: the core turned a quarter left with its ports facing down, power_down mirrored on
 the vss rail, and the bias upside down above it, so both blocks' port stubs face a channel between them.
 The straps run on fixed lanes 2 um apart, with a vss shield between the bias lines and pd, pd_b and run,
-and another on each side of inp and inn. The straps add 10.7 (vbnc) to 16.8 fF (vbp) to each bias line, under
-the 50 fF budget: the macro's extraction in `signoff run signoff/macro.toml` at commit 0550bed less each
-block's own from `signoff extract`. `make lef` has Magic write
-build/lef/liege_buffer.lef (pins and obstructions), which signoff's lef check holds.
+and another on each side of inp and inn. The straps add 10.7 (vbnc) to 16.8 fF (vbp) to
+each bias line, under the 50 fF budget: in CI of commit 78071b2, the capacitance of each line in
+macro.toml's extraction less that in each block's own. `make lef` has Magic write
+build/lef/liege_buffer.lef (pins and obstructions), which signoff's lef check holds. Its pins, from the
+same CI's build:
 
 | pin | layer | rectangle (um) | edge |
 |---|---|---|---|
@@ -180,10 +182,10 @@ The model uses numpy, scipy and control, all from PyPI (requirements.txt, instal
 CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make test`, which sets
 the project up first. The last CI run, of commit 78071b2 in a fresh clone with an empty HOME, took 990 s
 of `make test` on 8 cores: 191 tests passed in 13 s, and each configuration printed SIGNOFF PASS with
-every planted fault caught. The time of each configuration, as the sum of the check times that signoff
-printed:
+every planted fault caught. Each configuration's checks, with the time that signoff printed for each (a
+configuration runs some checks side by side, so the sums are no wall times):
 
-| configuration | checks | time |
+| configuration | checks | sum of the check times |
 |---|---|---|
 | bias.toml | lock, pex, lvs, drc, spec | 31 s |
 | core.toml | lock, lvs, pex, drc, spec, faults | 22 s |
@@ -191,7 +193,6 @@ printed:
 | macro.toml | lef, lock, pex, lvs, drc, spec, faults | 33 s |
 | power_down.toml | lock, lvs, pex, drc, spec | 23 s |
 
-The rest of the 990 s is the build (layout, LEF, the sequencer's image) and pytest.
 
 ## Sign-off
 

@@ -98,21 +98,21 @@ before READY. The soft start does this in three steps:
 
 Step 1 needs no comparator, so nothing races the pull-down. xka is short (2.5u/1u): a replica of the unit
 source's length charged k so slowly at its 0.075 uA that step 1 took 1.7 us at ss_cold. k is held at VDDA
-in power-down, since a floating k took its level from the capacitive division of the supply ramp and the
-drawn bias set it 0.2 V lower than the schematic did. The steps trade wake-up time against wake_glitch
-along one line; the one built settles every line within 5 % 3.91 us after release at ss_cold and gives
-244.5 mV at worst (ss_hot, 3.6 V), with every block drawn and extracted (`signoff sim` of startup at
-ss_cold and of wakeup at tt, ss_cold and ss_hot at commit 8b9f985; doc/failures.md
-has the attempts). The vbnc replica is fed from a copy of the unit
-device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc came up
-0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
+in power-down, since a floating k took its level from the capacitive division of the supply ramp, and
+the drawn bias set it 0.23 V lower than the schematic did (hand decks at ss_hot, 3.6 V, doc/failures.md).
+The steps trade wake-up time against wake_glitch along one line; the one built settles every line within
+5 % 3.91 us after release at ss_cold and gives 244.5 mV at worst (ss_hot, 3.6 V), with every block drawn
+and extracted (CI of 78071b2; doc/failures.md has the attempts). The vbnc replica is fed from a copy of
+the unit device on na, so the NMOS cascodes are biased as soon as the multiplier runs; fed from vbp, vbnc
+came up 0.8 us late at ss_cold and stage 1 had no cascodes while the load current rose.
 
 Start-up from the clamped state (DR-7): a weak pull-up (two 0.3u/10u PMOS in series, 1.5 uA at tt) lifts
 the detector node st while vbn is low, and the kick device pulls na down until the loop runs; the detector
-then holds st under 25 mV. The multiplier and vbn settle in 0.2 to 0.5 us; startup_time now reads every
-line through a copy of its unit device (benches/lines.inc) and is set by vbp (above). Note that at ff_hot the multiplier also starts without
-the kick (13.6 uA at tramp = 0 with the kick cut, a hand copy of the planted fault startup_kick_cut), so
-that fault is caught at four of the five corners.
+then holds st under 25 mV. vbn, vbnc and vbpc settle in 0.16 to 0.60 us after release, and startup_time,
+which reads every line through a copy of its unit device (benches/lines.inc), is set by vbp (above; CI of
+78071b2, tramp 0). Note that at ff_hot the multiplier also starts without the kick (13.6 uA at tramp = 0
+with the kick cut, a hand copy of the planted fault startup_kick_cut), so that fault is caught at four of
+the five corners.
 
 ## The amplifier: fc_stage, cs_stage and core
 
@@ -204,7 +204,7 @@ decides most of the layout. Its nodes k, pf1, bz and bb are slow and high-impeda
 nearest their devices and the narrow devices sit at the track side of their rows. 13 fF on bz at first cost
 0.3 us of start-up, and a floating k took its power-down level from the capacitive division of the supply
 ramp, which is why xkh now holds it at VDDA (doc/failures.md). power_down keeps the kit inverter's VDDL
-well 7.5 um from the VDDA well, and every row has its own tap rail.
+well about 7.5 um from the VDDA well (layout/power_down.py), and every row has its own tap rail.
 
 The macro places the blocks so that the bias's and power_down's port stubs face a channel, and eight
 fixed lanes 2 um apart carry the bias lines, pd, pd_b and run into the core on Metal4 and Metal3. A vss
@@ -361,11 +361,15 @@ every VDDA-VSS path of bias and power_down holds two off devices or more:
 | xdn1, xdn2 (pd inverter) | two |
 | xbp1, xbp2 (pd_b pull-up, gates pdl and pd) | two |
 | level shifter pull-downs and pull-ups | two each |
+| xkh or xka and xkb, then xkn, xkw (soft start's replica stack, k held at VDDA) | two |
+| xpp, xps, xpi (soft start's pull-down) | three |
+| xsds, xsd2 (bypass detector, bz held low by xsr2) | two |
+| xbp, xbn2, xbn1 (bypass inverter) | two |
 
 The keeper and the clamps carry no voltage in this state, and the core's paths each hold the off tail or
-load behind off cascodes and clamped sinks. The whole VDDA current is 12.9 nA at ff_hot (VDDL on; 12.5 nA
-absent) and 5.9 nA at ss_hot, against 200 nA (CI). The output leaks 14.3 nA at
-worst (ff_hot, VDDL absent) against the 1 uA of the datasheet.
+load behind off cascodes and clamped sinks. The whole VDDA current is 12.8 nA at ff_hot (VDDL on; 12.0 nA
+absent) and 6.1 nA at ss_hot, against 200 nA (CI of 78071b2). The output leaks 14.3 nA at worst (ff_hot,
+VDDL absent) against the 1 uA of the datasheet.
 
 Every bench at every locked corner now finds its operating point by Newton or gmin stepping, without
 ngspice's transient fallback (none of the 248 run.log files of CI holds "transient op started"), and so do
@@ -539,9 +543,9 @@ Each bench feeds its input through a real source resistance (1 kOhm, 50 Ohm for 
 - wakeup cosimulates wake_seq through d_cosim (Icarus); its run passes a dac_bridge with 1 ns edges into
   the kit's sg13g2_buf_1 on VDDL. EN rises 10 ns after a clock edge, the synchroniser's longest wait short
   of a setup miss. The input sits at 0.5 V, away from the VDDA/2 where the load parks out (DR-4), and
-  final is out 20 us after READY with EN held. err_mv is listed in as_printed because out at
-  READY lies within microvolts of its final value. The bench also reads the four bias lines through
-  benches/lines.inc and prints line_err_pct, their largest distance from final at READY. For wake_glitch the input sits at
+  final is out 20 us after READY with EN held. err_mv is listed in as_printed because out at READY lies
+  within microvolts of its final value. The bench also reads the four bias lines through benches/lines.inc
+  and prints line_err_pct, their largest distance from final at READY. For wake_glitch the input sits at
   VDDA/2 with 2 pF.
 - powerdown runs the follower until 20 us, enters power-down with the load connected (entry_glitch), lets
   the load go at 30 us, takes the supply current with out floating from 50 to 60 us, holds out at 0,

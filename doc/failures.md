@@ -258,6 +258,17 @@ the supply columns stopped at the rail's edge. Fix: the columns run through the 
 **Floating resistor dummies.** Seen: extraction of the first drawn bias, 21 fF on xr1's dummy strap to
 nothing. Fix: the dummies are tied to the nearer supply.
 
+**The bias script could not place one more device.** Seen: `python3 layout/bias.py` stopped with "no free
+Metal4 column for pd_b" once xkh joined the schematic, and with xkh moved elsewhere in the schematic the
+bias came out 120.4 um wide, over its budget. Cause: xsds stood alone in its PMOS row, too short for a
+column, and xkh then took the room that pd_b needed. Fix: xsds and xkh in the soft start's PMOS row, and
+each small band starting where its own rows end: 110.0 x 81.9 um.
+
+**The undrawn-device test failed on the wrong device.** Seen: tests/test_layout.py, after xkw and xsds
+joined the bias. Cause: tests/cases/bias_wire_loads.spice held the earlier schematic, so the script
+refused xsds before it reached the wire loads the test plants. Fix: the case is the current schematic
+plus the four wire loads.
+
 **A swapped-strap fault that DRC caught first.** Seen: the macro's planted fault, first form. Cause: swapping
 two lanes moved a via onto another lane (V3.c1). Fix: the fault swaps the two stubs at the bias end, so LVS
 alone catches it.
@@ -328,6 +339,11 @@ point (hand decks for the ss_hot convergence). Cause: `optran 1 1 1 100n 0 0` is
 are kept. Fix: the loop bench refuses any run whose out is more than 50 mV from VDDA/2, and the op now
 converges without the fallback in loop and psrr; follow at tt still needed it once in CI (signoff notes
 it), and its figure there, 0.399 mV, agrees with the core's hand deck (0.41 mV).
+
+**The wake-up bench read every line as settled.** Seen: line_err_pct printed exactly 0 at every corner,
+its readings at READY and 20 us later equal to every digit. Cause: `meas ... find` on a vector made with
+`let` from a branch current returned the same value at both times; why was not found. Fix: the bench
+measures i(v.xsen.*) directly.
 
 **pd_block lost its timestep at ff_cold.** Seen: `signoff run signoff/power_down.toml`, ff_cold, 3.6 V,
 VDDL on: "Timestep too small" 0.49 us after run fell, naming the node run. Cause: not found; the same
