@@ -31,9 +31,9 @@ Macro `liege_buffer` (spice/liege_buffer.spice):
 | out | output | buffer output; high-impedance in power-down |
 | run | input (VDDL) | 1 runs the buffer, 0 powers it down |
 
-Pin map of the drawn macro (build/lef/liege_buffer.lef, written by Magic with `make lef`), 292.08 x
-237.93 um. The supply pins are rails along the edges; inp and inn lie side by side with a vss shield on
-each side.
+Pin map of the drawn macro (build/lef/liege_buffer.lef, written by Magic with `make lef`, in CI of
+commit 78071b2), 292.08 x 237.93 um. The supply pins are rails along the edges, and inp and inn lie side
+by side with a vss shield on each side.
 
 | pin | layer | rectangle (um) | direction, use |
 |---|---|---|---|
@@ -205,7 +205,7 @@ here comes from the transistors.
 The macro is 292.1 x 237.9 um (69495 um2): the core (220.6 x 176.6 um), the bias (110.0 x 81.9 um) and
 power_down (79.6 x 60.0 um), each drawn, clean in the kit's KLayout DRC and matched in netgen LVS, and the
 straps between them. The macro as a whole is clean in DRC and matched in LVS against its schematic, and
-every figure of this datasheet comes from the extracted blocks.
+every figure of the table above comes from the extracted blocks (CI of commit 78071b2).
 
 ## Runs
 
