@@ -180,18 +180,19 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 The model uses numpy, scipy and control, all from PyPI (requirements.txt, installed by `make setup`).
 
 CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make test`, which sets
-the project up first. The last CI run, of commit 78071b2 in a fresh clone with an empty HOME, took 990 s
-of `make test` on 8 cores: 191 tests passed in 13 s, and each configuration printed SIGNOFF PASS with
-every planted fault caught. Each configuration's checks, with the time that signoff printed for each (a
-configuration runs some checks side by side, so the sums are no wall times):
+the project up first. The last CI run, of commit 04085aa in a fresh clone with an empty HOME, took 1070 s
+of `make test` on 8 cores: 191 tests passed in 18 s, and each configuration printed SIGNOFF PASS with
+every planted fault caught. Its figures equal those of CI of commit 78071b2, which the tables name. Each
+configuration's checks, with the time that signoff printed for each (a configuration runs some checks
+side by side, so the sums are no wall times):
 
 | configuration | checks | sum of the check times |
 |---|---|---|
-| bias.toml | lock, pex, lvs, drc, spec | 31 s |
-| core.toml | lock, lvs, pex, drc, spec, faults | 22 s |
-| liege_buffer.toml | lock, spec (534 s), faults (360 s) | 894 s |
-| macro.toml | lef, lock, pex, lvs, drc, spec, faults | 33 s |
-| power_down.toml | lock, lvs, pex, drc, spec | 23 s |
+| bias.toml | lock, lvs, pex, drc, spec | 40 s |
+| core.toml | lock, pex, lvs, drc, spec, faults | 30 s |
+| liege_buffer.toml | lock, spec (584 s), faults (372 s) | 956 s |
+| macro.toml | lock, lef, pex, lvs, drc, spec, faults | 34 s |
+| power_down.toml | lock, lvs, pex, drc, spec | 21 s |
 
 
 ## Sign-off
