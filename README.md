@@ -194,7 +194,6 @@ side by side, so the sums are no wall times):
 | macro.toml | lock, lef, pex, lvs, drc, spec, faults | 34 s |
 | power_down.toml | lock, lvs, pex, drc, spec | 21 s |
 
-
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`), installed on the machine. Only the last line
