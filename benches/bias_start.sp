@@ -1,5 +1,5 @@
 * bias_start: start-up time of the bias, the last of its four lines, from a VDDA ramp or from power-down
-.include ../spice/liege_buffer.spice
+.include dut.inc
 .include lines.inc
 .include startup.inc
 

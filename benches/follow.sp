@@ -1,5 +1,5 @@
 * follow: follower DC error over the input range
-.include ../spice/liege_buffer.spice
+.include dut.inc
 
 * supplies and run
 vdda vdda 0 {vdd}
@@ -14,11 +14,17 @@ vx x 0 0
 ein ins 0 vol='0.3 + (vdd - 1.6) * v(x)'
 rin ins inp 1k
 
-* follower
+* follower, and its output branch's lower node read through a copy
+.if (ab == 1)
+xdut vdda vddl vss inp out out run liege_buffer_ab
+eyc yc 0 xdut.xcore.yn 0 1
+.else
 xdut vdda vddl vss inp out out run liege_buffer
+eyc yc 0 xdut.xcore.y 0 1
+.endif
 
 * load
-rl out mid 20k
+rl out mid {rload}
 
 .control
 dc vx 0 1 0.01
@@ -26,9 +32,14 @@ let err = abs(v(out) - v(ins))
 meas dc errmax max err
 let err_mv = errmax * 1000
 let vxa = v(xdut.xcore.xa)
-let vcas = v(xdut.xcore.y) - v(xdut.xcore.xa)
+let vcas = v(yc) - v(xdut.xcore.xa)
 meas dc sink_vds_min min vxa
 meas dc casc_vds_min min vcas
 print err_mv sink_vds_min casc_vds_min
+
+* the sweep, for the datasheet's output current curve
+set wr_singlescale
+set wr_vecnames
+wrdata follow_sweep.txt v(ins) v(out) v(mid)
 .endc
 .end

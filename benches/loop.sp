@@ -1,5 +1,5 @@
 * loop: loop gain of the follower, broken at inn by voltage injection
-.include ../spice/liege_buffer.spice
+.include dut.inc
 .param cload=20p vin={vdd/2}
 
 * supplies and run
@@ -15,11 +15,15 @@ vin ins 0 {vin}
 rin ins inp 1k
 
 * macro
+.if (ab == 1)
+xdut vdda vddl vss inp inn out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp inn out run liege_buffer
+.endif
 
-* load: {cload} || 20 kOhm to mid-supply
+* load: {cload} || {rload} to mid-supply
 cl out mid {cload}
-rl out mid 20k
+rl out mid {rload}
 
 * the break: out to inn through a 0 V source that carries the AC
 vinj inn out dc 0 ac 1

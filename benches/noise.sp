@@ -1,5 +1,5 @@
 * noise: input-referred noise density at 10 kHz
-.include ../spice/liege_buffer.spice
+.include dut.inc
 
 * supplies and run
 vdda vdda 0 {vdd}
@@ -14,11 +14,15 @@ vin ins 0 dc {vdd/2} ac 1
 rin ins inp 50
 
 * follower
+.if (ab == 1)
+xdut vdda vddl vss inp out out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp out out run liege_buffer
+.endif
 
 * load
 cl out mid 20p
-rl out mid 20k
+rl out mid {rload}
 
 .control
 op

@@ -1,5 +1,5 @@
 * offset: follower input offset, one mismatch sample a run
-.include ../spice/liege_buffer.spice
+.include dut.inc
 
 * supplies and run
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -14,11 +14,17 @@ vin ins 0 {vdd/2}
 rin ins inp 1k
 
 * follower
+* The class-A macro comes first: ngspice draws mismatch for the instance on the branch not taken too,
+* so a class-AB line ahead of it would give every class-A sample other draws.
+.if (ab == 0)
 xdut vdda vddl vss inp out out run liege_buffer
+.else
+xdut vdda vddl vss inp out out run liege_buffer_ab
+.endif
 
 * load
 cl out mid 20p
-rl out mid 20k
+rl out mid {rload}
 
 .save v(out) v(inp)
 .control

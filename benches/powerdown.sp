@@ -1,5 +1,5 @@
 * powerdown: entry excursion, supply current, output leakage and xa in power-down
-.include ../spice/liege_buffer.spice
+.include dut.inc
 .param vddl_on=1 vin={vdd/2} cload=20p
 .include entry.inc
 
@@ -9,11 +9,15 @@ vin ins 0 {vin}
 rin ins inp 1k
 
 * follower, closed through power-down too (inn is a gate)
+.if (ab == 1)
+xdut vdda vddl vss inp inn out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp inn out run liege_buffer
+.endif
 rfb out inn 1
 
 * load through entry, let go from 30 us: bench resistors rise 1e8 times over 1 us
-rl out mid r='20k * pow(10, 8 * min(max((time - 30u) / 1u, 0), 1))'
+rl out mid r='rload * pow(10, 8 * min(max((time - 30u) / 1u, 0), 1))'
 cl out lc {cload}
 rlc lc mid r='pow(10, 12 * min(max((time - 30u) / 1u, 0), 1))'
 

@@ -1,5 +1,5 @@
 * quiescent: supply current of the running follower
-.include ../spice/liege_buffer.spice
+.include dut.inc
 
 * supplies and run
 vdda vdda 0 pwl(0 0 1u {vdd})
@@ -14,11 +14,15 @@ vin ins 0 {vdd/2}
 rin ins inp 1k
 
 * follower
+.if (ab == 1)
+xdut vdda vddl vss inp out out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp out out run liege_buffer
+.endif
 
 * load
 cl out mid 20p
-rl out mid 20k
+rl out mid {rload}
 
 .save i(vdda) v(out)
 .control

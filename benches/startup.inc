@@ -22,9 +22,13 @@ vmid mid 0 {vdd/2}
 vin ins 0 {vdd/2}
 rin ins inp 1k
 
+.if (ab == 1)
+xdut vdda vddl vss inp out out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp out out run liege_buffer
+.endif
 cl out mid 20p
-rl out mid 20k
+rl out mid {rload}
 
 * every bias line read by a copy of its unit device
 xsen vdda vss mid xdut.vbp xdut.vbpc xdut.vbnc xdut.vbn lines

@@ -1,5 +1,5 @@
 * startup: bias start-up time on every line and reference current, from a VDDA ramp or from power-down
-.include ../spice/liege_buffer.spice
+.include dut.inc
 .include lines.inc
 .include startup.inc
 

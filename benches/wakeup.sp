@@ -1,5 +1,5 @@
 * wakeup: READY time, output error at READY and output excursion on wake-up, sequencer cosimulated
-.include ../spice/liege_buffer.spice
+.include dut.inc
 .include lines.inc
 .param vin=0.5 cload=20p
 
@@ -13,9 +13,13 @@ vmid mid 0 {vdd/2}
 vin ins 0 {vin}
 rin ins inp 1k
 
+.if (ab == 1)
+xdut vdda vddl vss inp out out run liege_buffer_ab
+.else
 xdut vdda vddl vss inp out out run liege_buffer
+.endif
 cl out mid {cload}
-rl out mid 20k
+rl out mid {rload}
 
 * sequencer stimuli, 1 ns edges through 100 Ohm
 * EN rises 10 ns after a clock edge, the synchroniser's longest wait short of a setup miss.

@@ -45,17 +45,44 @@ def top_subckt():
     return "\n".join([f".subckt liege_buffer {ports.group(1).strip()}", *lines, ".ends liege_buffer"])
 
 
+def dut_parameters():
+    """The .param lines of benches/dut.inc, the defaults of the decks that serve both macros."""
+    return [line for line in (ROOT / "benches/dut.inc").read_text().splitlines()
+            if line.strip().lower().startswith(".param")]
+
+
 def bench_body(deck):
-    """A bench deck's circuit lines: no title, include, control block or .end."""
-    body, control = [], False
-    for line in (ROOT / deck).read_text().splitlines()[1:]:
+    """A bench deck's circuit lines for the class-A macro: no title, include, control block or .end.
+
+    Of each `.if (ab == N)` block only the branch that ab = 0 takes is kept, since the model's netlist
+    holds no class-AB core, and the include of benches/dut.inc gives way to its parameters.
+    """
+    body, control, keep = [], False, None
+    for number, line in enumerate((ROOT / deck).read_text().splitlines()[1:], start=2):
         word = line.strip().lower()
+        branch = re.fullmatch(r"\.if\s*\(\s*ab\s*==\s*([01])\s*\)", word)
         if word.startswith(".control"):
             control = True
         elif word.startswith(".endc"):
             control = False
-        elif not control and not word.startswith((".include", ".end")):
+        elif control:
+            continue
+        elif branch and keep is None:
+            keep = branch.group(1) == "0"
+        elif word.startswith(".if") or (word in (".else", ".endif") and keep is None):
+            raise OpError(f"{deck}, line {number}: the model can't resolve {line.strip()!r}")
+        elif word == ".else":
+            keep = not keep
+        elif word == ".endif":
+            keep = None
+        elif keep is False:
+            continue
+        elif word.split()[:2] == [".include", "dut.inc"]:
+            body += dut_parameters()
+        elif not word.startswith((".include", ".end")):
             body.append(line)
+    if keep is not None:
+        raise OpError(f"{deck}: an .if block has no .endif")
     return body
 
 

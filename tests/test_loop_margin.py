@@ -197,8 +197,9 @@ eout out vss p2 vss 1
 
 def run_loop_bench(folder, vin, sign="inp inn"):
     deck = (ROOT / "benches/loop.sp").read_text()
-    deck = deck.replace(".include ../spice/liege_buffer.spice\n",
-                        ".param vdd=3.6 vddl=1.32\n" + IDEAL_MACRO.format(sign=sign))
+    macro = IDEAL_MACRO.format(sign=sign)
+    deck = deck.replace(".include dut.inc\n", ".param vdd=3.6 vddl=1.32 ab=0 rload=20k\n" + macro
+                        + macro.replace("liege_buffer", "liege_buffer_ab"))
     deck = re.sub(r"vin=\{vdd/2\}", f"vin={{{vin}}}", deck, count=1)
     (folder / "loop.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True, check=True)

@@ -149,3 +149,47 @@ def test_ngspice_pz_on_written_equations_finds_two_poles(tmp_path):
     found = [abs(p) / (2 * math.pi) for p in pz.within_span(poles)]
     assert found == pytest.approx([300.0, 5e6], rel=1e-4)
     assert pz.distance(pz.within_span(poles), pz.within_span(pz.eigen(c, ties, "out")[0])) < 1e-5
+
+
+# ---- the bench decks as the model reads them ----
+
+TWO_MACROS = """* a deck
+.include dut.inc
+.if (ab == 1)
+xdut a b c liege_buffer_ab
+.else
+xdut a b c liege_buffer
+.endif
+.control
+op
+.endc
+.end
+"""
+
+
+def test_bench_body_keeps_the_class_a_branch(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(TWO_MACROS)
+    body = op.bench_body(deck)
+    assert "xdut a b c liege_buffer" in body and "xdut a b c liege_buffer_ab" not in body
+    assert any(line.startswith(".param") and "rload=" in line for line in body)
+    assert not any(line.strip().startswith((".if", ".else", ".endif", "op")) for line in body)
+
+
+def test_bench_body_with_the_branches_swapped(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(TWO_MACROS.replace("ab == 1", "ab == 0").replace("liege_buffer_ab\n.else", "liege_buffer_X\n.else"))
+    body = op.bench_body(deck)
+    assert "xdut a b c liege_buffer_X" in body and "xdut a b c liege_buffer" not in body
+
+
+@pytest.mark.parametrize("text, message", [
+    (TWO_MACROS.replace("(ab == 1)", "(vdd > 3)"), "can't resolve"),
+    (TWO_MACROS.replace(".endif\n", ""), "no .endif"),
+    (TWO_MACROS.replace(".if (ab == 1)\n", ""), "can't resolve"),
+])
+def test_bench_body_refuses_what_it_cannot_resolve(tmp_path, text, message):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(op.OpError, match=message):
+        op.bench_body(deck)
