@@ -12,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import core  # noqa: E402
+import core_ab  # noqa: E402
 import liege_buffer  # noqa: E402
 import power_down  # noqa: E402
 
@@ -69,6 +70,65 @@ def test_finger_outside_the_kit_range(schematic):
     resize(schematic / "cs_stage.spice", "xm11", "w=60u l=1u ng=5")
     with pytest.raises(SystemExit, match="xm11 has fingers of 12"):
         core.draw_core(core.core_devices())
+
+
+# ---- core_ab ----
+
+AB_FILES = ["core_ab.spice", "fc_ab_stage.spice", "ab_stage.spice"]
+AB_BUDGET = (250.0, 220.0)
+
+
+@pytest.fixture
+def schematic_ab(tmp_path, monkeypatch):
+    for name in AB_FILES:
+        shutil.copy(ROOT / "spice" / name, tmp_path / name)
+    monkeypatch.setattr(core_ab, "SCHEMATIC", tmp_path / "core_ab.spice")
+    return tmp_path
+
+
+def test_core_ab_every_finger_placed_within_budget(schematic_ab):
+    drawing, (width, height) = core_ab.draw_core_ab(core_ab.core_ab_devices())
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    assert x0 >= 0 and y0 >= 0
+    assert (x1, y1) == pytest.approx((width, height))
+    assert width <= AB_BUDGET[0] and height <= AB_BUDGET[1]
+
+
+def test_core_ab_ports_labelled(schematic_ab):
+    drawing, _ = core_ab.draw_core_ab(core_ab.core_ab_devices())
+    assert sorted(label.text for label in drawing.cell.labels) == sorted(
+        ["vdda", "vss", "inp", "inn", "out", "vbp", "vbpc", "vbnc", "vbn", "pd", "pd_b"])
+
+
+def test_core_ab_resized_output_device_is_drawn_from_the_schematic(schematic_ab):
+    before = core_ab.draw_core_ab(core_ab.core_ab_devices())[1]
+    resize(schematic_ab / "ab_stage.spice", "xmp", "w=280u l=0.6u ng=40")
+    after = core_ab.draw_core_ab(core_ab.core_ab_devices())[1]
+    assert after[0] > before[0]
+
+
+def test_core_ab_device_missing_from_schematic(schematic_ab):
+    text = (schematic_ab / "core_ab.spice").read_text()
+    (schematic_ab / "core_ab.spice").write_text("\n".join(line for line in text.splitlines() if not line.startswith("xcxw")))
+    with pytest.raises(SystemExit, match="places xcxw"):
+        core_ab.draw_core_ab(core_ab.core_ab_devices())
+
+
+def test_core_ab_schematic_device_not_placed(schematic_ab):
+    edit(schematic_ab / "fc_ab_stage.spice", ".ends fc_ab_stage",
+         "xmspare vfn pd vss vss sg13_hv_nmos w=1u l=1u\n.ends fc_ab_stage")
+    with pytest.raises(SystemExit, match="does not place: xmspare"):
+        core_ab.draw_core_ab(core_ab.core_ab_devices())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xcnn   yn   pdl", "xcnn   yn   pd ", "xcnn is wired yn pd vss"),
+    ("xcyp   yp   vdda", "xcyp   vdda yp  ", "xcyp is wired vdda yp"),
+])
+def test_core_ab_rewired_device_stops_the_script(schematic_ab, old, new, message):
+    edit(schematic_ab / "core_ab.spice", old, new)
+    with pytest.raises(SystemExit, match=message):
+        core_ab.draw_core_ab(core_ab.core_ab_devices())
 
 
 # ---- power_down ----
