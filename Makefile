@@ -1,18 +1,21 @@
 # liege-buffer
 #   make setup    the Python packages of requirements.txt, again only when that file changes
 #   make          build from source, then characterise every bench at tt (signoff sim, extracted blocks)
-#   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/, pending list
+#   make test     what CI runs: build, pytest, signoff run on each configuration in signoff/ (the class-A
+#                 macro's beside the others), pending list
 #   make bench B=loop C=ss_cold    one bench at one corner while designing
 #   make pz       the loop at tt, poles and zeros fitted to each load's sweep (tools/pz_fit.py), and
 #                 ngspice pz on the model's equations of the extracted core (python3 -m model.pz)
 #   make loads    the loop over loads at every corner, recorded in doc/loads.md
 #   make crossings  each block's short benches at the crossings outside the locked corners (not CI)
+#   make ab-rest  the class-AB variant's offset, noise, supply rejection and start-up rows at the five
+#                 corners, recorded in doc/ab_rest.md (not CI)
 #   make margins  vds - vdsat of the core's sources, cascodes and driver over the input range at every corner
-#   make layout   the drawn blocks, build/gds/{core,bias,power_down}.gds, from layout/*.py and the schematics,
-#                 then the macro that assembles them, build/gds/liege_buffer.gds
+#   make layout   the drawn blocks, build/gds/{core,core_ab,bias,power_down}.gds, from layout/*.py and the
+#                 schematics, then the macro that assembles them, build/gds/liege_buffer.gds
 #   make lef      the macro's LEF abstract, build/lef/liege_buffer.lef, written by Magic from its GDS
-#   make layout-png   doc/core_layout.png, doc/bias_layout.png, doc/power_down_layout.png and
-#                 doc/macro_layout.png from those GDS
+#   make layout-png   doc/core_layout.png, doc/core_ab_layout.png, doc/bias_layout.png,
+#                 doc/power_down_layout.png and doc/macro_layout.png from those GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 #   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
@@ -30,6 +33,8 @@ MARGIN_LEVELS := 0.3,vdd/2,vdd-1.3
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS = $(shell $(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS_CONFIG)", "rb"))["corner"]))')
 CROSSING_BENCHES := startup loop follow wakeup powerdown
+AB_REST_CONFIG := ab/liege_buffer_ab_rest.toml
+AB_REST_BENCHES := offset noise psrr startup
 CURVES := build/curves
 LOOP_CORNERS := tt ff_cold
 WAKEUP_VDD := 3.3
@@ -38,7 +43,7 @@ RECORDS := build/records
 SETUP := .setup.stamp
 TOOLS := signoff ngspice iverilog vvp klayout magic netgen openroad yosys
 
-.PHONY: all setup build rtl layout lef layout-png flow characterise bench pz loads crossings margins curves records datasheet pytest signoff test clean
+.PHONY: all setup build rtl layout lef layout-png flow characterise bench pz loads crossings ab-rest margins curves records datasheet pytest signoff test clean
 
 all: build characterise
 
@@ -62,6 +67,7 @@ build/rtl/wake_seq_cosim.vvp: rtl/wake_seq_cosim.sv rtl/wake_seq.sv | $(SETUP)
 # The GDS are drawn again on every build: each script takes a second and reads the sizes from the schematics.
 layout: $(SETUP)
 	$(PYTHON) layout/core.py
+	$(PYTHON) layout/core_ab.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/power_down.py
 	$(PYTHON) layout/liege_buffer.py
@@ -73,6 +79,7 @@ lef: layout
 
 layout-png: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -rd width=900 -r layout/png.py
+	klayout -zz -rd gds=build/gds/core_ab.gds -rd png=doc/core_ab_layout.png -rd width=900 -r layout/png.py
 	klayout -zz -rd gds=build/gds/bias.gds -rd png=doc/bias_layout.png -rd width=900 -r layout/png.py
 	klayout -zz -rd gds=build/gds/power_down.gds -rd png=doc/power_down_layout.png -rd width=700 -r layout/png.py
 	klayout -zz -rd gds=build/gds/liege_buffer.gds -rd png=doc/macro_layout.png -rd width=700 -r layout/png.py
@@ -113,6 +120,13 @@ crossings: build
 	  signoff sim -j 4 --out build/crossings/$$c $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $$c \
 	  | tee build/crossings/$$c.txt || status=1; done; \
 	$(PYTHON) doc/crossings_table.py || status=1; exit $$status
+
+# One signoff sim for every row at its own corners (offset's samples and noise at tt); then the table in
+# doc/ab_rest.md, which refuses a run with a figure missing.
+ab-rest: build
+	@mkdir -p build/ab_rest; status=0; set -o pipefail; \
+	signoff sim --out build/ab_rest/sim $(AB_REST_CONFIG) $(AB_REST_BENCHES) | tee build/ab_rest/sim.txt || status=1; \
+	$(PYTHON) doc/ab_rest_table.py || status=1; exit $$status
 
 # The bench probes devices by instance name, which only the schematic keeps, so it runs with --schematic
 # from margins/margins.toml, outside signoff/.
@@ -158,9 +172,18 @@ datasheet: $(SETUP)
 pytest: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# The class-A configuration takes half the time, so it runs beside all the others, which run one after
+# another; each configuration's output goes to its own log, printed in order once all have ended.
+SIGNOFF_LONG := signoff/liege_buffer.toml
+SIGNOFF_LOGS := build/signoff_logs
 signoff: build
-	@status=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || status=1; done; \
-	echo "== signoff/pending"; cat signoff/pending; exit $$status
+	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*; \
+	run() { for c in "$$@"; do log=$(SIGNOFF_LOGS)/$$(basename $$c .toml).txt; start=$$(date +%s); \
+	  { echo "== signoff run $$c"; signoff run $$c; } > $$log 2>&1 || echo $$c >> $(SIGNOFF_LOGS)/failed; \
+	  echo "== $$c took $$(( $$(date +%s) - start )) s" >> $$log; done; }; \
+	run $(SIGNOFF_LONG) & run $(filter-out $(SIGNOFF_LONG),$(CONFIGS)) & wait; \
+	for c in $(CONFIGS); do cat $(SIGNOFF_LOGS)/$$(basename $$c .toml).txt; done; \
+	echo "== signoff/pending"; cat signoff/pending; test ! -e $(SIGNOFF_LOGS)/failed
 
 test: build pytest signoff
 
