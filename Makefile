@@ -17,6 +17,7 @@
 #   make layout-png   doc/core_layout.png, doc/core_ab_layout.png, doc/bias_layout.png,
 #                 doc/power_down_layout.png and doc/macro_layout.png from those GDS
 #   make curves   the datasheet's curves, doc/*.png, from loop, step and wakeup runs (doc/curves.py)
+#   make curves-ab  the class-AB variant's curves into 1 kOhm, doc/ab_*.png (doc/curves.py, not CI)
 #   make records  the model's noise spectrum and settling against step size at tt, doc/*.png (not CI)
 #   make datasheet RUN="..."   the datasheet's table of rows from the last signoff run's values.csv
 #   make flow     the sequencer through the stock OpenROAD flow, routed and timed at the slow and fast corners
@@ -154,6 +155,29 @@ curves: build
 	  $(PYTHON) doc/curves.py --run "$$run" loop $$c $(foreach l,2p 20p,$(l)=$(CURVES)/loop_$$c/spec/loop/$${c}_cload_$(l)); done; \
 	$(PYTHON) doc/curves.py --run "$$run" step tt 20p=$(CURVES)/step/spec/step/tt 2p=$(CURVES)/step/spec/step/tt_cload_2p; \
 	$(PYTHON) doc/curves.py --run "$$run" wakeup tt 20p=$(CURVES)/wakeup/spec/wakeup/tt_vdd_$(WAKEUP_VDD)
+
+# The class-AB variant drives 1 kOhm: the loop at tt with both loads, the follow sweep at every corner and
+# the distortion at tt, each into a folder of its own.
+CURVES_AB_CONFIG := signoff/liege_buffer_ab.toml
+CURVES_AB_RLOAD := 1k
+.PHONY: curves-ab
+curves-ab: build
+	@set -eo pipefail; mkdir -p $(CURVES); \
+	echo "== class-AB loop at tt, $(CURVES_AB_RLOAD)"; \
+	signoff sim -j 3 --out $(CURVES)/ab_loop $(CURVES_AB_CONFIG) loop --corner tt --at rload=$(CURVES_AB_RLOAD) \
+	  | tee $(CURVES)/ab_loop.txt; \
+	echo "== class-AB follow at $(CORNERS), $(CURVES_AB_RLOAD)"; \
+	signoff sim -j 3 --out $(CURVES)/ab_follow $(CURVES_AB_CONFIG) follow --corner $$(echo $(CORNERS) | tr ' ' ,) \
+	  --at rload=$(CURVES_AB_RLOAD) | tee $(CURVES)/ab_follow.txt; \
+	echo "== class-AB thd at tt, 20p || $(CURVES_AB_RLOAD)"; \
+	signoff sim -j 3 --out $(CURVES)/ab_thd $(CURVES_AB_CONFIG) thd --corner tt --at cload=20p \
+	  --at rload=$(CURVES_AB_RLOAD) | tee $(CURVES)/ab_thd.txt; \
+	run="make curves-ab at commit $$(git rev-parse --short HEAD)"; \
+	$(PYTHON) doc/curves.py --run "$$run" ab-loop tt \
+	  $(foreach l,2p 20p,$(l)=$(CURVES)/ab_loop/spec/loop/tt_cload_$(l)_rload_$(CURVES_AB_RLOAD)); \
+	$(PYTHON) doc/curves.py --run "$$run" ab-current \
+	  $(foreach c,$(CORNERS),$(c)=$(CURVES)/ab_follow/spec/follow/$(c)_rload_$(CURVES_AB_RLOAD)); \
+	$(PYTHON) doc/curves.py --run "$$run" ab-thd tt $(CURVES)/ab_thd/spec/thd/tt_cload_20p_rload_$(CURVES_AB_RLOAD)
 
 # One model run at tt gives the operating point; the model then sweeps noise and step size from it.
 records: build

@@ -42,5 +42,16 @@ let h3_db = db(h[3] / h[1])
 let h4_db = db(h[4] / h[1])
 let h5_db = db(h[5] / h[1])
 print thd_db h2_db h3_db h4_db h5_db
+
+* the spectrum, for the datasheet's bars
+* A plot of its own gives wrdata the harmonics' frequencies as its scale.
+set transient = $curplot
+setplot new
+let frequency = {$transient}.fourier11[0]
+let magnitude = {$transient}.fourier11[1]
+setscale frequency
+set wr_singlescale
+set wr_vecnames
+wrdata thd_harmonics.txt magnitude
 .endc
 .end

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +28,15 @@ STEP_COLUMNS = ("time", "v(ins)", "v(out)")
 WAKEUP_COLUMNS = ("time", "v(en_a)", "v(run)", "v(ready_a)", "v(out)", "v(inp)")
 NOISE_SPAN = (1.0, 10e6)
 COLOURS = ("C0", "C3", "C2", "C1", "C4")
+FOLLOW_COLUMNS = ("v-sweep", "v(ins)", "v(out)", "v(mid)")
+INPUT_LOW = 0.3
+INPUT_HEADROOM = 1.3
+INPUT_TOLERANCE = 1e-3
+HARMONIC_COLUMNS = ("frequency", "magnitude")
+HARMONICS = range(2, 10)
+THD_AGREEMENT_DB = 0.1
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+               "f": 1e-15}
 
 
 class CurveError(Exception):
@@ -35,7 +45,7 @@ class CurveError(Exception):
 
 # readers
 
-def read_columns(path, names):
+def read_columns(path, names, least=LEAST_SAMPLES):
     """{name: array} from a wrdata file written with wr_singlescale and wr_vecnames under the given header."""
     path = Path(path)
     if not path.is_file():
@@ -52,8 +62,8 @@ def read_columns(path, names):
         if len(values) != len(names) or not all(map(math.isfinite, values)):
             raise CurveError(f"{path}, line {number}: needs {len(names)} finite numbers, has {' '.join(words)!r}")
         rows.append(values)
-    if len(rows) < LEAST_SAMPLES:
-        raise CurveError(f"{path}: {len(rows)} rows; a curve needs at least {LEAST_SAMPLES}")
+    if len(rows) < least:
+        raise CurveError(f"{path}: {len(rows)} rows; a curve needs at least {least}")
     table = np.array(rows)
     if np.any(np.diff(table[:, 0]) < 0) or table[-1, 0] <= table[0, 0]:
         raise CurveError(f"{path}: the first column, {names[0]}, must rise")
@@ -80,18 +90,103 @@ def read_spectrum(path):
     return f, noise
 
 
-def conditions(folder):
-    """Process, supply and temperature of a run, from the title line that signoff gives each run.sp."""
+def run_deck(folder):
+    """The text of a run folder's run.sp."""
     deck = Path(folder) / "run.sp"
     if not deck.is_file():
         raise CurveError(f"{deck}: no such file (is {folder} a signoff run folder?)")
-    first = deck.read_text().split("\n", 1)[0]
+    return deck, deck.read_text()
+
+
+def title_fields(folder):
+    """[process, 'VDD V', 'TEMP C', ...] from the title line that signoff gives each run.sp."""
+    deck, text = run_deck(folder)
+    first = text.split("\n", 1)[0]
     if not first.startswith("* run at "):
         raise CurveError(f"{deck}: the first line is not '* run at PROCESS, VDD V, TEMP C': {first!r}")
     fields = [field.strip() for field in first[len("* run at "):].split(",")]
     if len(fields) < 3 or not fields[1].endswith(" V") or not fields[2].endswith(" C"):
         raise CurveError(f"{deck}: no supply and temperature in {first!r}")
+    return fields
+
+
+def conditions(folder):
+    """Process, supply and temperature of a run, from the title line that signoff gives each run.sp."""
+    fields = title_fields(folder)
     return f"{fields[0]}, {fields[1]}, {fields[2][:-2]} °C".replace("-", "−")
+
+
+def supply(folder):
+    """VDDA of a run in volts, from its title line."""
+    text = title_fields(folder)[1][:-2]
+    try:
+        return float(text)
+    except ValueError:
+        raise CurveError(f"{Path(folder) / 'run.sp'}: the supply {text!r} is not a number") from None
+
+
+def run_parameter(folder, name):
+    """The value that a run gives the parameter name, as written: its last .param outside a subcircuit,
+    since ngspice keeps the last of several (signoff appends the corner's and --at's after the deck's)."""
+    deck, text = run_deck(folder)
+    found, depth = None, 0
+    pattern = re.compile(rf"(?:^|\s){re.escape(name)}\s*=\s*(\S+)", re.IGNORECASE)
+    for line in text.splitlines():
+        word = line.split(None, 1)[0].lower() if line.strip() else ""
+        if word == ".subckt":
+            depth += 1
+        elif word == ".ends":
+            depth = max(depth - 1, 0)
+        elif word == ".param" and depth == 0:
+            match = pattern.search(line[len(".param"):])
+            if match:
+                found = match.group(1)
+    if found is None:
+        raise CurveError(f"{deck}: no .param {name}, so the plot can't say what the run had")
+    return found
+
+
+def spice_number(text):
+    """A SPICE value such as 1k, 20p or 1meg as a number."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)[a-z]*", text.lower())
+    if not match:
+        raise CurveError(f"{text!r} is not a SPICE number such as 1k or 20p")
+    return float(match.group(1)) * SPICE_SCALE[match.group(2)]
+
+
+def load_resistance(folder):
+    """The run's load resistor rload in ohms; it must be positive."""
+    ohms = spice_number(run_parameter(folder, "rload"))
+    if ohms <= 0:
+        raise CurveError(f"{Path(folder) / 'run.sp'}: rload is {ohms:g} ohm")
+    return ohms
+
+
+def resistor_text(ohms):
+    """1000 as 1 kΩ, 470 as 470 Ω."""
+    if ohms >= 1e6:
+        return f"{ohms / 1e6:g} MΩ"
+    if ohms >= 1e3:
+        return f"{ohms / 1e3:g} kΩ"
+    return f"{ohms:g} Ω"
+
+
+def printed_figure(folder, name):
+    """A figure that the deck printed as `name = number` in the run's run.log; exactly one such line."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise CurveError(f"{log}: no such file (is {folder} a signoff run folder?)")
+    found = [line.split("=", 1)[1].strip() for line in log.read_text().splitlines()
+             if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(found) != 1:
+        raise CurveError(f"{log}: {len(found)} lines `{name} = number`; the bench prints one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise CurveError(f"{log}: {name} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise CurveError(f"{log}: {name} is {value}")
+    return value
 
 
 def load_text(load):
@@ -132,7 +227,7 @@ def finish(figure, title, run, path):
 
 # loop gain
 
-def plot_loop(runs, corner, run, path):
+def plot_loop(runs, corner, run, path, resistor=LOAD_RESISTOR, macro=""):
     """Bode plot of T at each load of one corner, runs = [(load, folder)], UGF and worst PM marked."""
     if not runs:
         raise CurveError("the loop plot needs at least one load")
@@ -167,8 +262,21 @@ def plot_loop(runs, corner, run, path):
     phase.set_xlabel("frequency (Hz)", fontsize=8.5)
     phase.set_xlim(min(sweep[1][0] for sweep in sweeps), max(sweep[1][-1] for sweep in sweeps))
     loads = " and ".join(load_text(load) for load, _ in runs)
-    title = f"loop gain T = −v(out)/v(inn), {corner} ({where}), {loads} || {LOAD_RESISTOR}"
+    title = f"{macro}loop gain T = −v(out)/v(inn), {corner} ({where}), {loads} || {resistor}"
     return finish(figure, title, run, path)
+
+
+def plot_ab_loop(runs, corner, run, path):
+    """The class-AB variant's Bode plot, with the load resistor that every run had."""
+    if not runs:
+        raise CurveError("the loop plot needs at least one load")
+    resistors = {folder: load_resistance(folder) for _, folder in runs}
+    first = runs[0][1]
+    for folder, ohms in resistors.items():
+        if ohms != resistors[first]:
+            raise CurveError(f"{folder}: run with rload {resistor_text(ohms)}, {first} with "
+                             f"{resistor_text(resistors[first])}")
+    return plot_loop(runs, corner, run, path, resistor_text(resistors[first]), "class-AB ")
 
 
 # follower step
@@ -314,15 +422,121 @@ def plot_noise(spectrum, model, corner, load, run, path):
     return finish(figure, title, run, path)
 
 
+# class-AB output current
+
+def read_follow(folder):
+    """The follow bench's sweep with the load current, sink positive, and the error, checked to span the
+    input range 0.3 V to VDDA − 1.3 V."""
+    wave = read_columns(Path(folder) / "follow_sweep.txt", FOLLOW_COLUMNS)
+    vin, vout, vmid = wave["v(ins)"], wave["v(out)"], wave["v(mid)"]
+    vdd = supply(folder)
+    ends = (INPUT_LOW, vdd - INPUT_HEADROOM)
+    if abs(vin.min() - ends[0]) > INPUT_TOLERANCE or abs(vin.max() - ends[1]) > INPUT_TOLERANCE:
+        raise CurveError(f"{folder}: the input spans {vin.min():.3f} V to {vin.max():.3f} V, not the input "
+                         f"range {ends[0]:.3f} V to {ends[1]:.3f} V at {vdd:g} V")
+    ohms = load_resistance(folder)
+    return {"out": vout, "sink_ma": (vmid - vout) / ohms * 1e3, "error_mv": np.abs(vout - vin) * 1e3,
+            "ohms": ohms}
+
+
+def plot_output_current(runs, run, path):
+    """Load current against the output over the input range, runs = [(corner, folder)], one curve a corner,
+    and the follower's error below. The worst error of each corner is kept as figure.worst_error_mv."""
+    if not runs:
+        raise CurveError("the output current plot needs at least one corner")
+    corners = [corner for corner, _ in runs]
+    if len(set(corners)) != len(corners):
+        raise CurveError(f"a corner is given twice in {' '.join(corners)}")
+    sweeps = [(corner, read_follow(folder), conditions(folder)) for corner, folder in runs]
+    ohms = sweeps[0][1]["ohms"]
+    for (_, sweep, _), (_, folder) in zip(sweeps, runs):
+        if sweep["ohms"] != ohms:
+            raise CurveError(f"{folder}: run with rload {resistor_text(sweep['ohms'])}, "
+                             f"{runs[0][1]} with {resistor_text(ohms)}")
+
+    figure, axes = new_figure(2, 1, sharex=True, height_ratios=(3, 2))
+    current, error = axes[:, 0]
+    figure.worst_error_mv = {}
+    for index, (corner, sweep, where) in enumerate(sweeps):
+        colour = COLOURS[index % len(COLOURS)]
+        worst = float(sweep["error_mv"].max())
+        figure.worst_error_mv[corner] = worst
+        current.plot(sweep["out"], sweep["sink_ma"], colour, lw=1.3, gid=f"current {corner}",
+                     label=f"{corner} ({where}), error at most {worst:.2f} mV")
+        error.plot(sweep["out"], sweep["error_mv"], colour, lw=1.2, gid=f"error {corner}")
+    current.axhline(0, color="0.3", lw=0.8)
+    current.set_ylabel("current into out (mA)", fontsize=8.5)
+    current.legend(fontsize=7, loc="upper right")
+    error.set_ylabel("|out − in| (mV)", fontsize=8.5)
+    error.set_ylim(bottom=0)
+    error.set_xlabel("output (V)", fontsize=8.5)
+    title = (f"class-AB output current into {resistor_text(ohms)} to VDDA/2, input 0.3 V to VDDA − 1.3 V, "
+             f"{SOURCE_RESISTOR} source")
+    return finish(figure, title, run, path)
+
+
+# class-AB distortion
+
+def read_harmonics(path):
+    """(fundamental in Hz, magnitudes indexed by harmonic, DC first) from the thd bench's spectrum, whose
+    rows must run from DC through the ninth harmonic."""
+    columns = read_columns(path, HARMONIC_COLUMNS, least=HARMONICS[-1] + 1)
+    f, magnitude = columns["frequency"], columns["magnitude"]
+    fundamental = f[1]
+    if f[0] != 0 or fundamental <= 0:
+        raise CurveError(f"{path}: the rows must start at DC and then the fundamental")
+    if np.any(np.abs(f - fundamental * np.arange(len(f))) > 1e-6 * fundamental):
+        raise CurveError(f"{path}: the frequencies are not the harmonics of {fundamental:g} Hz")
+    if np.any(magnitude[1:] <= 0):
+        raise CurveError(f"{path}: a harmonic's magnitude must be positive, the least is {magnitude[1:].min():g}")
+    return fundamental, magnitude
+
+
+def plot_thd(folder, corner, run, path):
+    """Harmonics 2 to 9 in dB under the fundamental as bars, the printed thd_db in the title, which must
+    agree with the harmonics. The levels are kept as figure.levels_db and the THD as figure.thd_db."""
+    fundamental, magnitude = read_harmonics(Path(folder) / "thd_harmonics.txt")
+    levels = 20 * np.log10(magnitude[list(HARMONICS)] / magnitude[1])
+    thd = printed_figure(folder, "thd_db")
+    from_bars = 10 * math.log10(np.sum(10 ** (levels / 10)))
+    if abs(from_bars - thd) > THD_AGREEMENT_DB:
+        raise CurveError(f"{folder}: harmonics 2 to 9 add up to {from_bars:.2f} dB, the bench printed thd_db = "
+                         f"{thd:.2f} dB: the spectrum is not this run's")
+    where = conditions(folder)
+    ohms = load_resistance(folder)
+    load = load_text(run_parameter(folder, "cload"))
+
+    thd_text = f"{thd:.1f}".replace("-", "−")
+    figure, axes = new_figure(1, 1)
+    ax = axes[0, 0]
+    floor = 20 * math.floor((levels.min() - 10) / 20)
+    for harmonic, level in zip(HARMONICS, levels):
+        ax.bar(harmonic, level - floor, bottom=floor, width=0.6, color="C0", gid=f"h{harmonic}")
+        ax.text(harmonic, level + 1, f"{level:.1f}".replace("-", "−"), fontsize=7.5, ha="center", va="bottom")
+    ax.axhline(thd, color="C3", lw=1, ls="--", gid="thd", label=f"THD {thd_text} dB")
+    ax.set_xticks(list(HARMONICS))
+    ax.set_ylim(floor, max(0.0, thd + 15))
+    ax.grid(False, axis="x")
+    ax.set_xlabel(f"harmonic of {2 * magnitude[1]:.2f} Vpp at {fundamental / 1e3:g} kHz about {magnitude[0]:.2f} V",
+                  fontsize=8.5)
+    ax.set_ylabel("level under the fundamental (dB)", fontsize=8.5)
+    ax.legend(fontsize=7.5, loc="upper right")
+    title = f"class-AB distortion, {corner} ({where}), {load} || {resistor_text(ohms)}, THD {thd_text} dB"
+    figure = finish(figure, title, run, path)
+    figure.levels_db = dict(zip(HARMONICS, levels.tolist()))
+    figure.thd_db = thd
+    return figure
+
+
 # command line
 
-def pairs(words):
-    """[(load, folder)] from LOAD=FOLDER words."""
+def pairs(words, name="LOAD", example="20p=build/curves/step/spec/step/tt"):
+    """[(load, folder)] from LOAD=FOLDER words, or [(corner, folder)] from CORNER=FOLDER."""
     found = []
     for word in words:
         load, _, folder = word.partition("=")
         if not load or not folder:
-            raise CurveError(f"{word!r}: expected LOAD=FOLDER, such as 20p=build/curves/step/spec/step/tt")
+            raise CurveError(f"{word!r}: expected {name}=FOLDER, such as {example}")
         found.append((load, folder))
     return found
 
@@ -346,6 +560,14 @@ def main(argv):
     noise.add_argument("load")
     noise.add_argument("spectrum")
     noise.add_argument("model")
+    ab_loop = curves.add_parser("ab-loop", help="the class-AB variant's Bode plot, every load of one corner")
+    ab_loop.add_argument("corner")
+    ab_loop.add_argument("runs", nargs="+", metavar="LOAD=FOLDER")
+    ab_current = curves.add_parser("ab-current", help="the class-AB variant's load current and error, by corner")
+    ab_current.add_argument("runs", nargs="+", metavar="CORNER=FOLDER")
+    ab_thd = curves.add_parser("ab-thd", help="the class-AB variant's harmonics and THD")
+    ab_thd.add_argument("corner")
+    ab_thd.add_argument("folder")
     options = parser.parse_args(argv[1:])
     out = Path(options.out)
 
@@ -358,9 +580,17 @@ def main(argv):
         elif options.curve == "wakeup":
             (load, folder), = pairs([options.run_folder])
             drawn = [plot_wakeup(folder, options.corner, load, options.run, out / f"wakeup_{options.corner}.png")]
-        else:
+        elif options.curve == "noise":
             drawn = [plot_noise(options.spectrum, options.model, options.corner, options.load, options.run,
                                 out / f"noise_{options.corner}.png")]
+        elif options.curve == "ab-loop":
+            drawn = [plot_ab_loop(pairs(options.runs), options.corner, options.run,
+                                  out / f"ab_loop_{options.corner}.png")]
+        elif options.curve == "ab-current":
+            runs = pairs(options.runs, "CORNER", "tt=build/curves/ab_follow/spec/follow/tt_rload_1k")
+            drawn = [plot_output_current(runs, options.run, out / "ab_output_current.png")]
+        else:
+            drawn = [plot_thd(options.folder, options.corner, options.run, out / f"ab_thd_{options.corner}.png")]
     except (CurveError, loop_margin.LoopError) as error:
         print(f"curves.py: error: {error}", file=sys.stderr)
         return 1

@@ -167,3 +167,185 @@ def test_command_fails_cleanly_on_a_missing_run(tmp_path, capsys):
     assert status == 1
     assert "no such file" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
+
+
+def with_parameters(folder, *lines):
+    (folder / "run.sp").write_text((folder / "run.sp").read_text() + "".join(line + "\n" for line in lines))
+    return folder
+
+
+def two_pole_run(folder, *lines):
+    folder.mkdir(parents=True)
+    for name in ("loop_gain.txt", "loop_dc.txt", "run.sp"):
+        (folder / name).write_text((CASES / "loop_two_pole" / name).read_text())
+    return with_parameters(folder, *lines)
+
+
+def test_ab_loop_names_the_runs_last_load_resistor(tmp_path):
+    # the last .param at the top level holds; the one inside a subcircuit is its own
+    a0, f1, f2 = 1e4, 300.0, 6e6
+    a, b, c = 1 / (f1 * f2) ** 2, 1 / f1**2 + 1 / f2**2, 1 - a0**2
+    fc = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    folder = two_pole_run(tmp_path / "tt", ".param ab=0 rload=20k", ".param cload=2p", ".param rload=1k",
+                          ".subckt stage a b", ".param rload=5k", ".ends stage")
+    path = tmp_path / "ab_loop_tt.png"
+    figure = curves.plot_ab_loop([("20p", folder)], "tt", RUN, path)
+    assert marked(figure, "ugf 20p").get_xdata()[0] == pytest.approx(fc, rel=0.01)
+    title = figure._suptitle.get_text()
+    assert title.startswith("class-AB loop gain") and title.endswith("20 pF || 1 kΩ")
+    assert path.is_file()
+    curves.plt.close(figure)
+
+
+@pytest.mark.parametrize("order", [("1k", "20k"), ("20k", "1k")])
+def test_ab_loop_refuses_loads_with_other_resistors(tmp_path, order):
+    runs = [(load, two_pole_run(tmp_path / load, f".param rload={ohms}")) for load, ohms in zip(("2p", "20p"), order)]
+    with pytest.raises(curves.CurveError, match=f"20p: run with rload {order[1][:-1]} kΩ"):
+        curves.plot_ab_loop(runs, "tt", RUN, tmp_path / "loop.png")
+
+
+def test_ab_loop_without_a_load_resistor_fails(tmp_path):
+    with pytest.raises(curves.CurveError, match="no .param rload"):
+        curves.plot_ab_loop([("20p", CASES / "loop_two_pole")], "tt", RUN, tmp_path / "loop.png")
+    assert not (tmp_path / "loop.png").exists()
+
+
+@pytest.mark.parametrize("text,value", [("1k", 1e3), ("20K", 20e3), ("1meg", 1e6), ("2.2", 2.2), ("20p", 20e-12),
+                                        ("1e3", 1e3), ("470ohm", 470.0)])
+def test_spice_numbers(text, value):
+    assert curves.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["{vdd/2}", "k1", "", "1.2.3"])
+def test_spice_number_refuses_expressions_and_words(text):
+    with pytest.raises(curves.CurveError, match="not a SPICE number"):
+        curves.spice_number(text)
+
+
+def follow_run(folder, vdd, error_mv, ohms="1k"):
+    # input over 0.3 V to vdd - 1.3 V as the bench sweeps it, out below the input by error_mv(x)
+    x = np.linspace(0, 1, 101)
+    vin = 0.3 + (vdd - 1.6) * x
+    vout = vin - error_mv(x) * 1e-3
+    folder, text = write_wave(folder, curves.FOLLOW_COLUMNS, (x, vin, vout, np.full_like(x, vdd / 2)))
+    (folder / "run.sp").write_text(f"* run at tt, {vdd:g} V, 27 C\n.param ab=0 rload=20k\n.param rload={ohms}\n")
+    (folder / "follow_sweep.txt").write_text(text)
+    return folder, vout
+
+
+def test_output_current_is_sunk_positive_and_worst_errors_in_both_orders(tmp_path):
+    # 3.3 V into 1 kOhm to 1.65 V: out at 0.3 V sinks 1.35 mA, out at 2.0 V sources 0.35 mA
+    falling, out_tt = follow_run(tmp_path / "tt", 3.3, lambda x: 0.5 - 0.3 * x)
+    rising, _ = follow_run(tmp_path / "ff_cold", 3.6, lambda x: 0.2 + 0.6 * x)
+    path = tmp_path / "ab_output_current.png"
+    figure = curves.plot_output_current([("tt", falling), ("ff_cold", rising)], RUN, path)
+    current = marked(figure, "current tt")
+    assert current.get_xdata() == pytest.approx(out_tt)
+    assert current.get_ydata() == pytest.approx((1.65 - out_tt) / 1e3 / 1e-3)
+    assert current.get_ydata()[0] == pytest.approx(1.35, abs=0.001)
+    assert current.get_ydata()[-1] == pytest.approx(-0.35, abs=0.001)
+    assert marked(figure, "current ff_cold").get_ydata()[0] == pytest.approx(1.5, abs=0.001)
+    assert figure.worst_error_mv == pytest.approx({"tt": 0.5, "ff_cold": 0.8})
+    assert marked(figure, "error tt").get_ydata()[-1] == pytest.approx(0.2)
+    assert "into 1 kΩ" in figure._suptitle.get_text()
+    width, height = png_size(path)
+    assert width <= 640 and height <= 400
+    curves.plt.close(figure)
+
+
+def test_output_current_scales_with_the_runs_resistor(tmp_path):
+    folder, _ = follow_run(tmp_path / "tt", 3.3, lambda x: 0 * x, ohms="2k")
+    figure = curves.plot_output_current([("tt", folder)], RUN, tmp_path / "current.png")
+    assert marked(figure, "current tt").get_ydata()[0] == pytest.approx(0.675, abs=0.001)
+    assert "into 2 kΩ" in figure._suptitle.get_text()
+    curves.plt.close(figure)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_output_current_refuses_corners_with_other_resistors(tmp_path, order):
+    runs = [follow_run(tmp_path / name, 3.3, lambda x: 0 * x, ohms)[0] for name, ohms in (("a", "1k"), ("b", "20k"))]
+    runs = [(f"corner{index}", runs[index]) for index in order]
+    with pytest.raises(curves.CurveError, match="run with rload"):
+        curves.plot_output_current(runs, RUN, tmp_path / "current.png")
+
+
+def test_output_current_refuses_a_sweep_short_of_the_input_range(tmp_path):
+    folder, _ = follow_run(tmp_path / "tt", 3.3, lambda x: 0 * x)
+    (folder / "run.sp").write_text("* run at tt, 3.6 V, 27 C\n.param rload=1k\n")
+    with pytest.raises(curves.CurveError, match="not the input range 0.300 V to 2.300 V"):
+        curves.plot_output_current([("tt", folder)], RUN, tmp_path / "current.png")
+
+
+def test_missing_and_garbled_follow_sweeps_fail(tmp_path):
+    with pytest.raises(curves.CurveError, match="follow_sweep.txt: no such file"):
+        curves.plot_output_current([("tt", CASES / "ab_follow_missing")], RUN, tmp_path / "current.png")
+    with pytest.raises(curves.CurveError, match="follow_sweep.txt, line 9: needs 4 finite numbers"):
+        curves.plot_output_current([("tt", CASES / "ab_follow_garbled")], RUN, tmp_path / "current.png")
+    assert not (tmp_path / "current.png").exists()
+
+
+def thd_run(folder, levels_db, printed=None, step=10e3):
+    # 0.5 V peak about 1.35 V; harmonic k at levels_db[k - 2] under it
+    magnitude = [1.35, 0.5] + [0.5 * 10 ** (level / 20) for level in levels_db]
+    thd = 10 * math.log10(sum(10 ** (level / 10) for level in levels_db))
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(TITLE + ".param ab=0 rload=20k\n.param cload=20p rload=1k\n")
+    (folder / "run.log").write_text(f"thd_db = {thd if printed is None else printed:.9e}\nh2_db = {levels_db[0]:.9e}\n")
+    (folder / "thd_harmonics.txt").write_text(
+        "frequency magnitude\n" + "".join(f"{k * step:.10e} {m:.10e}\n" for k, m in enumerate(magnitude)))
+    return folder, thd
+
+
+def test_thd_bars_stand_at_each_harmonics_level(tmp_path):
+    levels = [-80.0, -90.0, -100.0, -97.0, -110.0, -120.0, -125.0, -118.0]
+    folder, thd = thd_run(tmp_path / "tt", levels)
+    path = tmp_path / "ab_thd_tt.png"
+    figure = curves.plot_thd(folder, "tt", RUN, path)
+    assert figure.levels_db == pytest.approx(dict(zip(range(2, 10), levels)), abs=1e-6)
+    assert figure.thd_db == pytest.approx(thd) and thd == pytest.approx(-79.46, abs=0.01)
+    for harmonic, level in zip(range(2, 10), levels):
+        bar = marked(figure, f"h{harmonic}")
+        assert bar.get_x() + bar.get_width() / 2 == pytest.approx(harmonic)
+        assert bar.get_y() + bar.get_height() == pytest.approx(level, abs=1e-6)
+    assert marked(figure, "thd").get_ydata()[0] == pytest.approx(thd)
+    title = figure._suptitle.get_text()
+    assert "20 pF || 1 kΩ" in title and title.endswith("THD −79.5 dB")
+    assert "1.00 Vpp at 10 kHz about 1.35 V" in figure.axes[0].get_xlabel()
+    width, height = png_size(path)
+    assert width <= 640 and height <= 400
+    curves.plt.close(figure)
+
+
+def test_thd_refuses_a_spectrum_that_disagrees_with_the_printed_figure(tmp_path):
+    folder, _ = thd_run(tmp_path / "tt", [-80.0] + [-120.0] * 7, printed=-74.0)
+    with pytest.raises(curves.CurveError, match="the spectrum is not this run's"):
+        curves.plot_thd(folder, "tt", RUN, tmp_path / "thd.png")
+
+
+def test_thd_refuses_frequencies_that_are_no_harmonics(tmp_path):
+    folder, _ = thd_run(tmp_path / "tt", [-80.0] * 8)
+    path = folder / "thd_harmonics.txt"
+    path.write_text(path.read_text().replace("3.0000000000e+04", "3.5000000000e+04"))
+    with pytest.raises(curves.CurveError, match="not the harmonics of 10000 Hz"):
+        curves.plot_thd(folder, "tt", RUN, tmp_path / "thd.png")
+
+
+def test_missing_short_and_unprinted_thd_fail(tmp_path):
+    (tmp_path / "run.sp").write_text(TITLE)
+    with pytest.raises(curves.CurveError, match="thd_harmonics.txt: no such file"):
+        curves.plot_thd(tmp_path, "tt", RUN, tmp_path / "thd.png")
+    with pytest.raises(curves.CurveError, match="6 rows; a curve needs at least 10"):
+        curves.plot_thd(CASES / "ab_thd_short", "tt", RUN, tmp_path / "thd.png")
+    with pytest.raises(curves.CurveError, match="0 lines `thd_db = number`"):
+        curves.plot_thd(CASES / "ab_thd_no_figure", "tt", RUN, tmp_path / "thd.png")
+    assert not (tmp_path / "thd.png").exists()
+
+
+def test_ab_commands_fail_cleanly_and_write_nothing(tmp_path, capsys):
+    assert curves.main(["curves.py", "--run", RUN, "--out", str(tmp_path), "ab-thd", "tt",
+                        str(CASES / "ab_thd_short")]) == 1
+    assert "needs at least 10" in capsys.readouterr().err
+    assert curves.main(["curves.py", "--run", RUN, "--out", str(tmp_path), "ab-current",
+                        str(CASES / "ab_follow_garbled")]) == 1
+    assert "expected CORNER=FOLDER" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
