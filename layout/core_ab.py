@@ -1,4 +1,4 @@
-"""Draws the class-AB core (fc_ab_stage, ab_stage, Cc, Cy and the late clamps) into build/gds/core_ab.gds."""
+"""Draws the class-AB core (fc_ab_stage, ab_stage, Cc, Cy, Cbp and the late clamps) into build/gds/core_ab.gds."""
 
 from pathlib import Path
 
@@ -67,7 +67,8 @@ TERMINALS = {
     "xcxw": ("xa", "pd", "vss"), "xmcx": ("xa", "ph", "vss"),
 }
 # top plate (the schematic's first terminal, TopMetal1) and bottom plate (Metal5)
-PLATES = {"xcc": ("xa", "out"), "xcyp": ("yp", "vdda"), "xcyn": ("yn", "vss"), "xcsn": ("vfn", "vss")}
+PLATES = {"xcc": ("xa", "out"), "xcyp": ("yp", "vdda"), "xcyn": ("yn", "vss"), "xcsn": ("vfn", "vss"),
+          "xcbp": ("vbp", "vdda")}
 
 # nets that leave the class-AB control for the caps column and the first stage, on its left-hand side
 CONTROL_LEFT = ["out", "yp", "yn", "vfn", "vbp", "pd", "px", "ph"]
@@ -218,7 +219,7 @@ def draw_core_ab(devices):
     control = p_rows + n_rows
     caps = {name: fingers.capacitor(name) for name in PLATES}
     fingers.check()
-    cc, cyp, cyn, csn = (caps[name] for name in ("xcc", "xcyp", "xcyn", "xcsn"))
+    cc, cyp, cyn, csn, cbp = (caps[name] for name in ("xcc", "xcyp", "xcyn", "xcsn", "xcbp"))
 
     # heights: the first stage and the control each stacked from the top strap down
     gaps = row_gaps(first)
@@ -228,7 +229,7 @@ def draw_core_ab(devices):
     control_gaps[p_rows[-1].name] = 3.0      # the tie strip over the NMOS rows, clear of the PMOS well
     first_height = sum(row.extent_up() + row.extent_down() + gaps.get(row.name, 0) for row in first)
     control_height = sum(row.extent_up() + row.extent_down() + control_gaps.get(row.name, 0) for row in control)
-    caps_height = cyp.l + cc.l + cyn.l + csn.l + 4 * 1.2 + CAP_GAP + 2 * CROSS_GAP
+    caps_height = max(cyp.l, cbp.l) + cc.l + cyn.l + csn.l + 4 * 1.2 + CAP_GAP + 2 * CROSS_GAP
     top = STRAP + 1.5 + max(first_height, control_height, caps_height)
     y_top_strap = top + 1.5
     height = y_top_strap + STRAP
@@ -238,7 +239,8 @@ def draw_core_ab(devices):
     row_end = start + 1.0 + max(row.length for row in first)
     right, end_first = zone(row_end + 1.0, CROSSING + ["mi", "sa", "xb", "yp", "yn", "xa"])
     caps_x = end_first + 2.0
-    caps_end = caps_x + 1.2 + max(cc.w, cyp.w, cyn.w, csn.w) + 2.0
+    caps_width = max(cc.w, cyp.w + CAP_GAP + cbp.w, cyn.w, csn.w)
+    caps_end = caps_x + 1.2 + caps_width + 2.0
     control_left, control_start = zone(caps_end, CONTROL_LEFT)
     control_length = max(row.length for row in control)
     control_x = control_start + 3.0
@@ -262,37 +264,41 @@ def draw_core_ab(devices):
     thick_oxide(drawing, control, rings[1])
 
     # caps column, bottom to top: Csn on the vss strap at the control's side, Cyn over it at the first
-    # stage's side, Cc, and Cyp under the vdda strap
+    # stage's side, Cc, and under the vdda strap Cyp at the first stage's side and Cbp at the control's
     x_cap = caps_x + 0.6
-    csn_x, csn_y = x_cap + max(cc.w, cyn.w) - csn.w, STRAP + 0.6
+    csn_x, csn_y = x_cap + caps_width - csn.w, STRAP + 0.6
     cyn_y = csn_y + csn.l + CAP_GAP
     cyp_y = y_top_strap - 0.6 - cyp.l
+    cbp_x, cbp_y = x_cap + caps_width - cbp.w, y_top_strap - 0.6 - cbp.l
     xa_ys = track_y(pair + [cascode_n] + sinks, "xa")
     out_ys = track_y(control, "out")
-    low_cc, high_cc = cyn_y + cyn.l + 0.6 + CROSS_GAP, cyp_y - 0.6 - CROSS_GAP - cc.l
+    low_cc, high_cc = cyn_y + cyn.l + 0.6 + CROSS_GAP, min(cyp_y, cbp_y) - 0.6 - CROSS_GAP - cc.l
     if low_cc > high_cc:
-        raise SystemExit("layout: the caps column has no room for Cc between Cyn and Cyp")
+        raise SystemExit("layout: the caps column has no room for Cc between Cyn and Cyp with Cbp")
     wish = (min(xa_ys + out_ys) + max(xa_ys + out_ys)) / 2 - cc.l / 2
     cc_y = snap(min(max(wish, low_cc), high_cc))
-    for name, x, y in (("xcsn", csn_x, csn_y), ("xcyn", x_cap, cyn_y), ("xcc", x_cap, cc_y), ("xcyp", x_cap, cyp_y)):
+    for name, x, y in (("xcsn", csn_x, csn_y), ("xcyn", x_cap, cyn_y), ("xcc", x_cap, cc_y), ("xcyp", x_cap, cyp_y),
+                       ("xcbp", cbp_x, cbp_y)):
         capacitor(drawing, caps[name], x, y)
-    if [PLATES[name][1] for name in ("xcsn", "xcyn", "xcyp")] != ["vss", "vss", "vdda"]:
-        raise SystemExit("layout: the caps column wants Csn's and Cyn's bottom plates on vss, Cyp's on vdda")
+    if [PLATES[name][1] for name in ("xcsn", "xcyn", "xcyp", "xcbp")] != ["vss", "vss", "vdda", "vdda"]:
+        raise SystemExit("layout: the caps column wants Csn's and Cyn's bottom plates on vss, Cyp's and Cbp's on vdda")
     drawing.box(M5, csn_x - 0.6, STRAP - 0.5, csn_x + csn.w + 0.6, csn_y)
     drawing.box(M5, x_cap - 0.6, STRAP - 0.5, x_cap + cyn.w + 0.6, cyn_y)
     drawing.box(M5, x_cap - 0.6, cyp_y + cyp.l, x_cap + cyp.w + 0.6, y_top_strap + 0.5)
+    drawing.box(M5, cbp_x - 0.6, cbp_y + cbp.l, cbp_x + cbp.w + 0.6, y_top_strap + 0.5)
 
     def tab_height(y0, length, ys):
         """A tab's height on a plate from y0, as near the middle of ys as the plate allows."""
         return snap(min(max((min(ys) + max(ys)) / 2, y0 + 2.0), y0 + length - 2.0))
 
     # Metal5 lines across the caps column for the first stage's nets that the control also needs, in
-    # the gaps either side of Cc, each at the height nearest its first-stage track
+    # the gaps either side of Cc, each at the height nearest its first-stage track; yp's starts from
+    # Cyp's trunk, since Cbp stands between Cyp and the control
     free = [(cyn_y + cyn.l + 0.6 + 1.0 + CROSS_WIRE / 2, cc_y - 0.6 - 1.0 - CROSS_WIRE / 2),
-            (cc_y + cc.l + 0.6 + 1.0 + CROSS_WIRE / 2, cyp_y - 0.6 - 1.0 - CROSS_WIRE / 2)]
+            (cc_y + cc.l + 0.6 + 1.0 + CROSS_WIRE / 2, min(cyp_y, cbp_y) - 0.6 - 1.0 - CROSS_WIRE / 2)]
     crossing, taken = {}, []
-    for net in CROSSING:
-        ys = track_y([tail, cascode_n], net)
+    for net in CROSSING + ["yp"]:
+        ys = track_y([tail, cascode_p, cascode_n], net)
         candidates = [snap(a + i * GRID) for a, b in free for i in range(int((b - a) / GRID) + 1)]
         candidates = [y for y in candidates if all(abs(y - other) >= CROSS_PITCH for other in taken)]
         if not candidates:
@@ -331,18 +337,24 @@ def draw_core_ab(devices):
     trunk(drawing, cc_top, x, w, pair + [cascode_n] + sinks, [y_xa - 1.3, y_xa + 1.3])
     top_plate_tab(drawing, x_cap, x, y_xa)
 
-    # yp and yn: the cascodes' drains to the tops of Cyp and Cyn, and across each plate to the control
+    # yp and yn: the cascodes' drains to the tops of Cyp and Cyn, and yn across its plate to the control
     tabs = {}
-    for name, row in (("xcyp", cascode_p), ("xcyn", cascode_n)):
+    for name, row, y0 in (("xcyp", cascode_p, cyp_y), ("xcyn", cascode_n, cyn_y)):
         net, cap = PLATES[name][0], caps[name]
-        y0 = cyp_y if name == "xcyp" else cyn_y
-        tabs[net] = tab_height(y0, cap.l, track_y([row], net))
+        y = tab_height(y0, cap.l, track_y([row], net))
         x, w = right[net]
-        trunk(drawing, net, x, w, [row], [tabs[net] - 1.3, tabs[net] + 1.3])
-        top_plate_tab(drawing, x_cap, x, tabs[net])
-        top_plate_tab(drawing, x_cap + cap.w, control_left[net][0], tabs[net])
+        trunk(drawing, net, x, w, [row], [y - 1.3, y + 1.3] + ([crossing[net]] if net in crossing else []))
+        top_plate_tab(drawing, x_cap, x, y)
+        if net not in crossing:
+            tabs[net] = y
+            top_plate_tab(drawing, x_cap + cap.w, control_left[net][0], y)
     tabs["vfn"] = snap(csn_y + csn.l / 2)
     top_plate_tab(drawing, csn_x + csn.w, control_left["vfn"][0], tabs["vfn"])
+
+    # vbp: Cbp's top plate to the control's vbp column, near the control's vbp tracks
+    cbp_top = PLATES["xcbp"][0]
+    tabs[cbp_top] = tab_height(cbp_y, cbp.l, track_y(control, cbp_top))
+    top_plate_tab(drawing, cbp_x + cbp.w, control_left[cbp_top][0], tabs[cbp_top])
 
     # out: Cc's bottom plate to the output devices
     tabs[cc_bottom] = tab_height(cc_y, cc.l, out_ys)
@@ -360,7 +372,9 @@ def draw_core_ab(devices):
     fixed = {}
     for net in CONTROL_LEFT:
         x, _ = control_left[net]
-        reach = [tabs[net] - 1.3, tabs[net] + 1.3] if net in tabs else [crossing[net]]
+        reach = [crossing[net]] if net in crossing else []
+        if net in tabs:
+            reach += [tabs[net] - 1.3, tabs[net] + 1.3]
         fixed[net] = (x, reach)
     control_columns(drawing, control, columns, control_x - 1.0, control_end + 1.0, fixed)
     x, w = supplies["vdda"]

@@ -15,9 +15,14 @@ xcc    xa   out  cap_cmim w=56u l=56u   ; Cc 4.7 pF, gm1/Cc 15 % above the class
 xcyn   yn   vss  cap_cmim w=10u l=10u   ; 0.15 pF
 xcyp   yp   vdda cap_cmim w=26u l=26u   ; 1.0 pF; MINUS, with more parasitic, on the rail
 
+* vbp's soft start
+* The class-A stage hangs 12 pF of load gates on vbp and this core 2.2 pF, so its soft start ran five
+* times faster, and the tail and stacks came up before xa had followed: 3 pF more slows it enough.
+xcbp   vbp  vdda cap_cmim w=45u l=45u   ; 3.0 pF; MINUS on the rail
+
 * late clamp lines
 * pdl rises once pd_b has fallen, after the floating gates. ph rises late in pd's slow ramp, when the
-* weak clamp has walked xa down.
+* weak clamp has walked xa down, and falls about 0.3 us after run on wake-up.
 xl1p   l1   pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u    ; two-high stacks: two off devices across VDDA in either state
 xl2p   pdl  pd_b l1   vdda sg13_hv_pmos w=1u l=0.5u
 xl2n   pdl  pd_b l2   vss  sg13_hv_nmos w=1u l=0.5u
@@ -28,8 +33,8 @@ xh2n   ph_b pd   h2   vss  sg13_hv_nmos w=0.3u l=4u
 xh1n   h2   pd   vss  vss  sg13_hv_nmos w=0.3u l=4u
 xk1p   k1   ph_b vdda vdda sg13_hv_pmos w=2u l=0.5u    ; drives xmcx's gate
 xk2p   ph   ph_b k1   vdda sg13_hv_pmos w=2u l=0.5u
-xk2n   ph   ph_b k2   vss  sg13_hv_nmos w=1u l=0.5u
-xk1n   k2   ph_b vss  vss  sg13_hv_nmos w=1u l=0.5u
+xk2n   ph   ph_b k2   vss  sg13_hv_nmos w=0.3u l=4u    ; slow fall: xa stays clamped through vbnc's overshoot on wake-up
+xk1n   k2   ph_b vss  vss  sg13_hv_nmos w=0.3u l=4u
 
 * power-down clamps, after the floating gates
 xcpp   yp   pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u            ; xmp off

@@ -124,6 +124,7 @@ def test_core_ab_schematic_device_not_placed(schematic_ab):
 @pytest.mark.parametrize("old, new, message", [
     ("xcnn   yn   pdl", "xcnn   yn   pd ", "xcnn is wired yn pd vss"),
     ("xcyp   yp   vdda", "xcyp   vdda yp  ", "xcyp is wired vdda yp"),
+    ("xcbp   vbp  vdda", "xcbp   vdda vbp ", "xcbp is wired vdda vbp"),
 ])
 def test_core_ab_rewired_device_stops_the_script(schematic_ab, old, new, message):
     edit(schematic_ab / "core_ab.spice", old, new)
