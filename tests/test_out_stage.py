@@ -139,11 +139,24 @@ def test_missing_value_fails():
 
 def test_deck_probes_every_finger_at_three_inputs():
     fingers = stage.output_fingers(CASES / "out_stage_flat.spice")
-    text = stage.deck(Path("header.spice"), Path("cells.spice"), fingers)
-    assert text.count("op\n") == 3
-    assert "alterparam vin=0.3" in text and "alterparam vin={vdd - 1.3}" in text
-    assert text.count("@n.xdut.xcore.x4.nsg13_hv_nmos[ids] >> out_high.txt") == 1
+    text = stage.deck(Path("header.spice"), Path("cells.spice"), fingers, 3.6)
+    assert text.count("op\n") == 1 and "vin ins 0 1.8\n" in text
+    assert "dc vin 1.8 0.3 -0.075\n" in text and "dc vin 1.8 2.3 0.025\n" in text
+    assert text.count("echo @n.xdut.xcore.x4.nsg13_hv_nmos[ids] = $&value >> out_high.txt") == 1
+    assert "@n.xdut.xcore.x4.nsg13_hv_nmos[ids]" in text.split(".control")[0].split(".save", 1)[1]
     assert ".subckt liege_buffer_ab vdda vddl vss inp inn out run" in text
+
+
+@pytest.mark.parametrize("vdd, message", [("", "SIGNOFF_VDD unset"), ("3.3V", "not a number"),
+                                          ("1.5", "no input range")])
+def test_command_refuses_a_supply_it_cannot_use(monkeypatch, tmp_path, capsys, vdd, message):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "out_stage_hierarchical.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert stage.main() == 1
+    out = capsys.readouterr()
+    assert message in out.err and " = " not in out.out
 
 
 def run_main(monkeypatch, tmp_path, capsys, cases):
@@ -155,6 +168,7 @@ def run_main(monkeypatch, tmp_path, capsys, cases):
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "out_stage_hierarchical.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     status = stage.main()
     return status, capsys.readouterr()
 

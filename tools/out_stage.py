@@ -16,7 +16,9 @@ CORE = "core_ab"
 TOP = "xdut.xcore"
 MOS = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p", "sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
 OUTPUT = {"p": ("yp", "vdda"), "n": ("yn", "vss")}  # gate, rail
-POINTS = {"mid": "{vdd/2}", "low": "0.3", "high": "{vdd - 1.3}"}
+POINTS = ("mid", "low", "high")
+LOW, HEADROOM = 0.3, 1.3  # V: the input range is 0.3 V to VDDA - 1.3 V
+STEPS = 20               # of each DC sweep from mid-supply to an end
 VALUE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)(e[-+]?\d+)?[a-z]*|\{.+\}")
 
 
@@ -183,25 +185,32 @@ def top_subckt():
     return "\n".join([f".subckt liege_buffer_ab {ports.group(1).strip()}", *lines, ".ends liege_buffer_ab"])
 
 
-def deck(header, netlist, fingers):
-    """The follower's operating point at each input level, each printed to out_POINT.txt."""
+def levels(vdd):
+    """Input level of each point in V, at the supply vdd."""
+    return {"mid": vdd / 2, "low": LOW, "high": vdd - HEADROOM}
+
+
+def deck(header, netlist, fingers, vdd):
+    """The follower's operating point at mid-supply, then each end of the range reached by a DC sweep from
+    it, so that each step starts from its neighbour's solution; every point printed to out_POINT.txt."""
     probes = ["v(ins)", "v(out)", "i(vload)"] + [f.probe() for polarity in ("p", "n") for f in fingers[polarity]]
+    level = levels(vdd)
     lines = ["* out_stage: drain currents of the output devices at three inputs",
              f".include {header}", f".include {netlist}", top_subckt(), "",
              "* supplies and run", "vdda vdda 0 {vdd}", "vss vss 0 0", "vddl vddl 0 {vddl}",
              "vrun runs 0 {vddl}", "rrun runs run 1k", "vmid mid 0 {vdd/2}", "",
-             "* input through its source resistance", f".param vin={POINTS['mid']}", "vin ins 0 {vin}",
-             "rin ins inp 1k", "", "* follower", "xdut vdda vddl vss inp out out run liege_buffer_ab", "",
+             "* input through its source resistance", f"vin ins 0 {level['mid']:.6g}", "rin ins inp 1k", "",
+             "* follower", "xdut vdda vddl vss inp out out run liege_buffer_ab", "",
              "* load, its current through vload", "cl out mid 20p", "rl out load 1k", "vload load mid 0", "",
-             ".control"]
-    for point, level in POINTS.items():
-        if point != "mid":
-            lines += [f"alterparam vin={level}", "reset"]
-        lines.append("op")
-        redirect = ">"
-        for name in probes:
-            lines.append(f"print {name} {redirect} out_{point}.txt")
-            redirect = ">>"
+             ".save " + " ".join(probes[3:]) + " v(ins) v(out) i(vload)", "",
+             ".control", "op"]
+    for index, name in enumerate(probes):
+        lines.append(f"print {name} {'>' if index == 0 else '>>'} out_mid.txt")
+    for point in ("low", "high"):
+        lines.append(f"dc vin {level['mid']:.6g} {level[point]:.6g} {(level[point] - level['mid']) / STEPS:.6g}")
+        for index, name in enumerate(probes):
+            lines += [f"let last = {name}", "let value = last[length(last) - 1]",
+                      f"echo {name} = $&value {'>' if index == 0 else '>>'} out_{point}.txt"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -266,19 +275,25 @@ def table(points, fingers):
 
 
 def environment():
-    """(header, netlist, folder) from signoff's variables."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    """(header, netlist, folder, vdd) from signoff's variables."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise StageError(f"{', '.join(missing)} unset: out_stage runs as signoff's command bench")
-    return (Path(os.environ[name]).resolve() for name in names)
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise StageError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}") from None
+    if not 2 * LOW + HEADROOM < vdd < 10:
+        raise StageError(f"SIGNOFF_VDD = {vdd} V leaves no input range")
+    return (*(Path(os.environ[name]).resolve() for name in names[:3]), vdd)
 
 
 def main():
     try:
-        header, netlist, folder = environment()
+        header, netlist, folder, vdd = environment()
         fingers = output_fingers(netlist)
-        op.run_ngspice(deck(header, netlist, fingers), folder / "out_stage.sp", header)
+        op.run_ngspice(deck(header, netlist, fingers, vdd), folder / "out_stage.sp", header)
         points = {point: currents(op.parse_printed(folder / f"out_{point}.txt"), fingers, point) for point in POINTS}
         print(table(points, fingers), file=sys.stderr)
         found = figures(points)
