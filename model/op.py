@@ -38,11 +38,14 @@ class OpError(Exception):
     """A transistor run failed, or its operating point can't be read."""
 
 
-def top_subckt():
-    """The macro's top level from spice/liege_buffer.spice, without its includes."""
-    lines = subckt_lines((ROOT / "spice/liege_buffer.spice").read_text(), "liege_buffer")
-    ports = re.search(r"^\.subckt\s+liege_buffer\s+(.*)$", (ROOT / "spice/liege_buffer.spice").read_text(), re.M)
-    return "\n".join([f".subckt liege_buffer {ports.group(1).strip()}", *lines, ".ends liege_buffer"])
+def top_subckt(top="liege_buffer"):
+    """A macro's top level from spice/TOP.spice, without its includes."""
+    text = (ROOT / "spice" / f"{top}.spice").read_text()
+    ports = re.search(rf"^\.subckt\s+{top}\s+(.*)$", text, re.M)
+    if not ports:
+        raise OpError(f"spice/{top}.spice has no .subckt {top}")
+    lines = subckt_lines(text, top)
+    return "\n".join([f".subckt {top} {ports.group(1).strip()}", *lines, f".ends {top}"])
 
 
 def dut_parameters():

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import op  # noqa: E402
-from model.netlist import NetlistError, subckt_lines  # noqa: E402
+from model.netlist import NetlistError  # noqa: E402
 
 CORE = "core_ab"
 TOP = "xdut.xcore"
@@ -175,16 +175,6 @@ def output_fingers(path, top=CORE):
 
 # ---- deck ------------------------------------------------------------------------------------------
 
-def top_subckt():
-    """The macro's top level from spice/liege_buffer_ab.spice, without its includes."""
-    text = (ROOT / "spice/liege_buffer_ab.spice").read_text()
-    ports = re.search(r"^\.subckt\s+liege_buffer_ab\s+(.*)$", text, re.M)
-    if not ports:
-        raise StageError("spice/liege_buffer_ab.spice has no .subckt liege_buffer_ab")
-    lines = subckt_lines(text, "liege_buffer_ab")
-    return "\n".join([f".subckt liege_buffer_ab {ports.group(1).strip()}", *lines, ".ends liege_buffer_ab"])
-
-
 def levels(vdd):
     """Input level of each point in V, at the supply vdd."""
     return {"mid": vdd / 2, "low": LOW, "high": vdd - HEADROOM}
@@ -196,7 +186,7 @@ def deck(header, netlist, fingers, vdd):
     probes = ["v(ins)", "v(out)", "i(vload)"] + [f.probe() for polarity in ("p", "n") for f in fingers[polarity]]
     level = levels(vdd)
     lines = ["* out_stage: drain currents of the output devices at three inputs",
-             f".include {header}", f".include {netlist}", top_subckt(), "",
+             f".include {header}", f".include {netlist}", op.top_subckt("liege_buffer_ab"), "",
              "* supplies and run", "vdda vdda 0 {vdd}", "vss vss 0 0", "vddl vddl 0 {vddl}",
              "vrun runs 0 {vddl}", "rrun runs run 1k", "vmid mid 0 {vdd/2}", "",
              "* input through its source resistance", f"vin ins 0 {level['mid']:.6g}", "rin ins inp 1k", "",
