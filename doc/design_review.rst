@@ -3,8 +3,10 @@ Design review
 
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
-second round, R-1 to R-10 from the review of the whole buffer at typical, and R-11 to R-13 from the
-review of the soft start of vbp, its layout and the change that brought them. "CI" is ``make test``, which
+second round, R-1 to R-10 from the review of the whole buffer at typical, R-11 to R-13 from the
+review of the soft start of vbp, its layout and the change that brought them, and AB-1 to AB-5 from the
+review of the plan beyond the specification (the class-AB variant). "ab run" is ``signoff run
+signoff/liege_buffer_ab.toml`` at commit 6fe3a3a, every block extracted. "CI" is ``make test``, which
 runs ``signoff run`` on each configuration in signoff/ at the five locked corners; "sim BENCH at C" is
 ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted blocks (the core
 alone before commit 78071b2); "hand deck" is a plain ngspice deck in a run folder of the block's designer,
@@ -232,3 +234,53 @@ the benches say less than they should.
      - Both include benches/startup.inc, which holds all of it; each deck only prints its figures.
      - startup and bias_start at ss_cold give 3.91452 and 3.88877 us, as in CI of 78071b2 (sim startup at
        ss_cold; ``signoff sim signoff/bias.toml bias_start --corner ss_cold``).
+   * - AB-1
+     - With yp clamped to VDDA while the diode stacks still carry current, the PMOS translinear loop's
+       voltage lands on the floating PMOS, which drives yn up and the NMOS output device on: out falls to
+       vss on entry (about 1.65 V at tt, 2 pF || 20 kOhm). After entry the floating PMOS still conducts
+       from the clamped yp to the clamped yn, with one off device on the path.
+     - high
+     - Both stacks are fed from vbp, so eb's clamp fades them with the tail; px_b and px, inverters of pd
+       that trip near the NMOS threshold, clamp both floating gates off (and stop the sinks) before the bias
+       lines move; yp, yn and xa follow on later lines (pd_b, pdl, ph). Series switches in both floating
+       devices' sources, and in each stack's feed and sink, keep two off devices on every VDDA-VSS path
+       (doc/design.md's path table). Ordering by capacitance alone, or with the stacks slowed, drove out to
+       a rail in the designer's runs (doc/failures.md).
+     - ab run: ab_entry_glitch_light 109.9 mV and ab_entry_glitch_heavy 18.7 mV at worst (limit 200 mV),
+       ab_pd_current_light and _heavy 9.5 nA at worst (ff_hot, VDDL absent); the fault
+       float_gate_wrong_stack is caught by ab_idle_current.
+   * - AB-2
+     - A second full run of every row for the variant, with four new analog configurations, passes 25 to
+       30 minutes of make test before the new rows.
+     - medium
+     - liege_buffer_ab.toml runs only the rows the output stage changes (loop at both loads, follow range,
+       idle current, quiescent and its spread, THD, pd_current, entry and wake glitches, READY); offset,
+       noise, supply rejection and start-up run outside CI by ``make ab-rest`` into doc/ab_rest.md; make
+       signoff runs the class-A configuration beside the others, and each configuration's time is in the
+       README.
+     - CI of the landing commit: times in the README.
+   * - AB-3
+     - With 1 kOhm the second stage's gain falls to about 2, so Cy/A2 adds to Cc and the unity-gain
+       frequency with today's gm1 and Cc is 2.8 to 3.1 MHz at ss_hot.
+     - medium
+     - The variant's own Cc (4.7 pF, gm1/Cc 15 % over the class-A core's) and Cy (1.15 pF, mostly on yp);
+       a hand estimate ugf = gm1/(2 pi (Cc + Cy/A2)) and fitted pairs at 2, 5 and 20 pF with both loads in
+       doc/design.md. zeta at 2 pF with 20 kOhm is 0.47, under the plan's 0.5 (phase margin 75.4 deg there).
+     - ab run: ab_ugf 3.56 MHz at worst (ss_hot, 1 kOhm), over the 3.3 MHz target; ab_phase_margin 66.0 deg
+       at worst (ff_hot, 20 pF || 20 kOhm); core_ab_pm 66.0 deg (signoff run of core_ab.toml at the same
+       commit).
+   * - AB-4
+     - A capacitor on the PMOS cascode source sa has no clamp: a 1 ns edge on the driven out in power-down
+       would lift sa 3.2 V above VDDA and forward-bias its junctions into the well.
+     - medium
+     - Cc runs from out to xa alone, and sa carries no capacitor; Cy's part on yp goes to VDDA, and yp is
+       clamped to VDDA in power-down.
+     - ab run: pd_current's check of xa under 1 ns and 100 ns edges on out passes at every corner
+       (ab_pd_current_light and _heavy); spice/core_ab.spice has no capacitor on sa.
+   * - AB-5
+     - At twice a 120 uA output quiescent the macro draws 430 uA, over the specification's 420 uA.
+     - medium
+     - The stacks and output devices are matched groups of equal fingers drawn side by side; a project row
+       holds the output quiescent within 0.5 and 1.7 times its nominal value over 40 fixed seeds at tt.
+     - ab run: ab_out_quiescent_spread 112.4 to 144.0 uA (0.88 to 1.13 times 127.7 uA); ab_quiescent
+       321.0 uA at tt.

@@ -15,6 +15,12 @@ noise, built from the extracted core's operating point at each corner, predicts 
 offset and noise, and the wake-up sequencer has its own self-checking bench, reset test and a routed
 layout from the kit's stock OpenROAD flow. The datasheet is doc/datasheet.md.
 
+A class-AB variant, liege_buffer_ab, has the same pins, bias, power-down and input stage with a push-pull
+output stage driven through a floating class-AB control, for loads down to 1 kOhm returned to mid-supply:
+it sinks 1.5 mA and sources 0.5 mA within 0.5 mV of its input at 3.6 V. Its core is drawn and extracted
+(layout/core_ab.py), and its configuration runs the rows that the output stage changes at the five corners
+with 1 kOhm and with 20 kOhm.
+
 ## Quick start
 
 The machine must have signoff, ngspice, Icarus Verilog, KLayout, Magic, netgen, Yosys and OpenROAD on
@@ -55,15 +61,18 @@ so a plain `make` in a fresh clone sets up first.
 ```
 
 The follower is closed outside the macro (out to inn). Files: `spice/` one block a file (`bias`, `fc_stage`,
-`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`), `layout/` the scripts that draw
+`cs_stage`, `core`, `level_shift`, `power_down`, and the top `liege_buffer`; the variant's `fc_ab_stage`,
+`ab_stage`, `core_ab` and top `liege_buffer_ab`), `layout/` the scripts that draw
 each block and assemble the macro (with their shared helpers in `draw.py`), `benches/` plain ngspice
-decks, `model/` the Python model of errors and noise, `rtl/` the
+decks (each takes either macro through `dut.inc`: the parameter ab picks it, rload sets the load), `model/` the Python model of errors and noise, `rtl/` the
 sequencer, `tb/` its Icarus benches, `flow/` its OpenROAD configuration and run script, `tools/` the gm/ID
 tables, the loop measurements and the load table, `signoff/` the sign-off configurations and the
-pending list, `crossings/` the configuration of the crossings run outside CI, `tests/` (`faults/` planted
+pending list, `crossings/` the configuration of the crossings run outside CI, `ab/` that of the
+variant's other rows (offset, noise, supply rejection, start-up), run outside CI by `make ab-rest`, `tests/` (`faults/` planted
 bugs, `cases/`), and `doc/` the datasheet (`datasheet.md`) with its curves and their scripts, the design
 notes with hand estimates (`design.md`), the review table (`design_review.rst`), the failures
-(`failures.md`), the crossings (`crossings.md`) and the load sweep (`loads.md`).
+(`failures.md`), the crossings (`crossings.md`), the load sweep (`loads.md`) and the variant's other rows
+(`ab_rest.md`).
 
 ## Layout
 
@@ -94,8 +103,10 @@ same CI's build:
 | core | 220.6 x 176.6 | layout/core.py: the input pair's eight quarters in a common-centroid pattern with dummies, the folding sinks and mirror sources interdigitated, Cy and Cc as MIM blocks, the output stage on the right |
 | bias | 110.0 x 81.9 | layout/bias.py: the multiplier's unit and K devices in one common-centroid row with dummies, each mirror beside the unit it copies, both rppd with dummy strips, the start-up and soft start in rows of their own |
 | power_down | 79.6 x 60.0 | layout/power_down.py: the level shifter mirrored about its middle, the kit's sg13g2_inv_1 on its own VDDL well |
+| core_ab (the variant's) | 240.5 x 153.9 | layout/core_ab.py: the first stage as core.py draws it, a column of MIM blocks (Cy's two parts, Cc, the vbp and stack capacitors), the class-AB control in PMOS rows over NMOS rows with each floating device beside its stack's copy |
 
-Each block has its own picture in doc/ (core_layout.png, bias_layout.png, power_down_layout.png).
+Each block has its own picture in doc/ (core_layout.png, bias_layout.png, power_down_layout.png,
+core_ab_layout.png). The variant is not assembled as a macro layout and has no LEF yet.
 
 ## Results
 
@@ -148,23 +159,53 @@ compares the tables with ngspice's operating point of one sg13_hv_nmos at W = 7.
 VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.389 %, Cgg 0.099 %, Cgd
 0.124 %, with Cgd as PSP prints it (doc/design.md).
 
+### The class-AB variant
+
+Figures from `signoff run signoff/liege_buffer_ab.toml` and `signoff run signoff/core_ab.toml` at commit
+6fe3a3a, every block extracted (the same tables in doc/datasheet.md, with the hand estimates beside them in
+doc/design.md). 1 kOhm and 20 kOhm are returned to mid-supply.
+
+| row | limit | worst | where | at tt | source |
+|---|---|---|---|---|---|
+| ab_dc_gain (20 pF, 1 kOhm / 20 kOhm) | >= 70 dB | 75.3 / 99.8 dB | ss_hot | 78.7 / 103.0 dB | extracted, every corner |
+| ab_ugf (20 pF, 1 kOhm / 20 kOhm) | >= 3 MHz | 3.56 / 4.25 MHz | ss_hot | 4.60 / 5.33 MHz | extracted, every corner |
+| ab_phase_margin (2 and 20 pF, 1 kOhm and 20 kOhm) | >= 55 deg | 66.0 deg | ff_hot, 20 pF \|\| 20 kOhm | 68.8 to 75.5 deg | extracted, every corner |
+| ab_follow_range (0.3 V to VDDA - 1.3 V, 1 kOhm / 20 kOhm) | <= 3 mV | 0.48 / 0.46 mV | ff_cold | 0.27 / 0.25 mV | extracted, every corner |
+| ab_idle_current (least current of the idle output device) | >= 10 % | 42.7 % | ff_hot | 45.5 % | extracted, every corner |
+| ab_out_quiescent_spread (40 seeds) | 63.9 to 217.1 uA | 112.4 to 144.0 uA | tt | 127.7 uA nominal | extracted, mismatch models |
+| ab_quiescent (3.3 V, 27 C) | <= 420 uA | 321.0 uA | tt | 321.0 uA | extracted |
+| ab_thd (1 Vpp, 10 kHz, 1 kOhm \|\| 20 pF) | <= -60 dB | -80.1 dB | tt | -80.1 dB | extracted |
+| ab_pd_current_light / _heavy (3.6 V, VDDL on and absent) | <= 200 nA | 9.3 / 9.5 nA | ff_hot, VDDL absent | 0.06 nA | extracted, every corner |
+| ab_entry_glitch_light / _heavy | <= 200 mV | 109.9 / 18.7 mV | ff_hot / ss_hot, 3.6 V | 82 / 15 mV | extracted, every corner |
+| ab_wake_glitch_light / _heavy | <= 250 mV | 202.6 / 90.4 mV | ff_hot / ff_cold, 3.6 V | 193 / 68 mV | extracted, every corner |
+| ab_ready_time, ab_ready_error (20 pF \|\| 1 kOhm) | <= 10 us, 1 mV | 8.49 us, 0 mV | every corner | 8.49 us, 0 mV | extracted, sequencer cosimulated |
+| core_ab_pm (core alone, 2 and 20 pF, 1 kOhm and 20 kOhm) | >= 55 deg | 66.0 deg | ff_hot, 20 pF \|\| 20 kOhm | 68.8 to 75.5 deg | extracted core_ab, schematic bias |
+
+"Light" is 2 pF || 20 kOhm and "heavy" 20 pF || 1 kOhm, each at both supply ends with the input at
+mid-supply. The variant's offset, noise, supply rejection and start-up run outside CI (`make ab-rest`,
+doc/ab_rest.md): offset sigma 1.54 mV, noise 55.0 nV/rtHz (the stretch row unmet as for the class-A macro),
+supply rejection 60.6 dB at worst, start-up 2.87 us at worst.
+
 ## Commands
 
 - `make` builds from source (the sequencer's Icarus image for d_cosim, every block's GDS, the macro's GDS
   and LEF) and characterises
   every bench at tt with `signoff sim` (figures in build/tt/).
-- `make test` is what CI runs: build, `pytest`, `signoff run` on each configuration in `signoff/`, and
-  `signoff/pending` printed. A FAIL or ERROR of signoff fails it.
-- `make layout` draws the core, the bias and power_down into build/gds/ from layout/core.py, bias.py and
-  power_down.py, which read every device's size from the schematics, and then assembles the macro with
-  layout/liege_buffer.py. `make lef` writes the macro's LEF with Magic, and `make layout-png` renders the
-  four pictures in doc/.
+- `make test` is what CI runs: build, `pytest`, `signoff run` on each configuration in `signoff/` (the
+  class-A macro's configuration beside the others, which run one after another; each one's output goes to
+  build/signoff_logs/ and is printed in order), and `signoff/pending` printed. A FAIL or ERROR of signoff
+  fails it.
+- `make layout` draws the core, the class-AB core, the bias and power_down into build/gds/ from
+  layout/core.py, core_ab.py, bias.py and power_down.py, which read every device's size from the
+  schematics, and then assembles the macro with layout/liege_buffer.py. `make lef` writes the macro's LEF
+  with Magic, and `make layout-png` renders the five pictures in doc/.
 - `make bench B=loop C=ss_cold` runs one bench at one corner. `make pz` runs ngspice pz at tt on the
   model's equations of the extracted core (ngspice pz gives up on the transistors themselves) and fits
   poles and zeros to the loop sweeps (tools/pz_fit.py).
 - `make loads` records the loop over 20 to 50 pF at every corner in doc/loads.md, and `make crossings` runs
-  each block's short benches at the crossings outside the locked corners into doc/crossings.md. Neither is
-  part of CI.
+  each block's short benches at the crossings outside the locked corners into doc/crossings.md. `make
+  ab-rest` runs the class-AB variant's offset, noise, supply rejection and start-up rows at the five
+  corners from ab/liege_buffer_ab_rest.toml into doc/ab_rest.md. None of these is part of CI.
 - `make margins` tabulates vds - vdsat of the core's sinks, cascodes, mirror and driver at 0.3 V, VDDA/2 and
   VDDA - 1.3 V at every corner from the schematics (build/margins/margins.md, whose table is in
   doc/design.md). It is not part of CI.
@@ -172,7 +213,9 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
   folder of its own under build/curves/, and draws the datasheet's curves from them into doc/ with
   doc/curves.py. `make records` runs the model at tt and draws its noise spectrum from 1 Hz to 10 MHz
   against .noise and its settling against step size (python3 -m model.records). `make datasheet RUN="..."`
-  writes the datasheet's table from the last signoff run's spec/values.csv. None of these is part of CI.
+  writes the datasheet's table from the last signoff run's spec/values.csv. `make curves-ab` draws the
+  class-AB variant's loop gain with 1 kOhm, output current and distortion curves. None of these is part of
+  CI.
 - `make flow` takes the sequencer through the kit's stock OpenROAD flow (flow/run.sh, about 75 s), and
   `python3 tb/run.py` runs its Icarus bench and reset test. Both are command benches of
   `signoff/liege_buffer.toml`, as is `python3 -m model`, the model.
@@ -198,7 +241,8 @@ side by side, so the sums are no wall times):
 
 The project needs the `signoff` command (`signoff help`), installed on the machine. Only the last line
 SIGNOFF PASS is signed off, and the project writes none of the checks signoff makes. CI runs it whole on
-five configurations, each including an equal copy of its locked limits file:
+seven configurations, each but liege_buffer_ab.toml including an equal copy of its locked limits file (the
+variant's rows are the project's own, and no locked file holds them):
 
 | configuration | kind | judges |
 |---|---|---|
@@ -207,16 +251,20 @@ five configurations, each including an equal copy of its locked limits file:
 | bias.toml | analog | the drawn bias alone: DRC, LVS, extraction and the row bias_start |
 | power_down.toml | analog | the drawn power_down alone: DRC, LVS, extraction and the row pd_block_current |
 | macro.toml | analog | the assembled macro, flattened: DRC, LVS against spice/liege_buffer.spice, extraction with the straps, the LEF, the row macro_pm and a planted swap of two bias straps |
+| liege_buffer_ab.toml | models | the class-AB variant at its five corners with ab = 1: the loop, follow range, idle current, quiescent and its spread over 40 seeds, THD, power-down current and the entry, wake-up and READY rows at both loads, every block from its extraction, and a planted circuit fault |
+| core_ab.toml | analog | the drawn class-AB core alone: DRC, LVS, extraction and the row core_ab_pm |
 
-Seven faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
+Eight faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
 multiplier starts without the kick, so it is caught at the other four corners), ls_pulldown_open (a
 level-shifter pull-down open, DR-4), y_clamp_to_out (a powered-down output that is not high-impedance,
 carried into the layout so that LVS stays clean), cc_half_area (Cc entered at half its width, which moves
 the model's phase margin with the transistors', caught by phase_margin), ready_early (the sequencer's
 terminal count one short, caught by logic_bench) and, in core.toml, pair_drain_to_xb (one inp quarter's
 drain drawn on the inn side, caught by LVS) and, in macro.toml, bias_straps_swapped (vbn and vbnc swapped
-at the bias end, caught by LVS). startup_kick_cut and ls_pulldown_open are carried into the layout, since
-the bias and power_down are drawn, so that LVS stays clean and the benches catch them.
+at the bias end, caught by LVS), and, in liege_buffer_ab.toml, float_gate_wrong_stack (the floating NMOS's
+gate on the PMOS stack, caught by ab_idle_current). startup_kick_cut, ls_pulldown_open and
+float_gate_wrong_stack are carried into the layout, since the blocks are drawn, so that LVS stays clean
+and the benches catch them.
 
 ## Not met, and why
 
@@ -225,8 +273,6 @@ Every item is a row of `signoff/pending`, which CI prints:
   M1.e/f, M2.e to M5.e/f, TM2.bR) get no checker of the project's: they are in the kit's KLayout deck that
   signoff's drc runs on every drawn block and on the macro; the core's script meets them by construction
   (substrate-tie rings round every NMOS group, 2 um supply trunks).
-- Not built yet: the class-AB variant (liege_buffer_ab), whose locked row core_ab_pm stands in
-  signoff/core_ab.limits.toml.
 - Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
   doc/design.md). Three recorded attempts reached 22.4 to 22.8 nV/rtHz with a longer-sink, higher-gm1 core,
   but each broke another row or budget (doc/failures.md), so the binding rows win.

@@ -198,6 +198,70 @@ transistors), 1.46 mV of offset sigma (1.45 mV over 40 seeds, whose standard err
 55.0 nV/rtHz at 10 kHz (55.0 from .noise). Figures from the model are marked as such; every other figure
 here comes from the transistors.
 
+## Class-AB variant: liege_buffer_ab
+
+liege_buffer_ab (spice/liege_buffer_ab.spice) has the same pins, supplies, power-down input and sequencer
+as liege_buffer, and the same input stage, bias and power-down. Its output stage is push-pull: a PMOS and
+an NMOS common-source device, driven through a floating class-AB control, so it sources and sinks
+milliamperes into loads down to 1 kOhm returned to VDDA/2, where the class-A stage sources at most its
+200 uA. The core is drawn and extracted (core_ab, 240.5 x 153.9 um); the variant is not assembled as a
+macro layout and has no LEF yet.
+
+- 4.6 MHz unity-gain frequency into 20 pF || 1 kOhm at typical (5.3 MHz with 20 kOhm), at least 3.56 MHz at
+  every corner
+- at least 66 deg of phase margin at 2 and 20 pF with 1 kOhm and 20 kOhm at every corner
+- sinks 1.5 mA at 0.3 V and sources 0.5 mA at VDDA - 1.3 V into 1 kOhm at 3.6 V, within 0.48 mV of the
+  input over the range at every corner; the idle output device keeps at least 42 % of its quiescent
+  current
+- 79 dB open-loop gain with 1 kOhm at typical (75 dB at least), 103 dB with 20 kOhm
+- 321 uA quiescent at 3.3 V (128 uA of it in the output stage), 10 nA at most in power-down
+- -80 dB THD at 1 Vpp and 10 kHz into 1 kOhm || 20 pF at typical
+- READY 8.5 us after EN with 20 pF || 1 kOhm, the output at its final value
+
+The rows below are those that the output stage changes, held to the specification's limits where it has
+one (signoff/liege_buffer_ab.toml, in CI). Entering power-down moves out by 110 mV at most beyond the span
+between its running and parked levels (2 pF || 20 kOhm, ff_hot, 3.6 V), and waking up by 203 mV at most
+(the same load and corner); with 20 pF || 1 kOhm both stay under 91 mV. The table is
+doc/datasheet_table.py's output (`--print`) for signoff/liege_buffer_ab.toml and signoff/core_ab.toml:
+
+| row | limit | least | typical (tt) | greatest | unit | source |
+|---|---|---|---|---|---|---|
+| **ab_dc_gain**: Open-loop DC gain, output at mid-supply, 20 pF with 1 kOhm and with 20 kOhm to mid-supply | at least 70 | 75.33 | 78.73 to 103 | 105.3 | dB | extracted core |
+| **ab_ugf**: Unity-gain frequency of the loop gain into 20 pF with 1 kOhm and with 20 kOhm to mid-supply (design target 3.3 MHz at ss_hot with 1 kOhm) | at least 3 | 3.562 | 4.596 to 5.331 | 6.61 | MHz | extracted core |
+| **ab_phase_margin**: Follower phase margin, worst over every 0 dB crossing, at 2 pF and 20 pF, each with 1 kOhm and with 20 kOhm to mid-supply | at least 55 | 65.98 | 68.81 to 75.53 | 77.13 | deg | extracted core |
+| **ab_follow_range**: Follower DC error \|out - in\| over 0.3 V to VDDA - 1.3 V into 1 kOhm and into 20 kOhm to mid-supply: with 1 kOhm at 3.6 V the output sinks 1.5 mA at 0.3 V and sources 0.5 mA at 2.3 V | at most 3 | 0.1064 | 0.2542 to 0.2709 | 0.4753 | mV | extracted core |
+| **ab_idle_current**: Least current of the idle output device at the ends of the input range into 1 kOhm \|\| 20 pF, as a share of its quiescent current: the stage stays class AB, with no crossover | at least 10 | 42.74 | 45.47 | 47.56 | % | extracted core |
+| **ab_out_quiescent_spread**: Quiescent current of the output stage (the PMOS output device's, follower at mid-supply into 1 kOhm \|\| 20 pF), 40 fixed-seed mismatch samples at typical, each within 0.5 and 1.7 times the nominal 127.7 uA (extracted core_ab, tt) | at least 63.9 and at most 217.1 | 112.4 | 112.4 to 144 | 144 | uA | extracted core |
+| **ab_quiescent**: Quiescent analog supply current at 3.3 V and 27 C, output at mid-supply | at most 420 | 321 | 321 | 321 | uA | extracted core |
+| **ab_thd**: Total harmonic distortion of the follower (harmonics 2 to 9), 1 Vpp at 10 kHz about VDDA/2 - 0.3 V into 1 kOhm \|\| 20 pF, ngspice fourier over the last of two periods | at most -60 | -80.06 | -80.06 | -80.06 | dB | extracted core |
+| **ab_pd_current_light**: Analog supply current in power-down at 3.6 V, output high-impedance, load disconnected, VDDL on and absent, after entry with 2 pF \|\| 20 kOhm | at most 200 | 0.006746 | 0.03082 to 0.05669 | 9.322 | nA | extracted core |
+| **ab_pd_current_heavy**: As ab_pd_current_light, after entry with 20 pF \|\| 1 kOhm | at most 200 | 0.006754 | 0.03172 to 0.05679 | 9.537 | nA | extracted core |
+| **ab_entry_glitch_light**: Largest excursion of out beyond the span between its running and its parked level on power-down entry, input at mid-supply, 2 pF \|\| 20 kOhm | at most 200 | 63.21 | 63.21 to 82.24 | 109.9 | mV | extracted core |
+| **ab_entry_glitch_heavy**: As ab_entry_glitch_light, with 20 pF \|\| 1 kOhm | at most 200 | 10.36 | 14.15 to 15.33 | 18.7 | mV | extracted core |
+| **ab_wake_glitch_light**: Largest excursion of out beyond the span between its power-down level and its final value on wake-up, input at mid-supply, 2 pF \|\| 20 kOhm | at most 250 | 126.5 | 170.5 to 193.4 | 202.6 | mV | extracted core |
+| **ab_wake_glitch_heavy**: As ab_wake_glitch_light, with 20 pF \|\| 1 kOhm | at most 250 | 44.76 | 53.76 to 67.78 | 90.35 | mV | extracted core |
+| **ab_ready_time**: READY after EN, whole circuit on transistors with the sequencer cosimulated, input at 0.5 V, 20 pF \|\| 1 kOhm, at both supply ends | at most 10 | 8.493 | 8.493 | 8.493 | us | extracted core |
+| **ab_ready_error**: Follower output distance from its final value (20 us after READY) when READY rises, 20 pF \|\| 1 kOhm; a buffer that never left power-down prints a failing value | at most 1 | 0 | 0 | 0 | mV | extracted core |
+| **core_ab_pm**: Phase margin of the drawn and extracted class-AB core in a follower, worst over every 0 dB crossing, at 2 pF and 20 pF, each \|\| 1 kOhm and \|\| 20 kOhm to mid-supply, biased by the schematic bias block | at least 55 | 65.97 | 68.81 to 75.51 | 77.11 | deg | extracted core |
+
+Figures: signoff run of signoff/liege_buffer_ab.toml and of signoff/core_ab.toml at commit 6fe3a3a, every block extracted.
+
+The variant's offset, noise, supply rejection and start-up are in doc/ab_rest.md (`make ab-rest`, outside
+CI): the same input stage gives it the class-A macro's offset and noise.
+
+![class-AB loop gain at tt with 1 kOhm](ab_loop_tt.png)
+
+![class-AB output current against output voltage into 1 kOhm](ab_output_current.png)
+
+![class-AB distortion at tt](ab_thd_tt.png)
+
+The output current curve is the follower's DC sweep over the input range into 1 kOhm to VDDA/2 at the five
+corners (`make curves-ab`): at 2.5 V the top of the input range (1.2 V) lies under mid-supply, so there the
+output only sinks. The distortion is mostly the second harmonic (-80.7 dB under the fundamental), with
+about 53 dB of loop gain at 10 kHz to hold it down.
+
+![core_ab layout](core_ab_layout.png)
+
 ## Layout
 
 ![macro layout](macro_layout.png)
@@ -209,5 +273,5 @@ every figure of the table above comes from the extracted blocks (CI of commit 78
 
 ## Runs
 
-The curves are from `make curves` and `make records` at the commit named in each picture; the table from
+The curves are from `make curves`, `make curves-ab` and `make records` at the commit named in each picture; the table from
 the run named under it, and the gain over the input range from the runs named in its section.

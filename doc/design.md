@@ -376,6 +376,181 @@ ngspice's transient fallback (none of the 248 run.log files of CI holds "transie
 hand decks of the running follower at 0.3 V, VDDA/2 and VDDA - 1.3 V at the five corners and at sf and fs at
 3.6 V and -40 C.
 
+## The class-AB variant
+
+liege_buffer_ab drives loads down to 1 kOhm returned to VDDA/2, which the class-A stage can't: its load
+sources a fixed 200 uA, and 1 kOhm at VDDA - 1.3 V draws 0.5 mA at 3.6 V. The variant keeps the pins, the
+bias, power_down, the input stage and the indirect compensation, and replaces cs_stage with a push-pull
+stage driven through a floating class-AB control in the folded cascode's output branch. Figures in this
+section are from `signoff run signoff/liege_buffer_ab.toml` and `signoff run signoff/core_ab.toml` at
+commit 6fe3a3a (every block extracted), unless a run is named.
+
+### Output stage and floating control
+
+The output branch of fc_stage is split in two. The PMOS cascode xm10 delivers its 45 uA into yp, the gate
+of the PMOS output device xmp, and the NMOS cascode xm5 takes it from yn, the gate of the NMOS output
+device xmn. Between them the floating PMOS xmfp and the floating NMOS xmfn carry the branch, about 22 uA
+each. Their gates sit on two diode stacks fed from vbp (10 uA each), so the two translinear loops are
+
+    Vgs(xnd1) + Vgs(xnd2) = Vgs(xmn) + Vgs(xmfn)        Vsg(xpd1) + Vsg(xpd2) = Vsg(xmp) + Vsg(xmfp)
+
+with xmn and xmp twelve copies of xnd1 and xpd1 and each floating device two copies of its stack's upper
+diode. A signal current moves yp and yn together; the floating pair then shifts the branch from one
+device to the other, and the loop of the device that gives up current holds it at a least current
+instead of letting it turn off. The power-down switches xsfp and xsfn sit in the floating devices'
+sources, inside the loops, with copies at half the width (xspd, xsnd) in the stacks, so their drop cancels;
+in a drain they limited yn's swing at ss_hot (doc/failures.md).
+
+Hand estimate of the quiescent current, with Is = 10 uA in each stack and If = 22 uA in each floating
+device. In strong inversion sqrt(Iq/12) = 2 sqrt(Is) - sqrt(If/2), and in weak inversion
+Iq = 12 x 2 Is^2/If; both give 109 uA. The transistors give 127.7 uA in xmp and 128.0 uA in xmn at tt
+(out_stage at tt); the difference is mostly channel-length modulation, since xmn works at 1.65 V and xnd1
+at its own 0.8 V. The quiescent current follows the stacks, which follow the bias: 69.5 uA at ss_cold
+(0.54 times typical) to 203.8 uA at ff_hot (1.60 times). With the whole branch in xmfp, the square law
+leaves the idle xmp sqrt(Imin/12) = 2 sqrt(Is) - sqrt(45 uA/2), or 30 uA (28 % of 109 uA); out_stage reads
+45.5 % at tt and 42.7 % at worst (ff_hot), against the 10 % of ab_idle_current.
+
+The output devices are sized by the room they leave the cascodes, not for gm2. yp sits one Vsg of xmp
+under VDDA and yn one Vgs of xmn over vss, so wide output devices (more gm2) pushed xm10 and xm5 out of
+saturation at ff_hot and took the gain with 1 kOhm to 66 dB. At xmp = 84u/0.6u and xmn = 48u/1u, gm2 is
+2.02 mS at tt (hand deck, schematic), and xm5 and xm6 went from l=0.6u to l=1u for their gm ro: stage 1
+has 71.8 dB at tt and 67 dB at ff_hot. The PMOS stack is sunk through a mirror of its own (xsq, xnq, xnm)
+rather than from the NMOS stack, so that both stacks rise together on wake-up; xnm is wide because vfp sits
+only 0.4 V over vss at ss_cold.
+
+| quantity | hand | transistors |
+|---|---|---|
+| output quiescent current (tt) | 109 uA | 127.7 uA (xmp), 128.0 uA (xmn) |
+| least current of the idle device at full output (tt) | 28 % | 45.5 % |
+| A2 = gm2 (RL \|\| ro), 20 kOhm / 1 kOhm | 32.8 / 1.99 (gm2 2.02 mS, ro 87 kOhm) | |
+| ugf = gm1/(2 pi (Cc + Cy/A2)), 20 pF, 20 kOhm / 1 kOhm | 5.74 / 4.97 MHz | 5.33 / 4.60 MHz |
+| second pair at 20 pF, 20 kOhm: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 35.9 MHz, 0.46 | 29.0 MHz, 0.52 |
+| second pair at 5 pF, 20 kOhm | 71.8 MHz, 0.36 | 67.4 MHz, 0.60 |
+| second pair at 2 pF, 20 kOhm | 114 MHz, 0.39 | 121.7 MHz, 0.47 |
+| second pair at 20 / 5 / 2 pF with 1 kOhm | | 30.2 / 101.8 / 146.5 MHz, zeta 0.62 / 0.86 / 0.62 |
+
+The hand column takes gm1 = 171.3 uS, gmc = 0.783 mS and gm2 = 2.02 mS from an operating point of the
+schematic at tt (hand deck), Cc = 4.70 pF and Cy as everything on yp and yn, 1.55 pF: the MIM parts
+(1.0 pF on yp, 0.15 pF on yn), the output devices' gates (0.27 pF) and the extracted wiring (0.12 pF); the
+floating pair ties yp and yn together above a few MHz (1/(gm of both) = 2.3 kOhm). The ugf estimates are
+8 % high on both loads, about as the class-A core's GBW estimate is (6.5 %), from xa's own capacitance. The transistors' pairs
+are rational fits to the loop sweeps at tt (`signoff sim signoff/liege_buffer_ab.toml loop --corner tt
+--at cload=2p,5p,20p --at rload=1k,20k`, then `tools/pz_fit.py --fmax 2e8` on each, 6 zeros and 7 poles,
+fit error 0.17 to 0.64 %); ngspice pz gives up on the transistors here as on the class-A core, and the
+model's equations are the class-A core's only. With 1 kOhm the load's 1 mS adds to gm2 at the output, so
+the closed forms don't apply. The plan's budget of zeta 0.5 is missed at 2 pF with 20 kOhm (0.47, where the
+phase margin is 75.4 deg); the rows judge the margins.
+
+Cc is 4.7 pF, so gm1/Cc is 15 % above the class-A core's, because with 1 kOhm the second stage's
+gain falls to about 2 and Cy/A2 adds 0.8 pF to Cc (design review AB-3). Cy is 1.15 pF of MIM, split between
+yp (1.0 pF to VDDA) and yn (0.15 pF to vss); more Cy costs ugf with 1 kOhm and did not raise the phase
+margin, and the split sets the order in which the output devices turn on at wake-up (below). Cc runs from
+out to xa only (AB-4); yp's part of Cy sits between yp and VDDA, and yp is clamped to VDDA in power-down.
+
+| figure (every corner unless named) | worst | where | at tt |
+|---|---|---|---|
+| dc gain, mid-supply, 20 pF, 1 kOhm / 20 kOhm | 75.3 / 99.8 dB | ss_hot | 78.7 / 103.0 dB |
+| ugf, 20 pF, 1 kOhm / 20 kOhm | 3.56 / 4.25 MHz | ss_hot | 4.60 / 5.33 MHz |
+| phase margin, 2 and 20 pF, 1 kOhm and 20 kOhm | 66.0 deg | ff_hot, 20 pF, 20 kOhm | 75.5 / 75.4 / 70.7 / 68.8 deg |
+| follower error, 0.3 V to VDDA - 1.3 V, 1 kOhm / 20 kOhm | 0.48 / 0.46 mV | ff_cold | 0.27 / 0.25 mV |
+| quiescent (3.3 V, 27 C) | | | 321.0 uA |
+| output quiescent over 40 seeds | 112.4 to 144.0 uA | tt | 127.7 uA nominal |
+| THD, 1 Vpp at 10 kHz, 1 kOhm \|\| 20 pF | | | -80.1 dB |
+
+The ugf at ss_hot with 1 kOhm is 3.56 MHz, over the plan's 3.3 MHz target. The output quiescent over the
+40 seeds spans 0.88 to 1.13 times its nominal value, inside the 0.5 to 1.7 of AB-5: the stacks and the
+output devices are matched groups of equal fingers, drawn side by side. The drawn core_ab alone, biased by
+the schematic bias, has 66.0 deg at worst (ff_hot, 20 pF || 20 kOhm), 0.3 deg more than its schematic.
+
+### Power-down and wake-up of the class-AB core
+
+Clamping yp or yn while a floating device still conducts puts the whole stack voltage on it, and it drives
+the other output gate and the output toward a rail (AB-1). The bias lines collapse as pd rises, and the
+branch current that the sinks still pull then drains through whichever floating device is biased, so the
+floating gates must be off before vbn and vbnc move, and the sinks must stop with the branch, or they pull
+xa to vss within 50 ns and the step reaches out through Cc. The entry is therefore:
+
+| step | what moves | line |
+|---|---|---|
+| 1 | eb lifts vbp: the tail and both stacks fade, and with them the output devices | power_down's eb |
+| 2 | as pd passes an NMOS threshold, px_b (an inverter of pd with a weak pull-up) and px clamp both floating gates off and pull vbn to vss, so the sinks stop with the branch | px_b, px |
+| 3 | power_down clamps vbn, vbnc and the PMOS lines; yp is clamped to VDDA, and a weak clamp starts to walk xa down | pd_b, pd |
+| 4 | yn is clamped to vss | pdl (an inverter of pd_b) |
+| 5 | late in pd's ramp the hard clamp holds xa, against out driven with 1 ns edges | ph (two inverters of pd, the first tripping high) |
+
+Each line is a two-high inverter, so it holds two off devices across VDDA in either state. entry_glitch is
+109.9 mV at worst with 2 pF || 20 kOhm (ff_hot, 3.6 V) and 18.7 mV with 20 pF || 1 kOhm (ss_hot, 3.6 V),
+against the class-A row's 200 mV, and wake_glitch 202.6 mV (ff_hot, 3.6 V) and 90.4 mV (ff_cold, 3.6 V),
+against 250 mV:
+
+| corner | entry, 2 pF \|\| 20 kOhm, 2.5 / 3.6 V | entry, 20 pF \|\| 1 kOhm | wake, 2 pF \|\| 20 kOhm | wake, 20 pF \|\| 1 kOhm |
+|---|---|---|---|---|
+| tt | 63 / 82 | 14 / 15 | 170 / 193 | 54 / 68 |
+| ss_cold | 80 / 106 | 18 / 13 | 127 / 137 | 45 / 60 |
+| ss_hot | 70 / 75 | 18 / 19 | 157 / 174 | 58 / 67 |
+| ff_cold | 67 / 92 | 10 / 13 | 165 / 185 | 74 / 90 |
+| ff_hot | 94 / 110 | 16 / 16 | 189 / 203 | 71 / 78 |
+
+(mV, input at mid-supply.) On wake-up the clamps let go within about 0.1 us of run, but for xa's hard
+clamp, whose line ph falls through a weak pull-down about 0.3 us later. The stacks come up with vbp's soft
+start, together with the tail. Three things set what out sees:
+- the order in which the output devices turn on: the PMOS stack has its own sink, so vfp falls as vfn rises
+  (0.1 pF on vfn matches vfp's gates), and most of Cy sits on yp, so xmp does not turn on ahead of xmn while
+  yn waits for xa;
+- the pace of the soft start: this core hangs 2.2 pF of gates on vbp against the class-A core's 12 pF, so
+  3 pF from vbp to VDDA (xcbp) keeps the tail and the stacks from coming up before xa has followed;
+- vbnc's overshoot at release (to about 2.4 V), which couples xa up through xm5's gate: xa stays clamped
+  until it has passed.
+What is left is xa's charge: xa starts from vss and reaches its running level (0.36 V at tt, 0.47 to
+0.51 V at the hot corners) through Cc, which out pays while only the load holds it. The attempts on the
+way are in doc/failures.md. READY comes 8.49 us after EN, with out at its final value (0 mV), with
+20 pF || 1 kOhm at every corner and both supply ends.
+
+Leakage in power-down. pd = px = pdl = ph = VDDA and pd_b = px_b = 0; yp and vfp are at VDDA, yn, vfn and xa
+at vss. Besides the paths of the class-A core, bias and power_down:
+
+| path | off devices |
+|---|---|
+| xmp, out, xmn | two (gates at VDDA and vss) |
+| yp, xsfp, xmfp, yn | two |
+| yp, xmfn, xsfn, yn | two |
+| xsn, xssn (NMOS stack feed, vfn clamped) | two |
+| xsq, xssq, xnq (PMOS stack's mirror) | two |
+| vfp, xsnm, xnm (PMOS stack's sink, vfp clamped) | two |
+| xpd1, xspd, xpd2 (PMOS stack) | one, with no voltage across it (both ends at VDDA) |
+| each inverter of px_b, px, pdl, ph_b, ph | two |
+
+pd_current is 9.5 nA at worst (ff_hot, VDDL absent) with either load, against 200 nA. The PMOS mirror's
+gate mi floats in power-down in both variants, as in the class-A core (design review R-18, a later issue);
+every other gate of core_ab is clamped or held by a diode to its rail.
+
+### The drawn core_ab
+
+layout/core_ab.py draws core_ab at 240.5 x 153.9 um (budget 250 x 220 um): the first stage as core.py
+draws it (the pair's eight quarters ABBA over BAAB with dummies, the sinks and the mirror sources
+interdigitated), a column of MIM blocks in the middle (Cy's part on yp with the vbp capacitor beside it,
+Cc, Cy's part on yn, and the stack capacitor), and the class-AB control on the right in five PMOS rows over four NMOS rows, each floating device
+beside its stack's copy (xmfp's two halves either side of xpd2, xmfn beside xnd2, xpd1 among xmp's fingers,
+xnd1 among xmn's, the switches and their copies side by side). The extracted wiring adds 83.6 fF to xa,
+57.8 fF to yp and 67.6 fF to yn (1251 fF in all). core_ab.toml judges it alone: DRC clean, LVS matched, and
+core_ab_pm 66.0 deg at worst.
+
+### Benches for both variants
+
+Every deck that both configurations run includes benches/dut.inc, which holds both tops and the defaults
+ab = 0 and rload = 20k; a deck picks its macro with `.if (ab == 1)`, and the variant's corners set ab = 1.
+ngspice draws mismatch for the instance of the branch it does not take as well, so a deck with a mismatch
+row names the class-A macro first (offset.sp), which keeps the class-A samples as they were. Two benches
+are the variant's own: thd.sp (ngspice fourier over the last of two periods of 10 kHz, harmonics 2 to 9;
+halving the 50 ns step moves it by under 0.01 dB) and the command bench tools/out_stage.py, which reads
+the drain current of every finger of the two output devices in the extracted netlist, found by their gate
+net and their other two terminals (the extraction renumbers fingers and may swap drain and source). It
+takes the operating point at mid-supply and reaches the ends of the input range by DC sweeps from it,
+because an operating point from scratch at 0.3 V needed ngspice's transient fallback for one mismatch
+sample.
+The variant's other rows (offset, noise, supply rejection, start-up) are in doc/ab_rest.md
+(`make ab-rest`).
+
 ## Noise (DR-12)
 
 The shares below were found on the schematic of commit 1ff1388, before the second stage was resized; stage

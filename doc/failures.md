@@ -273,6 +273,93 @@ plus the four wire loads.
 two lanes moved a via onto another lane (V3.c1). Fix: the fault swaps the two stubs at the bias end, so LVS
 alone catches it.
 
+## The class-AB variant
+
+Runs named "sim BENCH" are `signoff sim signoff/liege_buffer_ab.toml BENCH` on the schematic core_ab, at the
+corners named, while it was designed (before commit 89676b2); hand decks are operating points of the
+follower with the output devices' currents printed.
+
+**A series switch in the floating PMOS's drain cut the sink current at ss_hot.** Seen: sim follow with
+1 kOhm, 196 mV of error at 0.3 V at ss_hot (2.5 V): yn could not rise above 1.29 V. Cause: an NMOS switch on
+pd_b between xmfp's drain and yn had 1.2 V of gate drive there, less with its body effect, just when xmn needs
+about 1.6 V on its gate to sink 0.95 mA at 0.3 V. Fix: the switches sit in the floating devices' sources, where
+each has its largest gate drive while its device carries the most, and each stack holds a copy at its own
+current so that the drop cancels in the translinear loop: 0.11 mV at ss_hot.
+
+**Wide output devices left the cascodes no room at ff_hot.** Seen: hand deck, with xmp 240u/0.6u and xmn
+120u/1u for gm2: vds - vdsat of xm10 -38 mV and of xm5 9 mV at ff_hot, and sim loop gave 66.4 dB with
+1 kOhm at ff_hot. Cause: yp sits one Vsg of xmp under VDDA and yn one Vgs of xmn over vss, and a low-density
+output device has a small Vgs at the hot corners, where the cascodes need the most. Fix: xmp 84u/0.6u and xmn
+48u/1u, and xm5 and xm6 at l=1u for gm ro (a stage-1 gain of 67 instead of 64 dB at ff_hot): 75.3 dB at
+worst (ss_hot) with 1 kOhm.
+
+**The PMOS stack starved at ss_cold.** Seen: hand deck, the output quiescent current 71 uA at ss_cold
+against 129 at tt, the sink xnm's 10 uA down to 3.5 uA. Cause: two PMOS diodes at -40 C leave vfp only 0.4 V
+over vss at 2.5 V, and the sink and its switch were sized for 0.25 V. Fix: the sink xnm at 16u/1u and its
+switch at 8u/0.5u: 6.0 uA at ss_cold, 70 uA of output quiescent (0.54 times typical).
+
+**Entry into power-down drove out toward a rail.** Seen: sim powerdown at 2 pF || 20 kOhm. With the stacks
+fed from vbp and every clamp on pd or pd_b, entry_glitch was 200 mV at ff_hot: the stacks collapse within
+0.1 us of the fade, the floating pair lets go of the branch current, and the still-running sinks pull xa to
+vss in 50 ns, which reaches out through Cc. Slowing the stacks with 1 pF on each gate stalled the fade at
+the cold corners, and then the bias lines' collapse at pd steered the branch current through the one
+floating device still biased into an output gate: out went to 3.5 V at ss_hot (1.8 V excursion) and to 1.1 V
+of excursion at ss_cold. Ideal edges in a hand copy (both floating gates at once, then yp, then yn and xa,
+20 ns apart, keyed on pd at 0.8 V) still gave 91 to 360 mV without the capacitors and 1.8 V with them,
+because the bias lines start to collapse before any edge of pd comes. Fix: px_b, an
+inverter of pd with a weak pull-up, trips near the NMOS threshold, and with px it clamps both floating
+gates and pulls vbn down together, so the sinks stop with the branch; yp, yn and xa follow on later lines
+(pd_b, pdl), xa walks down through a weak clamp, and its hard clamp comes late in pd's ramp (ph); the stacks
+have no capacitor. entry_glitch: 121 mV at worst at 2 pF || 20 kOhm on the schematic (sim powerdown at
+the five corners); on the extracted core 109.9 mV, and 18.7 mV with 20 pF || 1 kOhm (signoff run at commit
+6fe3a3a).
+
+**A residual feed of the stacks brought the output stage up ahead of the loop.** Seen: sim wakeup, 0.45 to
+1.2 V of wake_glitch over the corners. Cause: a 1 uA feed from vbpc kept the floating pair carrying the
+branch current through the fade, which helped the entry, but on wake-up it biased the stacks as soon as
+vbpc was released, long before vbp's soft start gave the tail its current. Fix: the feed is gone; the
+stacks come up with the tail.
+
+**The weak inverter of pd stopped the operating point at ff_cold.** Seen: hand deck and sim quiescent at
+ff_cold: gmin and source stepping failed and the transient fallback lost its timestep ("trouble with node
+run"); a pull-up from vbpc instead found a second state with the bias off, which holds itself. Cause: a
+two-high 0.3u/10u pull-up leaves px_b too weakly held, and a pull-up that the bias feeds can keep the bias
+dead. Fix: 0.3u/4u against a 6u/0.5u pull-down stack, which trips nearly as early as the 10 um pull-up did
+(sim powerdown at ss_cold, 2 pF || 20 kOhm, while the residual feed was still in: 172 mV, against 157 mV
+with the 10 um pull-up and 265 mV with 0.3u/4u over 2u pull-downs).
+
+**wake_glitch at 2 pF || 20 kOhm, met at the fifth attempt.** Seen: sim wakeup at vin = VDDA/2, up to
+1.2 V of excursion at ss_cold with the first circuit. Cause, in order of what was found: the PMOS stack's
+sink copied xnd1, so vfp waited for vfn to charge, and xmfn alone took the branch current; with Cy on yn
+alone, yp moved five times faster than yn when the pair first conducted, so xmp turned on first; xa starts
+from vss and must reach its running level through Cc while only the load holds out; and vbp carries 2.2 pF
+of gates in this core against the class-A core's 12 pF, so the soft start that sets the pace of the wake-up
+ran five times faster. Attempts, each at the five corners, both supply ends and both loads:
+1. The PMOS stack sunk from vbp through a mirror of its own (xsq, xnq, xnm) and 0.1 pF on vfn to match vfp's
+   gates: 590 mV at worst at 2 pF || 20 kOhm, 540 mV with 20 pF || 1 kOhm.
+2. Cy split between yn (to vss) and yp (to VDDA), 0.5 pF each: 400 mV at worst (ss_hot, 3.6 V), 207 mV with
+   1 kOhm.
+3. Most of Cy on yp (1.0 pF against 0.15 pF), so xmp does not lead: 350 mV at 2 pF || 20 kOhm, 133 mV with
+   1 kOhm (358 mV at ff_hot, 3.6 V on the extracted core, signoff run at commit 16ac723).
+4. The floating gates held clamped 1.5 us longer on wake-up (ideal edges in a hand copy): 550 to 610 mV,
+   worse.
+5. Attempt 3 with 3 pF from vbp to VDDA (xcbp) and the hard clamp of xa let go 0.3 us after run (a weak
+   pull-down of ph), past vbnc's overshoot, which coupled xa up through xm5's gate: in hand copies of the
+   extracted runs at six of the worst cases, 99 to 191 mV; on the schematic at the five corners (`signoff
+   sim --schematic ... wakeup`), 203 mV at worst with 2 pF || 20 kOhm and 76 mV with 20 pF || 1 kOhm;
+   on the extracted core 202.6 mV (ff_hot, 3.6 V) and 90.4 mV (signoff run at commit 6fe3a3a).
+Kept as attempt 5.
+
+**The output stage's bench lost one sample's operating point.** Seen: `signoff run
+signoff/liege_buffer_ab.toml` at commit a631504, ab_out_quiescent_spread could not be measured: at tt
+sample 2, tools/out_stage.py's operating point at 0.3 V (taken from scratch after `alterparam` and `reset`)
+failed gmin and source stepping and fell back to a transient one, which the bench refuses. Cause: not
+found in the circuit: the same sample converged with other sizes of ph's pull-down, and sample 6 at
+ss_cold failed with ph's first, strong pull-down too (hand copies of the run folders). Fix: the bench takes the operating point at
+mid-supply and reaches each end of the input range by a DC sweep from it, so that every step starts from
+its neighbour's solution: all 40 samples at tt converge without the fallback (`signoff sim ... outstage
+--corner tt`). At ss_cold, outside any row, one sample of 40 still needs the fallback at mid-supply.
+
 ## Benches and tools
 
 **An offset sample stopped at ff_cold.** Seen: mismatch sample 6 of the offset bench at ff_cold stopped with
