@@ -223,19 +223,26 @@ supply rejection 60.6 dB at worst, start-up 2.87 us at worst.
 The model uses numpy, scipy and control, all from PyPI (requirements.txt, installed by `make setup`).
 
 CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs `make test`, which sets
-the project up first. The last CI run, of commit 04085aa in a fresh clone with an empty HOME, took 1070 s
-of `make test` on 8 cores: 191 tests passed in 18 s, and each configuration printed SIGNOFF PASS with
-every planted fault caught. Its figures equal those of CI of commit 78071b2, which the tables name. Each
-configuration's checks, with the time that signoff printed for each (a configuration runs some checks
-side by side, so the sums are no wall times):
+the project up first. The last CI run, of commit b6921ac in a fresh clone with an empty HOME, took 1452 s
+of `make test` on 8 cores: 272 tests passed in 14 s, and each configuration printed SIGNOFF PASS with
+every planted fault caught. Its figures equal those that the tables name: CI of commit 78071b2 for the
+class-A macro, and the signoff runs of commit 6fe3a3a for the variant. The clone had no ../shared beside
+it, so each lock check printed N/A there; in the project's own checkout it passes. `make signoff` runs
+liege_buffer.toml beside the six others, which run one after another, so the two groups share the cores.
+Each configuration's wall time, and the time that signoff printed for each check (a configuration runs
+some checks side by side, so they need not add up to the wall time):
 
-| configuration | checks | sum of the check times |
+| configuration | checks | wall time |
 |---|---|---|
-| bias.toml | lock, lvs, pex, drc, spec | 40 s |
-| core.toml | lock, pex, lvs, drc, spec, faults | 30 s |
-| liege_buffer.toml | lock, spec (584 s), faults (372 s) | 956 s |
-| macro.toml | lock, lef, pex, lvs, drc, spec, faults | 34 s |
-| power_down.toml | lock, lvs, pex, drc, spec | 21 s |
+| liege_buffer.toml | spec 1066 s, faults 368 s | 1434 s, beside the others |
+| bias.toml | lvs 1 s, pex 1 s, drc 10 s, spec 45 s | 45 s |
+| core.toml | pex 2 s, lvs 3 s, drc 11 s, spec 22 s, faults 4 s | 28 s |
+| core_ab.toml | pex 2 s, lvs 2 s, drc 11 s, spec 46 s | 47 s |
+| liege_buffer_ab.toml | spec 937 s, faults 19 s | 956 s |
+| macro.toml | lef 0 s, pex 3 s, lvs 3 s, drc 8 s, spec 24 s, faults 2 s | 27 s |
+| power_down.toml | pex 0 s, lvs 0 s, drc 6 s, spec 25 s | 26 s |
+
+Alone on the 8 cores, liege_buffer_ab.toml takes about 8 minutes (its signoff run at commit 6fe3a3a).
 
 ## Sign-off
 
