@@ -4,8 +4,10 @@ Design review
 Every finding of a design review of liege-buffer, with the test or run that shows it closed, or why it is
 open. DR-1 to DR-13 come from the design review before any circuit, the output-leakage case from its
 second round, R-1 to R-10 from the review of the whole buffer at typical, R-11 to R-13 from the
-review of the soft start of vbp, its layout and the change that brought them, and AB-1 to AB-5 from the
-review of the plan beyond the specification (the class-AB variant). "ab run" is ``signoff run
+review of the soft start of vbp, its layout and the change that brought them, AB-1 to AB-5 from the
+review of the plan beyond the specification (the class-AB variant), ABR-1 to ABR-4 from the review of the
+class-AB variant as built, and R-14 to R-18, LN-1, LN-2, MM-1, MM-2 and CL-1 from the reviews of every block
+drawn and of the output current limit, low-noise folding and macro-model, all still open. "ab run" is ``signoff run
 signoff/liege_buffer_ab.toml`` at commit 6fe3a3a, every block extracted. "CI" is ``make test``, which
 runs ``signoff run`` on each configuration in signoff/ at the five locked corners; "sim BENCH at C" is
 ``signoff sim signoff/liege_buffer.toml BENCH --corner C``, which simulates the extracted blocks (the core
@@ -265,7 +267,7 @@ the benches say less than they should.
      - medium
      - The variant's own Cc (4.7 pF, gm1/Cc 15 % over the class-A core's) and Cy (1.15 pF, mostly on yp);
        a hand estimate ugf = gm1/(2 pi (Cc + Cy/A2)) and fitted pairs at 2, 5 and 20 pF with both loads in
-       doc/design.md. zeta at 2 pF with 20 kOhm is 0.47, under the plan's 0.5 (phase margin 75.4 deg there).
+       doc/design.md. zeta at 2 pF with 20 kOhm is 0.47, under the variant's 0.5 (ABR-1).
      - ab run: ab_ugf 3.56 MHz at worst (ss_hot, 1 kOhm), over the 3.3 MHz target; ab_phase_margin 66.0 deg
        at worst (ff_hot, 20 pF || 20 kOhm); core_ab_pm 66.0 deg (signoff run of core_ab.toml at the same
        commit).
@@ -281,6 +283,99 @@ the benches say less than they should.
      - At twice a 120 uA output quiescent the macro draws 430 uA, over the specification's 420 uA.
      - medium
      - The stacks and output devices are matched groups of equal fingers drawn side by side; a project row
-       holds the output quiescent within 0.5 and 1.7 times its nominal value over 40 fixed seeds at tt.
+       holds the output quiescent within 0.5 and 1.7 times its nominal value over 40 fixed seeds at tt, and
+       one within 0.5 and 2 times at each corner without mismatch (ABR-2).
      - ab run: ab_out_quiescent_spread 112.4 to 144.0 uA (0.88 to 1.13 times 127.7 uA); ab_quiescent
-       321.0 uA at tt.
+       321.0 uA at tt; out_stage at each corner 69.5 uA (ss_cold) to 203.8 uA (ff_hot) in CI of b6921ac,
+       held by ab_out_quiescent_corners (CI).
+   * - ABR-1
+     - zeta of the second pole pair is 0.47 at 2 pF || 20 kOhm at tt, under the variant's target of 0.5,
+       and no list said so: the design notes gave it and moved on.
+     - medium
+     - None within four attempts (doc/failures.md): Cy, Cc and wider cascodes move it by at most 0.03;
+       cascodes at l=0.6u reach 0.53 but take the dc gain with 1 kOhm to 72.3 dB at ss_hot and cost the
+       output stage bench the operating point of 2 of its 40 seeds. The target stands unmet in
+       signoff/pending (ab_loop_zeta) with its best figure.
+     - pz fits of the extracted loop at tt (``signoff sim signoff/liege_buffer_ab.toml loop`` at commit
+       0aa43f3, ``tools/pz_fit.py --fmax 2e8``): 0.47 at 121.7 MHz, phase margin 75.4 deg, gain margin
+       21.7 dB.
+   * - ABR-2
+     - The variant's target for the output quiescent at every corner (0.5 to 2 times typical) was judged
+       by no row; ss_cold sits at 0.54 times.
+     - low
+     - Row ab_out_quiescent_corners: out_stage's nominal quiescent at each corner within 63.9 and 255.4 uA.
+     - CI: 69.5 uA (ss_cold) to 203.8 uA (ff_hot), the figures of out_stage in CI of b6921ac.
+   * - ABR-3
+     - Comments gave figures that the circuit no longer had: ph falling 0.3 us after run on wake-up (58 ns to
+       half-way, 102 ns to 10 %), xa walked down at 0.3 V/us, a 120 uA output quiescent (128 uA at tt), and a
+       soft start that "ran five times faster" (an estimate from the capacitance on vbp).
+     - low
+     - spice/core_ab.spice and spice/ab_stage.spice, doc/design.md and doc/failures.md give the measured
+       figures, each with its run.
+     - A copy of the run folder of ``signoff sim signoff/liege_buffer_ab.toml wakeup`` at tt, 3.6 V,
+       2 pF || 20 kOhm, and of powerdown at tt (xa from 0.36 V to 0.03 V in 2.5 us), both at commit 0aa43f3.
+   * - ABR-4
+     - signoff/pending listed neither the open findings below nor the parts they ask for (long power-down,
+       output current limit, LEF pins, crossings, glitches under mismatch, low-noise core, macro-model).
+     - low
+     - A row each in signoff/pending, keyed without a colon, with its reason; a row each here.
+     - CI prints signoff/pending.
+   * - R-14
+     - doc/crossings.md predates the soft start and the drawn blocks, and the crossings run neither
+       wake_glitch nor entry_glitch.
+     - medium
+     - Open, not built yet (signoff/pending: crossings_current).
+     - None yet.
+   * - R-15
+     - The LEF gives inp, inn and out as USE SIGNAL, and out is not INOUT.
+     - low
+     - Open, not built yet (signoff/pending: lef_analog_pins).
+     - None yet.
+   * - R-16
+     - wake_glitch has 2 % of margin without mismatch (244.5 mV at ss_hot, 3.6 V, CI of b6921ac), and no
+       run reads it with mismatch seeds.
+     - low
+     - Open, not built yet (signoff/pending: glitch_mismatch).
+     - None yet.
+   * - R-17
+     - With out shorted to VDDA through 10 Ohm the class-A driver carries 21.1 mA at tt and 36.1 mA at
+       ff_cold for as long as the short lasts, through a strap and pin drawn for the running current (the
+       review's hand case).
+     - high
+     - Open, not built yet (signoff/pending: output_current_limit).
+     - None yet.
+   * - CL-1
+     - The class-AB limit's window (1.5 mA kept, 6 mA at most) is narrower than the bias spread times
+       channel-length modulation that a gate-voltage replica would carry.
+     - medium
+     - Open, not built yet (signoff/pending: output_current_limit).
+     - None yet.
+   * - LN-1
+     - Degeneration of the folding sinks does not fit under y at ff_hot, and what fits leaves the sinks near
+       21 nV/rtHz.
+     - high
+     - Open, not built yet (signoff/pending: low_noise_core, noise_stretch).
+     - None yet.
+   * - LN-2
+     - A higher xa or a larger Cc breaks the glitch rows (entry_glitch 252.5 mV and wake_glitch 300 mV in
+       noise attempt 3, doc/failures.md).
+     - high
+     - Open, not built yet (signoff/pending: low_noise_core).
+     - None yet.
+   * - MM-1
+     - A fixed two-pole macro-model misses one load by 9 to 11 deg.
+     - medium
+     - Open, not built yet (signoff/pending: macro_model_view).
+     - None yet.
+   * - MM-2
+     - The transistor benches probe nodes inside the netlist, so a macro-model can't take their place.
+     - medium
+     - Open, not built yet (signoff/pending: macro_model_view).
+     - None yet.
+   * - R-18
+     - From the power-down state in equilibrium (ss, 3.6 V, -40 C, input at VDDA - 1.3 V, 20 pF || 20 kOhm),
+       out moves 716.7 mV on wake-up against 250 mV (the review's hand case): the PMOS mirror's gate mi
+       floats in power-down, in both variants.
+     - high
+     - Open, not built yet (signoff/pending: wake_long_powerdown).
+     - None yet.

@@ -16,13 +16,13 @@ xcyn   yn   vss  cap_cmim w=10u l=10u   ; 0.15 pF
 xcyp   yp   vdda cap_cmim w=26u l=26u   ; 1.0 pF; MINUS, with more parasitic, on the rail
 
 * vbp's soft start
-* The class-A stage hangs 12 pF of load gates on vbp and this core 2.2 pF, so its soft start ran five
-* times faster, and the tail and stacks came up before xa had followed: 3 pF more slows it enough.
+* The class-A stage hangs 12 pF of load gates on vbp and this core 2.2 pF, so vbp's soft start had five
+* times less to charge, and the tail and stacks came up before xa had followed: 3 pF more slows it enough.
 xcbp   vbp  vdda cap_cmim w=45u l=45u   ; 3.0 pF; MINUS on the rail
 
 * late clamp lines
 * pdl rises once pd_b has fallen, after the floating gates. ph rises late in pd's slow ramp, when the
-* weak clamp has walked xa down, and falls about 0.3 us after run on wake-up.
+* weak clamp has walked xa down, and falls last on wake-up, about 0.1 us after run.
 xl1p   l1   pd_b vdda vdda sg13_hv_pmos w=1u l=0.5u    ; two-high stacks: two off devices across VDDA in either state
 xl2p   pdl  pd_b l1   vdda sg13_hv_pmos w=1u l=0.5u
 xl2n   pdl  pd_b l2   vss  sg13_hv_nmos w=1u l=0.5u
@@ -39,7 +39,7 @@ xk1n   k2   ph_b vss  vss  sg13_hv_nmos w=0.3u l=4u
 * power-down clamps, after the floating gates
 xcpp   yp   pd_b vdda vdda sg13_hv_pmos w=2u l=0.5u            ; xmp off
 xcnn   yn   pdl  vss  vss  sg13_hv_nmos w=2u l=0.5u            ; xmn off
-xcxw   xa   pd   vss  vss  sg13_hv_nmos w=0.3u l=10u           ; walks xa down at about 0.3 V/us
+xcxw   xa   pd   vss  vss  sg13_hv_nmos w=0.3u l=10u           ; weak: walks xa from 0.36 V to vss in about 2.5 us, before ph
 xmcx   xa   ph   vss  vss  sg13_hv_nmos w=160u l=0.45u ng=16   ; holds xa within 0.2 V of vss when out is driven
 
 .ends core_ab

@@ -226,8 +226,8 @@ CI is `.ci/run`: it installs its apt packages after `apt-get update`, then runs 
 the project up first. The last CI run, of commit b6921ac in a fresh clone with an empty HOME, took 1452 s
 of `make test` on 8 cores: 272 tests passed in 14 s, and each configuration printed SIGNOFF PASS with
 every planted fault caught. Its figures equal those that the tables name: CI of commit 78071b2 for the
-class-A macro, and the signoff runs of commit 6fe3a3a for the variant. The clone had no ../shared beside
-it, so each lock check printed N/A there; in the project's own checkout it passes. `make signoff` runs
+class-A macro, and the signoff runs of commit 6fe3a3a for the variant. The clone's folder held no copy of
+the locked files beside it, so each lock check printed N/A there; in the project's own checkout it passes. `make signoff` runs
 liege_buffer.toml beside the six others, which run one after another, so the two groups share the cores.
 Each configuration's wall time, and the time that signoff printed for each check (a configuration runs
 some checks side by side, so they need not add up to the wall time):
@@ -258,7 +258,7 @@ variant's rows are the project's own, and no locked file holds them):
 | bias.toml | analog | the drawn bias alone: DRC, LVS, extraction and the row bias_start |
 | power_down.toml | analog | the drawn power_down alone: DRC, LVS, extraction and the row pd_block_current |
 | macro.toml | analog | the assembled macro, flattened: DRC, LVS against spice/liege_buffer.spice, extraction with the straps, the LEF, the row macro_pm and a planted swap of two bias straps |
-| liege_buffer_ab.toml | models | the class-AB variant at its five corners with ab = 1: the loop, follow range, idle current, quiescent and its spread over 40 seeds, THD, power-down current and the entry, wake-up and READY rows at both loads, every block from its extraction, and a planted circuit fault |
+| liege_buffer_ab.toml | models | the class-AB variant at its five corners with ab = 1: the loop, follow range, idle current, quiescent, the output stage's quiescent at each corner and over 40 seeds, THD, power-down current and the entry, wake-up and READY rows at both loads, every block from its extraction, and a planted circuit fault |
 | core_ab.toml | analog | the drawn class-AB core alone: DRC, LVS, extraction and the row core_ab_pm |
 
 Eight faults are planted: startup_kick_cut (the start-up kick disabled after power-down, DR-7; at ff_hot the
@@ -283,6 +283,13 @@ Every item is a row of `signoff/pending`, which CI prints:
 - Unmet and listed: the stretch row noise (55.0 nV/rtHz against 25; the folding sinks make 70 % of it,
   doc/design.md). Three recorded attempts reached 22.4 to 22.8 nV/rtHz with a longer-sink, higher-gm1 core,
   but each broke another row or budget (doc/failures.md), so the binding rows win.
+- Unmet and listed: the class-AB variant's target of zeta >= 0.5 for its second pole pair, 0.47 at
+  2 pF || 20 kOhm at tt (pz fit of `signoff sim signoff/liege_buffer_ab.toml loop` at commit 0aa43f3); the
+  attempts are in doc/failures.md.
+- Not built yet, a row each with its finding (doc/design_review.rst): the wake-up from a long power-down
+  (R-18), an output current limit (R-17, CL-1), the crossings with the drawn blocks and the glitch rows
+  (R-14), analog pins in the LEF (R-15), the glitch rows under mismatch (R-16), a low-noise core behind a
+  new entry and release order (LN-1, LN-2), and a Verilog-A macro-model (MM-1, MM-2).
 
 Written down, not counted: ngspice pz gives up on the transistor netlist, so the poles and zeros come from
 ngspice pz on the model's equations of the extracted core (`make pz`). The kit's KLayout deck, run by hand

@@ -406,7 +406,8 @@ device. In strong inversion sqrt(Iq/12) = 2 sqrt(Is) - sqrt(If/2), and in weak i
 Iq = 12 x 2 Is^2/If; both give 109 uA. The transistors give 127.7 uA in xmp and 128.0 uA in xmn at tt
 (out_stage at tt); the difference is mostly channel-length modulation, since xmn works at 1.65 V and xnd1
 at its own 0.8 V. The quiescent current follows the stacks, which follow the bias: 69.5 uA at ss_cold
-(0.54 times typical) to 203.8 uA at ff_hot (1.60 times). With the whole branch in xmfp, the square law
+(0.54 times typical) to 203.8 uA at ff_hot (1.60 times), within the 0.5 to 2 times of the row
+ab_out_quiescent_corners (out_stage at each corner, CI of commit b6921ac). With the whole branch in xmfp, the square law
 leaves the idle xmp sqrt(Imin/12) = 2 sqrt(Is) - sqrt(45 uA/2), or 30 uA (28 % of 109 uA); out_stage reads
 45.5 % at tt and 42.7 % at worst (ff_hot), against the 10 % of ab_idle_current.
 
@@ -424,10 +425,10 @@ only 0.4 V over vss at ss_cold.
 | least current of the idle device at full output (tt) | 28 % | 45.5 % |
 | A2 = gm2 (RL \|\| ro), 20 kOhm / 1 kOhm | 32.8 / 1.99 (gm2 2.02 mS, ro 87 kOhm) | |
 | ugf = gm1/(2 pi (Cc + Cy/A2)), 20 pF, 20 kOhm / 1 kOhm | 5.74 / 4.97 MHz | 5.33 / 4.60 MHz |
-| second pair at 20 pF, 20 kOhm: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 35.9 MHz, 0.46 | 29.0 MHz, 0.52 |
-| second pair at 5 pF, 20 kOhm | 71.8 MHz, 0.36 | 67.4 MHz, 0.60 |
+| second pair at 20 pF, 20 kOhm: wn = sqrt(gm2 gmc/(Cy CL)), zeta = (CL + Cc)/(2 Cc) sqrt(gmc Cy/(gm2 CL)) | 35.9 MHz, 0.46 | 29.1 MHz, 0.52 |
+| second pair at 5 pF, 20 kOhm | 71.8 MHz, 0.36 | 67.7 MHz, 0.60 |
 | second pair at 2 pF, 20 kOhm | 114 MHz, 0.39 | 121.7 MHz, 0.47 |
-| second pair at 20 / 5 / 2 pF with 1 kOhm | | 30.2 / 101.8 / 146.5 MHz, zeta 0.62 / 0.86 / 0.62 |
+| second pair at 20 / 5 / 2 pF with 1 kOhm | | 30.4 / 101.3 / 146.8 MHz, zeta 0.61 / 0.85 / 0.61 |
 
 The hand column takes gm1 = 171.3 uS, gmc = 0.783 mS and gm2 = 2.02 mS from an operating point of the
 schematic at tt (hand deck), Cc = 4.70 pF and Cy as everything on yp and yn, 1.55 pF: the MIM parts
@@ -435,11 +436,14 @@ schematic at tt (hand deck), Cc = 4.70 pF and Cy as everything on yp and yn, 1.5
 floating pair ties yp and yn together above a few MHz (1/(gm of both) = 2.3 kOhm). The ugf estimates are
 8 % high on both loads, about as the class-A core's GBW estimate is (6.5 %), from xa's own capacitance. The transistors' pairs
 are rational fits to the loop sweeps at tt (`signoff sim signoff/liege_buffer_ab.toml loop --corner tt
---at cload=2p,5p,20p --at rload=1k,20k`, then `tools/pz_fit.py --fmax 2e8` on each, 6 zeros and 7 poles,
-fit error 0.17 to 0.64 %); ngspice pz gives up on the transistors here as on the class-A core, and the
-model's equations are the class-A core's only. With 1 kOhm the load's 1 mS adds to gm2 at the output, so
-the closed forms don't apply. The plan's budget of zeta 0.5 is missed at 2 pF with 20 kOhm (0.47, where the
-phase margin is 75.4 deg); the rows judge the margins.
+--at cload=2p,5p,20p --at rload=1k,20k` at commit 0aa43f3, whose circuits are those of 6fe3a3a, then
+`tools/pz_fit.py --fmax 2e8` on each, 6 zeros and 7 poles, fit error 0.17 to 0.57 %); ngspice pz gives up
+on the transistors here as on the class-A core, and the model's equations are the class-A core's only.
+With 1 kOhm the load's 1 mS adds to gm2 at the output, so the closed forms don't apply. The variant's
+target of zeta >= 0.5 is missed at 2 pF with 20 kOhm: 0.47 at tt, where the phase margin is 75.4 deg and
+the pair sits 23 times above the ugf. It stands unmet in signoff/pending (ab_loop_zeta); Cy and Cc hardly
+move it, and shorter cascodes that reach it cost dc gain and the output stage bench's operating point
+(doc/failures.md).
 
 Cc is 4.7 pF, so gm1/Cc is 15 % above the class-A core's, because with 1 kOhm the second stage's
 gain falls to about 2 and Cy/A2 adds 0.8 pF to Cc (design review AB-3). Cy is 1.15 pF of MIM, split between
@@ -455,9 +459,10 @@ out to xa only (AB-4); yp's part of Cy sits between yp and VDDA, and yp is clamp
 | follower error, 0.3 V to VDDA - 1.3 V, 1 kOhm / 20 kOhm | 0.48 / 0.46 mV | ff_cold | 0.27 / 0.25 mV |
 | quiescent (3.3 V, 27 C) | | | 321.0 uA |
 | output quiescent over 40 seeds | 112.4 to 144.0 uA | tt | 127.7 uA nominal |
+| output quiescent, no mismatch | 69.5 / 203.8 uA | ss_cold / ff_hot | 127.7 uA |
 | THD, 1 Vpp at 10 kHz, 1 kOhm \|\| 20 pF | | | -80.1 dB |
 
-The ugf at ss_hot with 1 kOhm is 3.56 MHz, over the plan's 3.3 MHz target. The output quiescent over the
+The ugf at ss_hot with 1 kOhm is 3.56 MHz, over the variant's 3.3 MHz target (design review AB-3). The output quiescent over the
 40 seeds spans 0.88 to 1.13 times its nominal value, inside the 0.5 to 1.7 of AB-5: the stacks and the
 output devices are matched groups of equal fingers, drawn side by side. The drawn core_ab alone, biased by
 the schematic bias, has 66.0 deg at worst (ff_hot, 20 pF || 20 kOhm), 0.3 deg more than its schematic.
@@ -491,8 +496,10 @@ against 250 mV:
 | ff_cold | 67 / 92 | 10 / 13 | 165 / 185 | 74 / 90 |
 | ff_hot | 94 / 110 | 16 / 16 | 189 / 203 | 71 / 78 |
 
-(mV, input at mid-supply.) On wake-up the clamps let go within about 0.1 us of run, but for xa's hard
-clamp, whose line ph falls through a weak pull-down about 0.3 us later. The stacks come up with vbp's soft
+(mV, input at mid-supply.) On wake-up the clamps let go within about 0.1 us of run; ph, the line of xa's
+hard clamp, falls last, through a weak pull-down: half-way 58 ns and to 10 % 102 ns after run (tt, 3.6 V,
+2 pF || 20 kOhm, a copy of the run folder of `signoff sim signoff/liege_buffer_ab.toml wakeup` at commit
+0aa43f3 with ph saved). The stacks come up with vbp's soft
 start, together with the tail. Three things set what out sees:
 - the order in which the output devices turn on: the PMOS stack has its own sink, so vfp falls as vfn rises
   (0.1 pF on vfn matches vfp's gates), and most of Cy sits on yp, so xmp does not turn on ahead of xmn while
@@ -521,7 +528,7 @@ at vss. Besides the paths of the class-A core, bias and power_down:
 | each inverter of px_b, px, pdl, ph_b, ph | two |
 
 pd_current is 9.5 nA at worst (ff_hot, VDDL absent) with either load, against 200 nA. The PMOS mirror's
-gate mi floats in power-down in both variants, as in the class-A core (design review R-18, a later issue);
+gate mi floats in power-down in both variants, as in the class-A core (design review R-18, not mended yet);
 every other gate of core_ab is clamped or held by a diode to its rail.
 
 ### The drawn core_ab

@@ -334,7 +334,7 @@ sink copied xnd1, so vfp waited for vfn to charge, and xmfn alone took the branc
 alone, yp moved five times faster than yn when the pair first conducted, so xmp turned on first; xa starts
 from vss and must reach its running level through Cc while only the load holds out; and vbp carries 2.2 pF
 of gates in this core against the class-A core's 12 pF, so the soft start that sets the pace of the wake-up
-ran five times faster. Attempts, each at the five corners, both supply ends and both loads:
+had five times less to charge. Attempts, each at the five corners, both supply ends and both loads:
 1. The PMOS stack sunk from vbp through a mirror of its own (xsq, xnq, xnm) and 0.1 pF on vfn to match vfp's
    gates: 590 mV at worst at 2 pF || 20 kOhm, 540 mV with 20 pF || 1 kOhm.
 2. Cy split between yn (to vss) and yp (to VDDA), 0.5 pF each: 400 mV at worst (ss_hot, 3.6 V), 207 mV with
@@ -343,8 +343,8 @@ ran five times faster. Attempts, each at the five corners, both supply ends and 
    1 kOhm (358 mV at ff_hot, 3.6 V on the extracted core, signoff run at commit 16ac723).
 4. The floating gates held clamped 1.5 us longer on wake-up (ideal edges in a hand copy): 550 to 610 mV,
    worse.
-5. Attempt 3 with 3 pF from vbp to VDDA (xcbp) and the hard clamp of xa let go 0.3 us after run (a weak
-   pull-down of ph), past vbnc's overshoot, which coupled xa up through xm5's gate: in hand copies of the
+5. Attempt 3 with 3 pF from vbp to VDDA (xcbp) and the hard clamp of xa let go last, about 0.1 us after run
+   (a weak pull-down of ph), past vbnc's overshoot, which coupled xa up through xm5's gate: in hand copies of the
    extracted runs at six of the worst cases, 99 to 191 mV; on the schematic at the five corners (`signoff
    sim --schematic ... wakeup`), 203 mV at worst with 2 pF || 20 kOhm and 76 mV with 20 pF || 1 kOhm;
    on the extracted core 202.6 mV (ff_hot, 3.6 V) and 90.4 mV (signoff run at commit 6fe3a3a).
@@ -360,7 +360,38 @@ mid-supply and reaches each end of the input range by a DC sweep from it, so tha
 its neighbour's solution: all 40 samples at tt converge without the fallback (`signoff sim ... outstage
 --corner tt`). At ss_cold, outside any row, one sample of 40 still needs the fallback at mid-supply.
 
+**zeta of the second pole pair under 0.5 at 2 pF || 20 kOhm, unmet.** Seen: rational fits to the extracted
+loop at tt (`signoff sim signoff/liege_buffer_ab.toml loop` at commit 0aa43f3, then `tools/pz_fit.py --fmax
+2e8`, 6 zeros and 7 poles): 0.47 at 121.7 MHz, where the variant's target is 0.5; at the other corners, 0.44
+(ff_cold) and 0.47 (ff_hot) at the same load. Cause: the pair is the one of wn = sqrt(gm2 gmc/(Cy CL)),
+least damped at the smallest load; with the phase margin at 75.4 deg and the gain margin at 21.7 dB there,
+no row sees it. Attempts, each a copy of the extracted tt run folder with one device edited:
+1. Cy on yp 1.0 to 1.16 pF: 0.47; Cy on yn 0.15 to 0.29 pF: 0.46.
+2. Cc 4.7 to 4.1 pF: 0.49; to 5.4 pF: 0.46.
+3. The NMOS cascodes xm5 and xm6 twice as wide: 0.49.
+4. xm5 and xm6 at l=0.6u and 0.7u (1 um before): 0.53 and 0.51 at tt, at least 0.51 and 0.49 over the five
+   corners, but the dc gain with 1 kOhm falls from 75.3 to 72.3 and 73.3 dB at ss_hot, and with either
+   length drawn (DRC and LVS clean) the output stage bench lost the DC operating point of 2 of its 40 seeds at
+   tt (`signoff sim signoff/liege_buffer_ab.toml outstage --corner tt`), so ab_out_quiescent_spread could not
+   be measured; more DC iterations and gmin or source steps did not help.
+Kept at l=1u; the target stands in signoff/pending (ab_loop_zeta) with 0.47.
+
 ## Benches and tools
+
+**Benches that serve both macros broke the model's deck and a loop test.** Seen: once loop.sp took `.include
+dut.inc` and `.if (ab == 1)` blocks, model/op.py's copy of the bench lost its parameters, and
+tests/test_loop_margin.py, which swapped the old include for an ideal macro, failed. Cause: op.py dropped
+every line that starts with `.include` or `.end`, which took `.endif` and dut.inc's `.param` lines but kept
+`.if`, `.else` and both instances. Fix: op.py keeps the branch that ab = 0 takes, puts dut.inc's `.param`
+lines where its include stood, and stops on an `.if` it can't resolve or one with no `.endif` (tests in
+tests/test_model.py); the loop test swaps the new include for both ideal macros.
+
+**The class-A offset samples changed with the order of the two instances.** Seen: `signoff sim
+signoff/liege_buffer.toml offset --corner tt` gives an offset sigma of 1.450 mV over the 40 seeds with the
+class-A instance first in offset.sp, and 1.179 mV with the class-AB instance ahead of it (a hand copy at commit
+0aa43f3). Cause: ngspice draws mismatch for the instance on the `.if` branch not taken too, so every class-A
+sample got other draws. Fix: the class-A instance comes first in offset.sp, the one bench with both
+instances whose class-A row draws mismatch, so that row keeps its samples.
 
 **An offset sample stopped at ff_cold.** Seen: mismatch sample 6 of the offset bench at ff_cold stopped with
 "Timestep too small ... trouble with node run" at 0.319 us, during the VDDA ramp where the pd drivers
