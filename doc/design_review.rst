@@ -286,8 +286,8 @@ the benches say less than they should.
        holds the output quiescent within 0.5 and 1.7 times its nominal value over 40 fixed seeds at tt, and
        one within 0.5 and 2 times at each corner without mismatch (ABR-2).
      - ab run: ab_out_quiescent_spread 112.4 to 144.0 uA (0.88 to 1.13 times 127.7 uA); ab_quiescent
-       321.0 uA at tt; out_stage at each corner 69.5 uA (ss_cold) to 203.8 uA (ff_hot) in CI of b6921ac,
-       held by ab_out_quiescent_corners (CI).
+       321.0 uA at tt; ab_out_quiescent_corners 69.5 uA (ss_cold) to 203.8 uA (ff_hot) in the signoff run
+       at commit d682699 (ABR-2).
    * - ABR-1
      - zeta of the second pole pair is 0.47 at 2 pF || 20 kOhm at tt, under the variant's target of 0.5,
        and no list said so: the design notes gave it and moved on.
@@ -304,7 +304,8 @@ the benches say less than they should.
        by no row; ss_cold sits at 0.54 times.
      - low
      - Row ab_out_quiescent_corners: out_stage's nominal quiescent at each corner within 63.9 and 255.4 uA.
-     - CI: 69.5 uA (ss_cold) to 203.8 uA (ff_hot), the figures of out_stage in CI of b6921ac.
+     - ``signoff run signoff/liege_buffer_ab.toml`` at commit d682699: ab_out_quiescent_corners 69.5 uA
+       (ss_cold) to 203.8 uA (ff_hot); in CI from then on.
    * - ABR-3
      - Comments gave figures that the circuit no longer had: ph falling 0.3 us after run on wake-up (58 ns to
        half-way, 102 ns to 10 %), xa walked down at 0.3 V/us, a 120 uA output quiescent (128 uA at tt), and a

@@ -162,7 +162,8 @@ VGS = 0.93 V, VDS = 1.37 V, VBS = -0.21 V, every value off the sweep grid: gm 0.
 ### The class-AB variant
 
 Figures from `signoff run signoff/liege_buffer_ab.toml` and `signoff run signoff/core_ab.toml` at commit
-6fe3a3a, every block extracted (the same tables in doc/datasheet.md, with the hand estimates beside them in
+6fe3a3a, and again at d682699, which added ab_out_quiescent_corners and gave every other figure the same;
+every block extracted (the same tables in doc/datasheet.md, with the hand estimates beside them in
 doc/design.md). 1 kOhm and 20 kOhm are returned to mid-supply.
 
 | row | limit | worst | where | at tt | source |
@@ -173,6 +174,7 @@ doc/design.md). 1 kOhm and 20 kOhm are returned to mid-supply.
 | ab_follow_range (0.3 V to VDDA - 1.3 V, 1 kOhm / 20 kOhm) | <= 3 mV | 0.48 / 0.46 mV | ff_cold | 0.27 / 0.25 mV | extracted, every corner |
 | ab_idle_current (least current of the idle output device) | >= 10 % | 42.7 % | ff_hot | 45.5 % | extracted, every corner |
 | ab_out_quiescent_spread (40 seeds) | 63.9 to 217.1 uA | 112.4 to 144.0 uA | tt | 127.7 uA nominal | extracted, mismatch models |
+| ab_out_quiescent_corners (no mismatch) | 63.9 to 255.4 uA | 69.5 / 203.8 uA | ss_cold / ff_hot | 127.7 uA | extracted, every corner |
 | ab_quiescent (3.3 V, 27 C) | <= 420 uA | 321.0 uA | tt | 321.0 uA | extracted |
 | ab_thd (1 Vpp, 10 kHz, 1 kOhm \|\| 20 pF) | <= -60 dB | -80.1 dB | tt | -80.1 dB | extracted |
 | ab_pd_current_light / _heavy (3.6 V, VDDL on and absent) | <= 200 nA | 9.3 / 9.5 nA | ff_hot, VDDL absent | 0.06 nA | extracted, every corner |

@@ -232,6 +232,7 @@ doc/datasheet_table.py's output (`--print`) for signoff/liege_buffer_ab.toml and
 | **ab_follow_range**: Follower DC error \|out - in\| over 0.3 V to VDDA - 1.3 V into 1 kOhm and into 20 kOhm to mid-supply: with 1 kOhm at 3.6 V the output sinks 1.5 mA at 0.3 V and sources 0.5 mA at 2.3 V | at most 3 | 0.1064 | 0.2542 to 0.2709 | 0.4753 | mV | extracted core |
 | **ab_idle_current**: Least current of the idle output device at the ends of the input range into 1 kOhm \|\| 20 pF, as a share of its quiescent current: the stage stays class AB, with no crossover | at least 10 | 42.74 | 45.47 | 47.56 | % | extracted core |
 | **ab_out_quiescent_spread**: Quiescent current of the output stage (the PMOS output device's, follower at mid-supply into 1 kOhm \|\| 20 pF), 40 fixed-seed mismatch samples at typical, each within 0.5 and 1.7 times the nominal 127.7 uA (extracted core_ab, tt) | at least 63.9 and at most 217.1 | 112.4 | 112.4 to 144 | 144 | uA | extracted core |
+| **ab_out_quiescent_corners**: Quiescent current of the output stage, as in ab_out_quiescent_spread, with no mismatch, at each corner: within 0.5 and 2 times the nominal 127.7 uA at typical | at least 63.9 and at most 255.4 | 69.5 | 127.7 | 203.8 | uA | extracted core |
 | **ab_quiescent**: Quiescent analog supply current at 3.3 V and 27 C, output at mid-supply | at most 420 | 321 | 321 | 321 | uA | extracted core |
 | **ab_thd**: Total harmonic distortion of the follower (harmonics 2 to 9), 1 Vpp at 10 kHz about VDDA/2 - 0.3 V into 1 kOhm \|\| 20 pF, ngspice fourier over the last of two periods | at most -60 | -80.06 | -80.06 | -80.06 | dB | extracted core |
 | **ab_pd_current_light**: Analog supply current in power-down at 3.6 V, output high-impedance, load disconnected, VDDL on and absent, after entry with 2 pF \|\| 20 kOhm | at most 200 | 0.006746 | 0.03082 to 0.05669 | 9.322 | nA | extracted core |
@@ -244,7 +245,7 @@ doc/datasheet_table.py's output (`--print`) for signoff/liege_buffer_ab.toml and
 | **ab_ready_error**: Follower output distance from its final value (20 us after READY) when READY rises, 20 pF \|\| 1 kOhm; a buffer that never left power-down prints a failing value | at most 1 | 0 | 0 | 0 | mV | extracted core |
 | **core_ab_pm**: Phase margin of the drawn and extracted class-AB core in a follower, worst over every 0 dB crossing, at 2 pF and 20 pF, each \|\| 1 kOhm and \|\| 20 kOhm to mid-supply, biased by the schematic bias block | at least 55 | 65.97 | 68.81 to 75.51 | 77.11 | deg | extracted core |
 
-Figures: signoff run of signoff/liege_buffer_ab.toml and of signoff/core_ab.toml at commit 6fe3a3a, every block extracted.
+Figures: signoff run of signoff/liege_buffer_ab.toml and of signoff/core_ab.toml at commit d682699, every block extracted.
 
 The variant's offset, noise, supply rejection and start-up are in doc/ab_rest.md (`make ab-rest`, outside
 CI): the same input stage gives it the class-A macro's offset and noise.
