@@ -146,7 +146,7 @@ The datasheet (doc/datasheet.md) holds the same run's least, typical and greates
 | small_step_overshoot (project, 2 pF) | <= 10 % | 0.80 % | ff_hot | 0.17 % | extracted, every corner |
 | offset_sigma_corners (project, 40 seeds) | <= 2.5 mV | 1.50 mV | ss_hot | | extracted, ss_hot and ff_cold |
 | iref_spread (project, 40 seeds) | <= 3 % | 1.92 % | tt | 1.92 % | extracted, mismatch models, read through a sensor copy |
-| wake_glitch (project, VDDA/2, 2 pF) | <= 250 mV | 244.5 mV | ss_hot, 3.6 V | 235 / 228 mV | extracted, every corner |
+| wake_glitch (project, VDDA/2, 2 pF, after power-up) | <= 250 mV | 244.5 mV | ss_hot, 3.6 V | 235 / 228 mV | extracted, every corner |
 | ready_lines (project) | <= 2 % | 1.5e-5 % | ss_cold, 2.5 V | 1.0e-5 % | extracted, every corner |
 | entry_glitch (project, VDDA/2, 2 pF) | <= 200 mV | 193.1 mV | tt, 3.6 V | 125 / 193 mV | extracted, every corner |
 | gain_range_ends (project, 0.3 V and VDDA - 1.3 V) | >= 70 dB | 83.1 dB | ff_hot, 0.3 V | 91.2 / 97.7 dB | extracted, every corner |
@@ -179,7 +179,7 @@ doc/design.md). 1 kOhm and 20 kOhm are returned to mid-supply.
 | ab_thd (1 Vpp, 10 kHz, 1 kOhm \|\| 20 pF) | <= -60 dB | -80.1 dB | tt | -80.1 dB | extracted |
 | ab_pd_current_light / _heavy (3.6 V, VDDL on and absent) | <= 200 nA | 9.3 / 9.5 nA | ff_hot, VDDL absent | 0.06 nA | extracted, every corner |
 | ab_entry_glitch_light / _heavy | <= 200 mV | 109.9 / 18.7 mV | ff_hot / ss_hot, 3.6 V | 82 / 15 mV | extracted, every corner |
-| ab_wake_glitch_light / _heavy | <= 250 mV | 202.6 / 90.4 mV | ff_hot / ff_cold, 3.6 V | 193 / 68 mV | extracted, every corner |
+| ab_wake_glitch_light / _heavy (after power-up) | <= 250 mV | 202.6 / 90.4 mV | ff_hot / ff_cold, 3.6 V | 193 / 68 mV | extracted, every corner |
 | ab_ready_time, ab_ready_error (20 pF \|\| 1 kOhm) | <= 10 us, 1 mV | 8.49 us, 0 mV | every corner | 8.49 us, 0 mV | extracted, sequencer cosimulated |
 | core_ab_pm (core alone, 2 and 20 pF, 1 kOhm and 20 kOhm) | >= 55 deg | 66.0 deg | ff_hot, 20 pF \|\| 20 kOhm | 68.8 to 75.5 deg | extracted core_ab, schematic bias |
 
@@ -288,10 +288,12 @@ Every item is a row of `signoff/pending`, which CI prints:
 - Unmet and listed: the class-AB variant's target of zeta >= 0.5 for its second pole pair, 0.47 at
   2 pF || 20 kOhm at tt (pz fit of `signoff sim signoff/liege_buffer_ab.toml loop` at commit 0aa43f3); the
   attempts are in doc/failures.md.
-- Not built yet, a row each with its finding (doc/design_review.rst): the wake-up from a long power-down
-  (R-18), an output current limit (R-17, CL-1), the crossings with the drawn blocks and the glitch rows
-  (R-14), analog pins in the LEF (R-15), the glitch rows under mismatch (R-16), a low-noise core behind a
-  new entry and release order (LN-1, LN-2), and a Verilog-A macro-model (MM-1, MM-2).
+- Failing, not mended: waking from a long power-down moves out 717 mV against the wake_glitch row's 250 mV
+  (R-18, ss, 3.6 V, -40 C, input at VDDA - 1.3 V).
+- Not built yet, a row each with its finding (doc/design_review.rst): an output current limit
+  (R-17, CL-1), the crossings with the drawn blocks and the glitch rows (R-14), analog pins in the LEF
+  (R-15), the glitch rows under mismatch (R-16), a low-noise core behind a new entry and release order
+  (LN-1, LN-2), and a Verilog-A macro-model (MM-1, MM-2).
 
 Written down, not counted: ngspice pz gives up on the transistor netlist, so the poles and zeros come from
 ngspice pz on the model's equations of the extracted core (`make pz`). The kit's KLayout deck, run by hand

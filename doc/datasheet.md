@@ -114,6 +114,8 @@ corner. A stretch row is printed and gates nothing.
 Figures: CI of commit 78071b2 (make test in a fresh clone with an empty HOME, 2026-12-25).
 <!-- end of rows -->
 
+wake_glitch: a wake-up about 9 us after the supply ramp; from a long power-down, see Power-down and wake-up.
+
 In this run every analog block (bias, core and power_down) is simulated from its extraction; the
 source column, as the table's generator writes it, names the core.
 
@@ -177,8 +179,11 @@ power-down.
 In power-down the VDDA current is 12.8 nA at worst (ff_hot), and out leaks 14.3 nA at worst when held
 anywhere from 0 to VDDA. At the mode changes out moves beyond the span between its parked and its running
 level by at most 245 mV on wake-up (wake_glitch) and 193 mV on entry (entry_glitch), both worst with the
-input at VDDA/2 and 2 pF. Every bias line is within 5 % of its final current 3.9 us after run at worst
-(ss_cold), so at READY none is more than 2 % off (row ready_lines).
+input at VDDA/2 and 2 pF. These excursions are for a wake-up soon after power-up. Waking from a long
+power-down, when the floating mirror gate mi has reached its leakage level, out moves up to 717 mV the
+wrong way for about 2.5 us (ss, 3.6 V, -40 C, input at VDDA - 1.3 V) before it settles; READY and its
+1 mV still hold (design review R-18, not mended). Every bias line is within 5 % of its final current
+3.9 us after run at worst (ss_cold), so at READY none is more than 2 % off (row ready_lines).
 
 ## Noise
 
@@ -221,7 +226,8 @@ macro layout and has no LEF yet.
 The rows below are those that the output stage changes, held to the specification's limits where it has
 one (signoff/liege_buffer_ab.toml, in CI). Entering power-down moves out by 110 mV at most beyond the span
 between its running and parked levels (2 pF || 20 kOhm, ff_hot, 3.6 V), and waking up by 203 mV at most
-(the same load and corner); with 20 pF || 1 kOhm both stay under 91 mV. The table is
+on a wake-up soon after power-up (the same load and corner); its mirror gate floats in power-down too
+(R-18). With 20 pF || 1 kOhm both stay under 91 mV. The table is
 doc/datasheet_table.py's output (`--print`) for signoff/liege_buffer_ab.toml and signoff/core_ab.toml:
 
 | row | limit | least | typical (tt) | greatest | unit | source |
