@@ -180,10 +180,10 @@ In power-down the VDDA current is 12.8 nA at worst (ff_hot), and out leaks 14.3 
 anywhere from 0 to VDDA. At the mode changes out moves beyond the span between its parked and its running
 level by at most 245 mV on wake-up (wake_glitch) and 193 mV on entry (entry_glitch), both worst with the
 input at VDDA/2 and 2 pF. These excursions are for a wake-up soon after power-up. Waking from a long
-power-down, when the floating mirror gate mi has reached its leakage level, out moves up to 717 mV the
-wrong way for about 2.5 us (ss, 3.6 V, -40 C, input at VDDA - 1.3 V) before it settles; READY and its
-1 mV still hold (design review R-18, not mended). Every bias line is within 5 % of its final current
-3.9 us after run at worst (ss_cold), so at READY none is more than 2 % off (row ready_lines).
+power-down, when the floating mirror gate mi has leaked down to 1.75 V, out moves up to 717 mV the wrong
+way for about 2.5 us (ss, 3.6 V, -40 C, input at VDDA - 1.3 V) before it settles; READY and its 1 mV
+still hold (design review R-18, not mended). Every bias line is within 5 % of its final current 3.9 us
+after run at worst (ss_cold), so at READY none is more than 2 % off (row ready_lines).
 
 ## Noise
 
